@@ -11,6 +11,7 @@ IREFB refg 0 10u
 XMR0 refg refg vrefs vrefs sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
 XMR1 iref refg vrefs vrefs sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
 
+* The transient starts powered down from the PWL, while the DC value keeps the other analyses active.
 VPD pdsrc 0 DC 0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
 RPD pdsrc pd 1k
 

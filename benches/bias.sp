@@ -13,13 +13,14 @@ XMR1 refd refg vrefs vrefs sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
 VIREF refd iref 0
 
 * POWER-DOWN
+* The transient starts powered down from the PWL, while the DC value keeps the AC analyses active.
 VPD pdsrc 0 DC 0 PWL(0 {vdd} 2u {vdd} 2.002u 0)
 RPD pdsrc pd 1k
 
 XDUT iref pd vcm vc vc1 vc2 vcarcm vth ibo iba ibc vdd 0 bias
 
 * BUFFER PROBE
-* Zero-valued AC current into the replica output, for the VCARCM buffer loop.
+* AC current into the replica output, zero at DC, for the VCARCM buffer loop.
 IPROBE 0 xdut.vcarrep DC 0 AC 1
 
 * LOADS
@@ -67,7 +68,6 @@ meas tran ipd avg isupply from=0.5u to=1.9u
 meas tran ibo avg i(vibo) from=5u to=5.9u
 meas tran iba avg i(viba) from=5u to=5.9u
 meas tran ibc avg i(vibc) from=5u to=5.9u
-meas tran ibpd max i(vibo) from=0.5u to=1.9u
 let iq_ua = 1e6 * iq
 let ipd_na = 1e9 * ipd
 let ib_otra_ua = 1e6 * ibo
