@@ -9,3 +9,30 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
+
+# SEQUENCER
+SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SC_LIB := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SC_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
+IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
+
+.PHONY: sequencer
+sequencer: build/rtl/wake_sequencer.vvp build/rtl/wake_sequencer.spice build/rtl/standard_cells.spice
+
+build/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -o $@ -s wake_sequencer $(SC_VERILOG) $<
+
+build/rtl/wake_sequencer_netlist.v: rtl/wake_sequencer.sv scripts/synth_sequencer.tcl
+	@mkdir -p build/rtl
+	LIB=$(SC_LIB) TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c scripts/synth_sequencer.tcl
+
+build/rtl/wake_sequencer.spice: build/rtl/wake_sequencer_netlist.v scripts/verilog_to_spice.py
+	python3 scripts/verilog_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@
+
+# Kit cells used on transistors: the sequencer's and the boundary buffers
+build/rtl/standard_cells.spice: build/rtl/wake_sequencer.spice netlist/empiq.spice
+	{ grep -oh 'sky130_fd_sc_hd__[a-z0-9_]*' $^ | sort -u; } > build/rtl/standard_cells.txt
+	awk 'FNR==NR {want[$$1]=1; next} /^\.subckt/ {keep=($$2 in want)} keep {print} /^\.ends/ {keep=0}' \
+	  build/rtl/standard_cells.txt $(SC_HD)/spice/sky130_fd_sc_hd.spice > $@
+	@test $$(grep -c '^\.subckt' $@) -eq $$(wc -l < build/rtl/standard_cells.txt)

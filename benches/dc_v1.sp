@@ -1,0 +1,107 @@
+Multiplier DC transfer in v1 on the whole analog path: linearity, triode headroom, bias margins
+
+.include netlist/demod.spice
+.param v2=0.1
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vrefsup refsup 0 {vdd}
+iref_master refgate 0 10u
+xref0 refgate refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
+xref1 iref refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
+vpd pd 0 0
+
+* ELECTRODE
+vone v1 0 0
+evcm vcm_sense 0 vcm 0 1
+ev1p v1p_source vcm_sense v1 0 1
+ev1n v1n_source vcm_sense v1 0 -1
+rv1p v1p_source v1p 100
+rv1n v1n_source v1n 100
+
+* CARRIER, V2 = 100 MV DC
+ecarp carp_source vcarcm 0 0 1
+vcarp carp_offset carp_source {v2}
+vcarn carn_offset carn_source {-v2}
+ecarn carn_source vcarcm 0 0 1
+rcarp carp_offset carp 1k
+rcarn carn_offset carn 1k
+
+xdut v1p v1n carp carn iref pd vcm vcarcm demod flag_raw vdd 0 demod
+cvcm vcm 0 5p
+cvcarcm vcarcm 0 5p
+cdemod demod 0 1p
+
+* TRIODE REPLICAS
+* Each replica copies one core device's terminals, drain on the higher channel
+* node, so its threshold is read at the same bias whatever extraction names the
+* core devices.
+bh1 h1 0 v = max(v(v1p), v(xdut.inp))
+bl1 l1 0 v = min(v(v1p), v(xdut.inp))
+bh2 h2 0 v = max(v(v1n), v(xdut.inp))
+bl2 l2 0 v = min(v(v1n), v(xdut.inp))
+bh3 h3 0 v = max(v(v1p), v(xdut.inn))
+bl3 l3 0 v = min(v(v1p), v(xdut.inn))
+bh4 h4 0 v = max(v(v1n), v(xdut.inn))
+bl4 l4 0 v = min(v(v1n), v(xdut.inn))
+bh5 h5 0 v = max(v(xdut.vo), v(xdut.inp))
+bl5 l5 0 v = min(v(xdut.vo), v(xdut.inp))
+bh6 h6 0 v = max(v(xdut.vo), v(xdut.inn))
+bl6 l6 0 v = min(v(xdut.vo), v(xdut.inn))
+egp rgp 0 xdut.gp 0 1
+egn rgn 0 xdut.gn 0 1
+evc1 rvc1 0 xdut.vc1 0 1
+evc2 rvc2 0 xdut.vc2 0 1
+ebody rbody 0 vcm 0 1
+xr1 h1 rgp l1 rbody sky130_fd_pr__nfet_01v8_lvt W=4 L=6 nf=1 mult=1
+xr2 h2 rgn l2 rbody sky130_fd_pr__nfet_01v8_lvt W=4 L=6 nf=1 mult=1
+xr3 h3 rgn l3 rbody sky130_fd_pr__nfet_01v8_lvt W=4 L=6 nf=1 mult=1
+xr4 h4 rgp l4 rbody sky130_fd_pr__nfet_01v8_lvt W=4 L=6 nf=1 mult=1
+xr5 h5 rvc1 l5 rbody sky130_fd_pr__nfet_01v8_lvt W=4 L=6 nf=1 mult=1
+xr6 h6 rvc2 l6 rbody sky130_fd_pr__nfet_01v8_lvt W=4 L=6 nf=1 mult=1
+
+.control
+save all @m.xr1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr2.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr3.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr4.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr5.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr6.msky130_fd_pr__nfet_01v8_lvt[vth]
+save @m.xdut.xbias.xmpl.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xadder.xmsp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xadder.xmsn1.msky130_fd_pr__pfet_01v8[vdsat]
+dc vone -0.1 0.1 0.005
+
+* LEAST-SQUARES LINE
+let x = v(v1)
+let y = v(xdut.vo) - v(vcm)
+let xm = mean(x)
+let ym = mean(y)
+let slope = mean((x - xm) * (y - ym)) / mean((x - xm) * (x - xm))
+let fit = ym + slope * (x - xm)
+let nonlin_pct = vecmax(abs(y - fit)) / 0.16 * 100
+let gain_err_pct = (slope / 1.6 - 1) * 100
+print nonlin_pct gain_err_pct
+
+* HEADROOM
+let hr1 = v(rgp) - v(h1) - @m.xr1.msky130_fd_pr__nfet_01v8_lvt[vth]
+let hr2 = v(rgn) - v(h2) - @m.xr2.msky130_fd_pr__nfet_01v8_lvt[vth]
+let hr3 = v(rgn) - v(h3) - @m.xr3.msky130_fd_pr__nfet_01v8_lvt[vth]
+let hr4 = v(rgp) - v(h4) - @m.xr4.msky130_fd_pr__nfet_01v8_lvt[vth]
+let hr5 = v(rvc1) - v(h5) - @m.xr5.msky130_fd_pr__nfet_01v8_lvt[vth]
+let hr6 = v(rvc2) - v(h6) - @m.xr6.msky130_fd_pr__nfet_01v8_lvt[vth]
+let headroom_mv = vecmin(hr1) * 1000
+foreach vector hr2 hr3 hr4 hr5 hr6
+  if vecmin($vector) * 1000 < headroom_mv
+    let headroom_mv = vecmin($vector) * 1000
+  end
+end
+print headroom_mv
+
+* BIAS MARGINS
+* Vds - Vdsat of the ladder feed and the two follower sources
+let feed = v(vdd) - v(xdut.vc2) - abs(@m.xdut.xbias.xmpl.msky130_fd_pr__pfet_01v8[vdsat])
+let source_p = v(vdd) - v(xdut.gp) - abs(@m.xdut.xadder.xmsp1.msky130_fd_pr__pfet_01v8[vdsat])
+let source_n = v(vdd) - v(xdut.gn) - abs(@m.xdut.xadder.xmsn1.msky130_fd_pr__pfet_01v8[vdsat])
+let feed_margin_mv = vecmin(feed) * 1000
+let source_margin_mv = vecmin(source_p) * 1000
+if vecmin(source_n) * 1000 < source_margin_mv
+  let source_margin_mv = vecmin(source_n) * 1000
+end
+let vcarcm_mv = mean(v(vcarcm)) * 1000
+print feed_margin_mv source_margin_mv vcarcm_mv
+.endc
+.end

@@ -1,0 +1,30 @@
+Multiplier output offset at v1 = v2 = 0, one mismatch sample a run
+
+.include netlist/demod.spice
+
+vdd vdd 0 {vdd}
+vrefsup refsup 0 {vdd}
+iref_master refgate 0 10u
+xref0 refgate refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
+xref1 iref refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
+vpd pd 0 0
+
+* INPUTS AT THEIR COMMON MODES
+evcm vcm_sense 0 vcm 0 1
+rv1p vcm_sense v1p 100
+rv1n vcm_sense v1n 100
+ecar car_source 0 vcarcm 0 1
+rcarp car_source carp 1k
+rcarn car_source carn 1k
+
+xdut v1p v1n carp carn iref pd vcm vcarcm demod flag_raw vdd 0 demod
+cvcm vcm 0 5p
+cvcarcm vcarcm 0 5p
+cdemod demod 0 1p
+
+.control
+op
+let vos_mv = (v(xdut.vo) - v(vcm)) * 1000
+print vos_mv
+.endc
+.end

@@ -1,0 +1,79 @@
+Empiq power testbench: power-down, wake-up with DC inputs, active current with the carrier
+
+.include netlist/demod.spice
+.include netlist/empiq.spice
+.include build/rtl/wake_sequencer.spice
+.include build/rtl/standard_cells.spice
+
+.param fcar=1e6 v1=0.1 v2=0.1
+.param tpd=20u tsettled=34u tcarrier=36u
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vrefsup refsup 0 {vdd}
+
+* REFERENCE
+iref_master refgate 0 10u
+xref0 refgate refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
+xref1 iref_out refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
+viref iref_out iref 0
+
+* CONTROL
+vpd pd_source 0 pwl(0 {vdd} {tpd} {vdd} {tpd+2n} 0)
+rpd pd_source pd 100
+vclk clk_source 0 pulse(0 {vdd} 250n 2n 2n 498n 1u)
+rclk clk_source clk 100
+
+* INPUTS
+* DC at 100 mV for the wake-up, then the carrier, starting at its peak so that
+* nothing steps.
+bwave wave 0 v = (time < {tcarrier}) ? 1 : cos(2*pi*{fcar}*(time-{tcarrier}))
+ev1p v1p_source vcm_sense wave 0 {v1}
+ev1n v1n_source vcm_sense wave 0 {-v1}
+evcm vcm_sense 0 vcm 0 1
+rv1p v1p_source v1p 100
+rv1n v1n_source v1n 100
+ecarp carp_source vcarcm wave 0 {v2}
+ecarn carn_source vcarcm wave 0 {-v2}
+rcarp carp_source carp 1k
+rcarn carn_source carn 1k
+
+xdut v1p v1n carp carn iref pd clk vcm vcarcm demod flag vdd 0 empiq
+
+* LOADS
+cvcm vcm 0 5p
+cvcarcm vcarcm 0 5p
+cdemod demod 0 1p
+xflag_load flag 0 0 vdd vdd flag_load sky130_fd_sc_hd__buf_2
+
+.control
+save v(vcm) v(xdut.xdemod.vo) i(vdd) i(viref)
+tran 10n 50u 0 20n
+
+* POWER-DOWN
+meas tran ipd_vdd avg i(vdd) from=10u to={tpd}
+meas tran ipd_ref avg i(viref) from=10u to={tpd}
+let ipd_na = (abs(ipd_vdd) + abs(ipd_ref)) * 1e9
+print ipd_na
+
+* WAKE-UP
+* vo - VCM against its settled value, then the last time it leaves a 1 % band
+let vo = v(xdut.xdemod.vo) - v(vcm)
+meas tran vo_final avg vo from={tsettled} to={tcarrier}
+let vo_error = abs(vo - vo_final)
+meas tran vo_last when vo_error=1.6m cross=last from={tpd} to={tcarrier}
+let wake_us = (vo_last - {tpd}) * 1e6
+print wake_us
+meas tran vout_final avg v(xdut.xdemod.vo) from={tsettled} to={tcarrier}
+let vout_error = abs(v(xdut.xdemod.vo) - vout_final)
+meas tran vout_last when vout_error=1.6m cross=last from={tpd} to={tcarrier}
+let wake_vo_us = (vout_last - {tpd}) * 1e6
+print wake_vo_us
+
+* ACTIVE
+meas tran iact_vdd avg i(vdd) from=40u to=50u
+meas tran iact_ref avg i(viref) from=40u to=50u
+let iact_ua = (abs(iact_vdd) + abs(iact_ref)) * 1e6
+print iact_ua
+.endc
+.end

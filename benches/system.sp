@@ -1,0 +1,87 @@
+Empiq system testbench: 1 MHz carrier, electrode on, off and back on
+
+.include netlist/demod.spice
+.include netlist/empiq.spice
+.include netlist/wake_sequencer_cosim.spice
+.include build/rtl/standard_cells.spice
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
+
+.param fcar=1e6 v1on=0.1 v1off=0.4 v2=0.1
+.param tpd=2u toff=302u ton=452u
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vrefsup refsup 0 {vdd}
+
+* REFERENCE
+* A pfet mirror on its own supply, so the pin rises to that rail when bias opens it.
+iref_master refgate 0 10u
+xref0 refgate refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
+xref1 iref refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
+
+* CONTROL
+vpd pd_source 0 pwl(0 {vdd} {tpd} {vdd} {tpd+2n} 0)
+rpd pd_source pd 100
+vclk clk_source 0 pulse(0 {vdd} 250n 2n 2n 498n 1u)
+rclk clk_source clk 100
+
+* ELECTRODE
+* The electrode amplifier is referred to VCM without loading it, and steps to
+* 400 mV and back at carrier zero crossings.
+bv1 v1 0 v = ({v1on} + ({v1off}-{v1on}) * (time > {toff}) * (time < {ton})) * sin(2*pi*{fcar}*time)
+ev1p v1p_source vcm_sense v1 0 1
+ev1n v1n_source vcm_sense v1 0 -1
+evcm vcm_sense 0 vcm 0 1
+rv1p v1p_source v1p 100
+rv1n v1n_source v1n 100
+
+* CARRIER
+ecarp carp_source vcarcm carrier 0 1
+ecarn carn_source vcarcm carrier 0 -1
+vcarrier carrier 0 sin(0 {v2} {fcar})
+rcarp carp_source carp 1k
+rcarn carn_source carn 1k
+
+xdut v1p v1n carp carn iref pd clk vcm vcarcm demod flag vdd 0 empiq
+
+* LOADS
+cvcm vcm 0 5p
+cvcarcm vcarcm 0 5p
+cdemod demod 0 1p
+xflag_load flag 0 0 vdd vdd flag_load sky130_fd_sc_hd__buf_2
+
+.control
+save v(demod) v(vcm) v(flag) v(xdut.xdemod.vo)
+tran 20n 650u 0 20n
+
+* FILTERED OUTPUT
+* 10 whole carrier periods, 290 us after PD falls
+meas tran demod_avg avg v(demod) from=292u to=302u
+meas tran vcm_avg avg v(vcm) from=292u to=302u
+let demod_mv = (demod_avg - vcm_avg) * 1000
+print demod_mv
+
+* FLAG SEQUENCE
+* mask (3), electrode on (3), off (2), back on (2); expected 0 0 0 0 0 0 1 1 0 0
+meas tran f_mask1 find v(flag) at=10u
+meas tran f_mask2 find v(flag) at=20u
+meas tran f_mask3 find v(flag) at=30u
+meas tran f_on1 find v(flag) at=100u
+meas tran f_on2 find v(flag) at=200u
+meas tran f_on3 find v(flag) at=290u
+meas tran f_off1 find v(flag) at=400u
+meas tran f_off2 find v(flag) at=440u
+meas tran f_back1 find v(flag) at=600u
+meas tran f_back2 find v(flag) at=640u
+let half = {vdd} / 2
+let flag_errors = (f_mask1 > half) + (f_mask2 > half) + (f_mask3 > half)
+let flag_errors = flag_errors + (f_on1 > half) + (f_on2 > half) + (f_on3 > half)
+let flag_errors = flag_errors + (f_off1 < half) + (f_off2 < half)
+let flag_errors = flag_errors + (f_back1 > half) + (f_back2 > half)
+print flag_errors
+
+meas tran demod_off_max max v(demod) from=400u to=452u
+let demod_off_mv = (demod_off_max - vcm_avg) * 1000
+print demod_off_mv
+.endc
+.end

@@ -1,0 +1,25 @@
+* Empiq analog path: bias, carrier adder, multiplier core, OTRA, low-pass and comparator
+
+.subckt demod V1P V1N CARP CARN IREF PD VCM VCARCM DEMOD FLAG_RAW VDD VSS
+xbias IREF PD VCM VC VC1 VC2 VCARCM VTH IB_OTRA IB_ADDER IB_COMP VDD VSS bias
+xadder CARP CARN GP GN IB_ADDER PD VDD VSS adder
+xcore V1P V1N GP GN VC1 VC2 INP INN VO VCM VSS core
+xotra INP INN VO VCM IB_OTRA PD VDD VSS otra
+xlpf VO DEMOD VSS lpf
+xcomp DEMOD VTH FLAG_RAW IB_COMP PD VDD VSS comparator
+
+* WIRE LOADS
+* Estimated from the floorplan: the adder and core sit beside the OTRA, the
+* bias ladder and comparator further off.
+cw_gp GP VSS 15f
+cw_gn GN VSS 15f
+cw_inp INP VSS 10f
+cw_inn INN VSS 10f
+cw_vo VO VSS 20f
+cw_vc1 VC1 VSS 20f
+cw_vc2 VC2 VSS 20f
+cw_vcm VCM VSS 40f
+cw_vth VTH VSS 30f
+cw_demod DEMOD VSS 20f
+cw_flag FLAG_RAW VSS 10f
+.ends demod

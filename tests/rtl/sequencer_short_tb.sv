@@ -1,0 +1,71 @@
+// Short run of the wake-up sequencer: mask length, stopped clock in power-down, sub-period PD pulse.
+`timescale 1ns / 1ps
+
+module sequencer_short_tb;
+
+  logic clk = 1'b0;
+  logic clock_on = 1'b1;
+  logic pd = 1'b0;
+  logic flag_raw = 1'b0;
+  logic flag;
+  int   errors = 0;
+  int   checks = 0;
+
+  wake_sequencer dut (.clk(clk), .pd(pd), .flag_raw(flag_raw), .flag(flag));
+
+  always #500 if (clock_on) clk = ~clk;
+
+  task automatic expect_flag(input logic value, input string what);
+    checks++;
+    if (flag !== value) begin
+      errors++;
+      $display("MISS %s: flag=%b expected %b at %0t", what, flag, value, $time);
+    end
+  endtask
+
+  initial begin
+    // CLOCK STOPPED IN POWER-DOWN
+    flag_raw = 1'b1;
+    #1 pd = 1'b1;
+    #10_000;
+    clock_on = 1'b0;
+    #5_000;
+    expect_flag(1'b0, "power-down, clock stopped");
+
+    // RELEASE AND MASK
+    clock_on = 1'b1;
+    #2_300 pd = 1'b0;
+    #30_000;
+    expect_flag(1'b0, "inside the mask");
+    #8_000;
+    expect_flag(1'b1, "after the mask, electrode off");
+
+    // ELECTRODE BACK ON
+    flag_raw = 1'b0;
+    #4_000;
+    expect_flag(1'b0, "electrode back on");
+
+    // SHORT PD PULSE WITH THE CLOCK RUNNING
+    flag_raw = 1'b1;
+    #4_000;
+    expect_flag(1'b1, "before the short pulse");
+    #200 pd = 1'b1;
+    #300 pd = 1'b0;
+    expect_flag(1'b0, "right after a 300 ns PD pulse");
+    #20_000;
+    expect_flag(1'b0, "mask restarted by the short pulse");
+    #20_000;
+    expect_flag(1'b1, "mask over after the short pulse");
+
+    // SHORT PD PULSE WITH THE CLOCK STOPPED
+    clock_on = 1'b0;
+    #1_000 pd = 1'b1;
+    #300 pd = 1'b0;
+    #1_000;
+    expect_flag(1'b0, "300 ns PD pulse, clock stopped");
+
+    $display("%0d passed, %0d failed", checks - errors, errors);
+    $finish;
+  end
+
+endmodule
