@@ -65,31 +65,21 @@ save all @m.xr1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr2.msky130_fd_pr__nfet_01v
 save @m.xdut.xbias.xmpl.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xadder.xmsp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xadder.xmsn1.msky130_fd_pr__pfet_01v8[vdsat]
 dc vone -0.1 0.1 0.005
 
-* LEAST-SQUARES LINE
-let x = v(v1)
-let y = v(xdut.vo) - v(vcm)
-let xm = mean(x)
-let ym = mean(y)
-let slope = mean((x - xm) * (y - ym)) / mean((x - xm) * (x - xm))
-let fit = ym + slope * (x - xm)
-let nonlin_pct = vecmax(abs(y - fit)) / 0.16 * 100
-let gain_err_pct = (slope / 1.6 - 1) * 100
-print nonlin_pct gain_err_pct
-
 * HEADROOM
-let hr1 = v(rgp) - v(h1) - @m.xr1.msky130_fd_pr__nfet_01v8_lvt[vth]
-let hr2 = v(rgn) - v(h2) - @m.xr2.msky130_fd_pr__nfet_01v8_lvt[vth]
-let hr3 = v(rgn) - v(h3) - @m.xr3.msky130_fd_pr__nfet_01v8_lvt[vth]
-let hr4 = v(rgp) - v(h4) - @m.xr4.msky130_fd_pr__nfet_01v8_lvt[vth]
-let hr5 = v(rvc1) - v(h5) - @m.xr5.msky130_fd_pr__nfet_01v8_lvt[vth]
-let hr6 = v(rvc2) - v(h6) - @m.xr6.msky130_fd_pr__nfet_01v8_lvt[vth]
-let headroom_mv = vecmin(hr1) * 1000
-foreach vector hr2 hr3 hr4 hr5 hr6
-  if vecmin($vector) * 1000 < headroom_mv
-    let headroom_mv = vecmin($vector) * 1000
-  end
-end
-print headroom_mv
+* Vgs - Vt - Vds of each device, with Vds taken from the higher channel node
+let headroom1 = v(rgp) - v(h1) - @m.xr1.msky130_fd_pr__nfet_01v8_lvt[vth]
+let headroom2 = v(rgn) - v(h2) - @m.xr2.msky130_fd_pr__nfet_01v8_lvt[vth]
+let headroom3 = v(rgn) - v(h3) - @m.xr3.msky130_fd_pr__nfet_01v8_lvt[vth]
+let headroom4 = v(rgp) - v(h4) - @m.xr4.msky130_fd_pr__nfet_01v8_lvt[vth]
+let headroom5 = v(rvc1) - v(h5) - @m.xr5.msky130_fd_pr__nfet_01v8_lvt[vth]
+let headroom6 = v(rvc2) - v(h6) - @m.xr6.msky130_fd_pr__nfet_01v8_lvt[vth]
+
+* Linearity and headroom come from the post script, which reads this table
+let vo = v(xdut.vo) - v(vcm)
+set wr_singlescale
+set wr_vecnames
+let electrode = v(v1)
+wrdata dc_v1.txt electrode vo headroom1 headroom2 headroom3 headroom4 headroom5 headroom6
 
 * BIAS MARGINS
 * Vds - Vdsat of the ladder feed and the two follower sources

@@ -57,18 +57,12 @@ let ipd_na = (abs(ipd_vdd) + abs(ipd_ref)) * 1e9
 print ipd_na
 
 * WAKE-UP
-* vo - VCM against its settled value, then the last time it leaves a 1 % band
+* Settling comes from the post script, which reads this table
 let vo = v(xdut.xdemod.vo) - v(vcm)
-meas tran vo_final avg vo from={tsettled} to={tcarrier}
-let vo_error = abs(vo - vo_final)
-meas tran vo_last when vo_error=1.6m cross=last from={tpd} to={tcarrier}
-let wake_us = (vo_last - {tpd}) * 1e6
-print wake_us
-meas tran vout_final avg v(xdut.xdemod.vo) from={tsettled} to={tcarrier}
-let vout_error = abs(v(xdut.xdemod.vo) - vout_final)
-meas tran vout_last when vout_error=1.6m cross=last from={tpd} to={tcarrier}
-let wake_vo_us = (vout_last - {tpd}) * 1e6
-print wake_vo_us
+let vout = v(xdut.xdemod.vo)
+set wr_singlescale
+set wr_vecnames
+wrdata power.txt vo vout
 
 * ACTIVE
 meas tran iact_vdd avg i(vdd) from=40u to=50u

@@ -51,37 +51,20 @@ cdemod demod 0 1p
 xflag_load flag 0 0 vdd vdd flag_load sky130_fd_sc_hd__buf_2
 
 .control
-save v(demod) v(vcm) v(flag) v(xdut.xdemod.vo)
+save v(demod) v(vcm) v(flag)
 tran 20n 650u 0 20n
 
-* FILTERED OUTPUT
-* 10 whole carrier periods, 290 us after PD falls
-meas tran demod_avg avg v(demod) from=292u to=302u
-meas tran vcm_avg avg v(vcm) from=292u to=302u
-let demod_mv = (demod_avg - vcm_avg) * 1000
-print demod_mv
-
-* FLAG SEQUENCE
-* mask (3), electrode on (3), off (2), back on (2); expected 0 0 0 0 0 0 1 1 0 0
-meas tran f_mask1 find v(flag) at=10u
-meas tran f_mask2 find v(flag) at=20u
-meas tran f_mask3 find v(flag) at=30u
-meas tran f_on1 find v(flag) at=100u
-meas tran f_on2 find v(flag) at=200u
-meas tran f_on3 find v(flag) at=290u
-meas tran f_off1 find v(flag) at=400u
-meas tran f_off2 find v(flag) at=440u
-meas tran f_back1 find v(flag) at=600u
-meas tran f_back2 find v(flag) at=640u
-let half = {vdd} / 2
-let flag_errors = (f_mask1 > half) + (f_mask2 > half) + (f_mask3 > half)
-let flag_errors = flag_errors + (f_on1 > half) + (f_on2 > half) + (f_on3 > half)
-let flag_errors = flag_errors + (f_off1 < half) + (f_off2 < half)
-let flag_errors = flag_errors + (f_back1 > half) + (f_back2 > half)
-print flag_errors
+* Figures come from the post script, which reads this table
+let demod = v(demod)
+let vcm = v(vcm)
+let flag = v(flag)
+set wr_singlescale
+set wr_vecnames
+wrdata system.txt demod vcm flag
 
 meas tran demod_off_max max v(demod) from=400u to=452u
-let demod_off_mv = (demod_off_max - vcm_avg) * 1000
+meas tran vcm_off avg v(vcm) from=400u to=452u
+let demod_off_mv = (demod_off_max - vcm_off) * 1000
 print demod_off_mv
 .endc
 .end

@@ -1,0 +1,191 @@
+"""Figures of the Empiq testbenches, computed from ngspice wrdata tables."""
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# TABLES
+def read_table(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too few lines")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}; have {', '.join(table)}")
+    return table[name]
+
+
+# LINEARITY
+def linearity(x, y, full_scale):
+    """Largest deviation from the least-squares line, as a percentage of full scale, and the slope."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) != len(y) or len(x) < 3 or np.ptp(x) == 0:
+        raise MeasureError("linearity needs at least three distinct points")
+    slope, intercept = np.polyfit(x, y, 1)
+    deviation = np.max(np.abs(y - (slope * x + intercept)))
+    return 100.0 * deviation / full_scale, slope
+
+
+def least(*curves):
+    """Smallest value over several curves, and the index of the curve that holds it."""
+    if not curves:
+        raise MeasureError("no curves")
+    minima = [float(np.min(curve)) for curve in curves]
+    index = int(np.argmin(minima))
+    return minima[index], index
+
+
+# TIME DOMAIN
+def window_mean(t, y, start, stop):
+    """Mean of y over [start, stop] by the trapezoid rule."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window {start}..{stop} outside the record {t[0]}..{t[-1]}")
+    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    values = np.interp(grid, t, y)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def settling_time(t, y, start, final, band):
+    """Time from start until y stays within band of final; the record must end inside the band."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    after = t >= start
+    if not np.any(after):
+        raise MeasureError("settling: nothing after the start")
+    outside = np.abs(y[after] - final) > band
+    if outside[-1]:
+        raise MeasureError("settling: the record ends outside the band")
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    times = t[after]
+    values = y[after]
+    # crossing into the band between the last outside point and the next one
+    t0, t1 = times[last], times[last + 1]
+    e0 = abs(values[last] - final) - band
+    e1 = abs(values[last + 1] - final) - band
+    crossing = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
+    return float(crossing - start)
+
+
+def sample(t, y, when):
+    t = np.asarray(t, dtype=float)
+    if not (t[0] <= when <= t[-1]):
+        raise MeasureError(f"sample at {when} outside the record")
+    return float(np.interp(when, t, y))
+
+
+def flag_errors(t, flag, expected, vdd):
+    """Count samples whose logic level differs from the expected one; expected is [(time, level)]."""
+    if not expected:
+        raise MeasureError("no expected samples")
+    errors = 0
+    for when, level in expected:
+        value = sample(t, flag, when)
+        if min(value, vdd - value) < 0.1 * vdd:
+            state = int(value > vdd / 2)
+        else:
+            state = None
+        if state != level:
+            errors += 1
+    return errors
+
+
+# BENCH FIGURES
+def dc_v1(table):
+    v1 = column(table, "electrode")
+    vo = column(table, "vo")
+    nonlin, slope = linearity(v1, vo, full_scale=0.16)
+    margins = [column(table, f"headroom{index}") for index in range(1, 7)]
+    headroom, _ = least(*margins)
+    return {"nonlin_pct": nonlin, "gain_err_pct": 100 * (slope / 1.6 - 1), "headroom_mv": 1000 * headroom}
+
+
+def power(table, tpd, tsettled, tcarrier):
+    t = column(table, "time")
+    vo = column(table, "vo")
+    vout = column(table, "vout")
+    figures = {}
+    final = window_mean(t, vo, tsettled, tcarrier)
+    figures["wake_us"] = 1e6 * settling_time(t[t <= tcarrier], vo[t <= tcarrier], tpd, final, 0.01 * 0.16)
+    final_out = window_mean(t, vout, tsettled, tcarrier)
+    figures["wake_vo_us"] = 1e6 * settling_time(t[t <= tcarrier], vout[t <= tcarrier], tpd, final_out, 0.01 * 0.16)
+    return figures
+
+
+def system(table, vdd, expected, window):
+    t = column(table, "time")
+    demod = column(table, "demod")
+    vcm = column(table, "vcm")
+    flag = column(table, "flag")
+    start, stop = window
+    return {
+        "demod_mv": 1000 * (window_mean(t, demod, start, stop) - window_mean(t, vcm, start, stop)),
+        "flag_errors": flag_errors(t, flag, expected, vdd),
+    }
+
+
+SYSTEM_SAMPLES = [
+    (10e-6, 0), (20e-6, 0), (30e-6, 0),
+    (100e-6, 0), (200e-6, 0), (290e-6, 0),
+    (400e-6, 1), (440e-6, 1),
+    (600e-6, 0), (640e-6, 0),
+]
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise MeasureError("usage: measure.py BENCH (reads BENCH.txt in $SIGNOFF_DIR)")
+    bench = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    table = read_table(os.path.join(folder, f"{bench}.txt"))
+    if bench == "dc_v1":
+        figures = dc_v1(table)
+    elif bench == "power":
+        figures = power(table, tpd=20e-6, tsettled=34e-6, tcarrier=36e-6)
+    elif bench == "system":
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        figures = system(table, vdd, SYSTEM_SAMPLES, window=(292e-6, 302e-6))
+    else:
+        raise MeasureError(f"no figures for bench {bench}")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (MeasureError, KeyError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,129 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+# LINEARITY
+def test_linearity_of_a_cubic():
+    x = np.linspace(-0.1, 0.1, 41)
+    y = 1.6 * x + 2.0 * x**3
+    nonlin, slope = measure.linearity(x, y, full_scale=0.16)
+    residual = y - np.polyval(np.polyfit(x, y, 1), x)
+    assert nonlin == pytest.approx(100 * np.max(np.abs(residual)) / 0.16, rel=1e-9)
+    assert 0.45 < nonlin < 0.55
+    assert slope == pytest.approx(1.6 + 2.0 * 0.006, rel=0.05)
+
+
+def test_linearity_sees_sign_and_scale():
+    x = np.linspace(-0.1, 0.1, 21)
+    assert measure.linearity(x, -1.6 * x, 0.16)[1] == pytest.approx(-1.6)
+    small, _ = measure.linearity(x, 1.6 * x + x**3, 0.16)
+    large, _ = measure.linearity(x, 1.6 * x + 2 * x**3, 0.16)
+    assert large == pytest.approx(2 * small, rel=1e-6)
+
+
+def test_linearity_refuses_too_few_points():
+    with pytest.raises(MeasureError):
+        measure.linearity([0.0, 0.1], [0.0, 0.16], 0.16)
+
+
+def test_least_in_both_orders():
+    low = np.array([0.3, 0.05, 0.2])
+    high = np.array([0.1, 0.09, 0.4])
+    assert measure.least(low, high) == (pytest.approx(0.05), 0)
+    assert measure.least(high, low) == (pytest.approx(0.05), 1)
+
+
+# TIME DOMAIN
+def test_window_mean_of_a_sine_and_offset():
+    t = np.linspace(0, 20e-6, 20001)
+    y = 0.08 + 0.05 * np.sin(2 * math.pi * 1e6 * t)
+    assert measure.window_mean(t, y, 2e-6, 12e-6) == pytest.approx(0.08, abs=1e-6)
+    with pytest.raises(MeasureError):
+        measure.window_mean(t, y, 15e-6, 25e-6)
+
+
+def test_settling_of_an_exponential():
+    t = np.linspace(0, 10e-6, 100001)
+    tau = 0.5e-6
+    y = 0.16 * (1 - np.exp(-np.clip(t - 1e-6, 0, None) / tau))
+    settle = measure.settling_time(t, y, 1e-6, 0.16, 0.0016)
+    assert settle == pytest.approx(tau * math.log(100), rel=1e-3)
+    falling = 0.16 - y
+    assert measure.settling_time(t, falling, 1e-6, 0.0, 0.0016) == pytest.approx(settle, rel=1e-3)
+
+
+def test_settling_fails_when_the_record_ends_outside():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.settling_time(t, t * 1e6, 0.0, 2.0, 0.01)
+
+
+def test_flag_errors_counts_swapped_levels():
+    t = np.linspace(0, 10e-6, 1001)
+    flag = np.where(t > 5e-6, 1.8, 0.0)
+    right = [(2e-6, 0), (8e-6, 1)]
+    swapped = [(2e-6, 1), (8e-6, 0)]
+    assert measure.flag_errors(t, flag, right, 1.8) == 0
+    assert measure.flag_errors(t, flag, swapped, 1.8) == 2
+    middle = np.full_like(t, 0.9)
+    assert measure.flag_errors(t, middle, right, 1.8) == 2
+
+
+def test_flag_errors_needs_samples_inside_the_record():
+    t = np.linspace(0, 10e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.flag_errors(t, np.zeros_like(t), [(20e-6, 0)], 1.8)
+
+
+# TABLES AND THE COMMAND
+def test_garbled_tables_fail():
+    for name in ("garbled_table.txt", "short_row_table.txt"):
+        with pytest.raises(MeasureError):
+            measure.read_table(os.path.join(HERE, "cases", name))
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "system.txt"
+    write_table(path, {"time": np.linspace(0, 1e-3, 11), "demod": np.zeros(11)})
+    table = measure.read_table(path)
+    with pytest.raises(MeasureError):
+        measure.column(table, "flag")
+
+
+def test_command_prints_figures_and_fails_on_a_missing_file(tmp_path):
+    t = np.linspace(0, 650e-6, 65001)
+    vcm = np.full_like(t, 0.45)
+    demod = vcm + 0.08 + 0.01 * np.sin(2 * math.pi * 1e6 * t)
+    off = (t > 340e-6) & (t < 500e-6)
+    flag = np.where(off, 1.8, 0.0)
+    write_table(tmp_path / "system.txt", {"time": t, "demod": demod, "vcm": vcm, "flag": flag})
+    script = os.path.join(HERE, "..", "scripts", "measure.py")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, script, "system"], env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["demod_mv"]) == pytest.approx(80, abs=0.01)
+    assert float(figures["flag_errors"]) == 0
+    (tmp_path / "system.txt").unlink()
+    result = subprocess.run([sys.executable, script, "system"], env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
