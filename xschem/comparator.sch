@@ -61,32 +61,32 @@ C {lab_pin.sym} 820 170 0 0 {name=l21 lab=RIGHT}
 C {lab_pin.sym} 820 230 0 0 {name=l22 lab=TAIL}
 C {lab_pin.sym} 780 200 0 0 {name=l23 lab=INN}
 C {lab_pin.sym} 820 200 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MP2 L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MP2 L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 620 30 0 0 {name=l26 lab=LEFT}
 C {lab_pin.sym} 580 0 0 0 {name=l27 lab=LEFT}
 C {lab_pin.sym} 620 0 0 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MP3 L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MP3 L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 820 30 0 0 {name=l30 lab=RIGHT}
 C {lab_pin.sym} 780 0 0 0 {name=l31 lab=RIGHT}
 C {lab_pin.sym} 820 0 0 0 {name=l32 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MP4 L=2 W=11.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MP4 L=2 W=23 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 1020 30 0 0 {name=l34 lab=LEFT}
 C {lab_pin.sym} 980 0 0 0 {name=l35 lab=RIGHT}
 C {lab_pin.sym} 1020 0 0 0 {name=l36 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP5 L=2 W=11.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP5 L=2 W=23 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 1220 30 0 0 {name=l38 lab=RIGHT}
 C {lab_pin.sym} 1180 0 0 0 {name=l39 lab=LEFT}
 C {lab_pin.sym} 1220 0 0 0 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=MP8 L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=MP8 L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1420 30 0 0 {name=l42 lab=MIRROR}
 C {lab_pin.sym} 1380 0 0 0 {name=l43 lab=LEFT}
 C {lab_pin.sym} 1420 0 0 0 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MP9 L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MP9 L=2 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 1620 30 0 0 {name=l46 lab=STAGE2}
 C {lab_pin.sym} 1580 0 0 0 {name=l47 lab=RIGHT}
