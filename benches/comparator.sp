@@ -1,6 +1,6 @@
 * comparator hysteresis, lpf source and standard-cell load
 
-.param vth=0.63
+.param vth=0.754
 .param vlow='vth-0.06' vhigh='vth+0.06'
 
 * SUPPLIES

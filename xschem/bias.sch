@@ -119,11 +119,11 @@ C {lab_pin.sym} 1060 370 0 1 {name=l66 lab=VDD}
 C {lab_pin.sym} 1060 400 0 1 {name=l67 lab=VDD}
 T {ladder feed, Vdsat 0.13 V} 1080 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=MPT W=16 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 430 0 1 {name=l68 lab=VTOP}
+C {lab_pin.sym} 1320 430 0 1 {name=l68 lab=VTH}
 C {lab_pin.sym} 1280 400 0 0 {name=l69 lab=PB}
 C {lab_pin.sym} 1320 370 0 1 {name=l70 lab=VDD}
 C {lab_pin.sym} 1320 400 0 1 {name=l71 lab=VDD}
-T {VTH leg feed} 1340 440 0 0 0.2 0.2 {}
+T {VTH leg feed, 10 uA} 1340 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNI1 W=5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l72 lab=PIR}
 C {lab_pin.sym} -20 600 0 0 {name=l73 lab=NG}
@@ -213,10 +213,10 @@ C {lab_pin.sym} 780 1030 0 0 {name=l126 lab=VSS}
 C {lab_pin.sym} 760 1000 0 0 {name=l127 lab=VSS}
 T {7.5k unit} 820 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 1000 0 0 {name=RT10 W=1 L=8.07 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 970 0 0 {name=l128 lab=VTOP}
+C {lab_pin.sym} 1040 970 0 0 {name=l128 lab=VTH}
 C {lab_pin.sym} 1040 1030 0 0 {name=l129 lab=RT9}
 C {lab_pin.sym} 1020 1000 0 0 {name=l130 lab=VSS}
-T {3k unit} 1080 1040 0 0 0.2 0.2 {}
+T {VCM + 0.30 V at the top} 1080 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 1000 0 0 {name=RT9 W=1 L=8.07 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 970 0 0 {name=l131 lab=RT9}
 C {lab_pin.sym} 1300 1030 0 0 {name=l132 lab=RT8}
@@ -229,14 +229,14 @@ C {lab_pin.sym} -20 1200 0 0 {name=l136 lab=VSS}
 T {3k unit} 40 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 260 1200 0 0 {name=RT7 W=1 L=8.07 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 260 1170 0 0 {name=l137 lab=RT7}
-C {lab_pin.sym} 260 1230 0 0 {name=l138 lab=VTH}
+C {lab_pin.sym} 260 1230 0 0 {name=l138 lab=RT6}
 C {lab_pin.sym} 240 1200 0 0 {name=l139 lab=VSS}
 T {3k unit} 300 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 1200 0 0 {name=RT6 W=1 L=8.07 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 520 1170 0 0 {name=l140 lab=VTH}
+C {lab_pin.sym} 520 1170 0 0 {name=l140 lab=RT6}
 C {lab_pin.sym} 520 1230 0 0 {name=l141 lab=RT5}
 C {lab_pin.sym} 500 1200 0 0 {name=l142 lab=VSS}
-T {VTH tap at 6 of 10} 560 1240 0 0 0.2 0.2 {}
+T {3k unit} 560 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 780 1200 0 0 {name=RT5 W=1 L=8.07 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 1170 0 0 {name=l143 lab=RT5}
 C {lab_pin.sym} 780 1230 0 0 {name=l144 lab=RT4}

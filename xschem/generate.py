@@ -185,7 +185,7 @@ BIAS = [
     high_po("RPB", (1, 183.6), "PBD", "PB", "drops master Vds to the feeds' level"),
     fet("MPUPB", "pfet_01v8", 1, 0.15, "PB", "PDB", "VDD", "VDD", "PD pull-up"),
     fet("MPL", "pfet_01v8", 16, 1, "VC2", "PB", "VDD", "VDD", "ladder feed, Vdsat 0.13 V"),
-    fet("MPT", "pfet_01v8", 16, 1, "VTOP", "PB", "VDD", "VDD", "VTH leg feed"),
+    fet("MPT", "pfet_01v8", 16, 1, "VTH", "PB", "VDD", "VDD", "VTH leg feed, 10 uA"),
 
     # REPLICA CURRENT RETURN
     fet("MNI1", "nfet_01v8", 5, 2, "PIR", "NG", "NI1", "VSS", "copy of replica sink"),
@@ -208,11 +208,11 @@ BIAS = [
     high_po("RM3", RES_7K5, "RM23", "VSS", "7.5k unit"),
 
     # VTH LEG
-    high_po("RT10", RES_3K, "VTOP", "RT9", "3k unit"),
+    high_po("RT10", RES_3K, "VTH", "RT9", "VCM + 0.30 V at the top"),
     high_po("RT9", RES_3K, "RT9", "RT8", "3k unit"),
     high_po("RT8", RES_3K, "RT8", "RT7", "3k unit"),
-    high_po("RT7", RES_3K, "RT7", "VTH", "3k unit"),
-    high_po("RT6", RES_3K, "VTH", "RT5", "VTH tap at 6 of 10"),
+    high_po("RT7", RES_3K, "RT7", "RT6", "3k unit"),
+    high_po("RT6", RES_3K, "RT6", "RT5", "3k unit"),
     high_po("RT5", RES_3K, "RT5", "RT4", "3k unit"),
     high_po("RT4", RES_3K, "RT4", "RT3", "3k unit"),
     high_po("RT3", RES_3K, "RT3", "RT2", "3k unit"),

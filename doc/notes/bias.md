@@ -3,7 +3,7 @@
 The bias block turns the 10 uA bench reference into the taps and bias currents of the macro. IREF is sunk by a diode-connected nfet_01v8 (MREF, W=5 L=2), and every current in the block is a copy of that unit. One nfet copy feeds a pfet master (MPB), whose copies feed two resistor legs that meet at VCM.
 
 - Ladder leg: MPL feeds VC2, then 10 kohm to VC, 15 kohm to VC1, then the diode-connected replica MREP into VCM. VC2 - VC1 is 10 uA times 25 kohm of res_high_po, so the multiplier gain follows the resistor.
-- VTH leg: MPT feeds ten 3 kohm units that end at VCM. VTH is taken six units up (VCM + 0.18 V). Moving it to VCM + 0.3 V is a change of the tap label to the top of the leg.
+- VTH leg: MPT feeds ten 3 kohm units that end at VCM, and VTH is the top of the leg, 10 uA times 30 kohm above VCM (0.30 V at typical). The step follows the resistor and the mirrored current, from 274 mV at fast_hot to 348 mV at slow_hot, so it tracks DEMOD, which scales with 1/R.
 - VCM is the 20 uA of both legs in 22.5 kohm (two 45 kohm legs in parallel), so VCM = 10 uA x 45 kohm as planned with half the source resistance, which the 5 pF wake-up needs.
 
 MREP is nfet_01v8_lvt at the core length (L = 6 um), W = 7.5 um, with source and body at VCM. Its gate sits one Vgs above VCM at 10 uA, so VC1, VC and VC2 move with the triode threshold. The overdrive is 0.248 V at typical and 0.218 V at slow_cold.
@@ -15,6 +15,8 @@ MFR is a diode-connected pfet_01v8 hung from VC, with its n-well tied to VC, car
 VCARREP is too weak to charge 5 pF, so a unity-gain buffer drives VCARCM. It is a pfet-input five-transistor amplifier (pair W=20 L=1 in their own well tied to the tail, nfet mirror W=4 L=4) with a 10 uA tail. A 20 x 20 um MIM capacitor (about 0.8 pF) on VCARCM keeps it stable with no user capacitor.
 
 The master pfet has 60 kohm (RPB) between its drain and its gate. This drops its Vds to about 0.45 V, near that of the ladder feed, because the mirror error otherwise took VC2 - VC1 to 242 mV at typical.
+
+xschem/generate.py writes bias.sch from its BIAS table, so sizes are changed there and the schematic is regenerated.
 
 ## Power-down
 
@@ -36,12 +38,12 @@ The buffer tail node floats near 0.14 V in power-down. It is the source of the i
 | VC | 1.275 V | 20 fF |
 | VC1, VC2 | 1.127 V, 1.374 V | gate of one W=4 L=6 lvt device each |
 | VCARCM | 0.301 V | 5 pF |
-| VTH | 0.632 V | comparator gate |
+| VTH | 0.754 V | comparator gate |
 | IB_OTRA, IB_ADDER, IB_COMP | 10 uA sunk | pfet diode W=16 L=1 |
 
 ## Results
 
-Taken with `signoff sim signoff/empiq.toml bias --corner CORNER` on the schematic. iq_ua is the VDD current plus the IREF current, and ipd_na is the same sum with PD high. settle_us runs from PD falling to the last tap entering 1 % of its final value. pm_deg is the lower of the buffer's phase margins with 5 pF and with no user capacitor.
+Taken with `signoff sim signoff/empiq.toml bias --corner CORNER` on the schematic. iq_ua is the VDD current plus the IREF current, and ipd_na is the same sum with PD high. settle_us runs from PD falling to the last tap entering 1 % of its final value. pm_deg is the lower of the buffer's phase margins with 5 pF and with no user capacitor. feed_margin_mv and vth_feed_margin_mv are Vds - Vdsat of MPL and MPT, and ceiling_mv is VDD - 0.2 V minus the highest tap (VC2).
 
 | Figure | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
@@ -50,10 +52,13 @@ Taken with `signoff sim signoff/empiq.toml bias --corner CORNER` on the schemati
 | vc_v | 1.275 | 1.339 | 1.366 | 1.195 |
 | vc2_v | 1.374 | 1.444 | 1.478 | 1.284 |
 | vcarcm_v | 0.301 | 0.277 | 0.456 | 0.321 |
-| vth_v | 0.632 | 0.680 | 0.720 | 0.570 |
+| vth_v | 0.754 | 0.811 | 0.860 | 0.680 |
+| vth_vcm_mv (VTH - VCM) | 303.8 | 328.5 | 348.3 | 273.6 |
 | dvc_mv (VC2 - VC1) | 246.6 | 263.5 | 277.8 | 223.4 |
 | vc1_ov_mv (VC1 - VCM - Vt) | 247.7 | 218.2 | 275.8 | 280.3 |
 | feed_margin_mv | 293 | 133 | 76 | 471 |
+| vth_feed_margin_mv | 913 | 766 | 694 | 1075 |
+| ceiling_mv | 226 | 56 | 22 | 416 |
 | iq_ua | 53.9 | 52.8 | 53.4 | 54.8 |
 | ipd_na | 0.33 | 0.015 | 0.46 | 25.2 |
 | ib_*_ua | 9.94 | 9.75 | 9.90 | 10.08 |
