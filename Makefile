@@ -36,3 +36,34 @@ build/rtl/standard_cells.spice: build/rtl/wake_sequencer.spice netlist/empiq.spi
 	awk 'FNR==NR {want[$$1]=1; next} /^\.subckt/ {keep=($$2 in want)} keep {print} /^\.ends/ {keep=0}' \
 	  build/rtl/standard_cells.txt $(SC_HD)/spice/sky130_fd_sc_hd.spice > $@
 	@test $$(grep -c '^\.subckt' $@) -eq $$(wc -l < build/rtl/standard_cells.txt)
+
+# BUILD
+.PHONY: build typ test pytest rtl-test model layout schematics
+build: netlists sequencer
+
+# Schematics written by the generator are rebuilt by hand with this target and committed
+schematics:
+	python3 xschem/generate.py
+
+# Whole circuit at typical, 1 MHz carrier
+typ: build
+	signoff sim signoff/empiq.toml system --corner typical
+
+# TESTS
+test: build pytest rtl-test
+	signoff run signoff/empiq.toml
+
+pytest:
+	python3 -m pytest -q tests
+
+build/rtl/sequencer_short.vvp: rtl/wake_sequencer.sv tests/rtl/sequencer_short_tb.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -o $@ -s sequencer_short_tb $(SC_VERILOG) $^
+
+rtl-test: build/rtl/sequencer_short.vvp
+	vvp -n $< | tee build/rtl/sequencer_short.log
+	@grep -q '^[0-9]* passed, 0 failed' build/rtl/sequencer_short.log
+
+model layout:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2
+	@exit 1

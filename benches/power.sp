@@ -51,8 +51,8 @@ save v(vcm) v(xdut.xdemod.vo) i(vdd) i(viref)
 tran 10n 50u 0 20n
 
 * POWER-DOWN
-meas tran ipd_vdd avg i(vdd) from=10u to={tpd}
-meas tran ipd_ref avg i(viref) from=10u to={tpd}
+meas tran ipd_vdd avg i(vdd) from=10u to=20u
+meas tran ipd_ref avg i(viref) from=10u to=20u
 let ipd_na = (abs(ipd_vdd) + abs(ipd_ref)) * 1e9
 print ipd_na
 

@@ -6,7 +6,7 @@ Empiq system testbench: 1 MHz carrier, electrode on, off and back on
 .include build/rtl/standard_cells.spice
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
 
-.param fcar=1e6 v1on=0.1 v1off=0.4 v2=0.1
+.param fcar=1e6 v1on=0.1 v1off=0.4 v2=0.1 square=0
 .param tpd=2u toff=302u ton=452u
 
 * SUPPLIES
@@ -25,10 +25,14 @@ rpd pd_source pd 100
 vclk clk_source 0 pulse(0 {vdd} 250n 2n 2n 498n 1u)
 rclk clk_source clk 100
 
+* WAVEFORM
+* A sine, or with square=1 a square wave with edges of about 2 % of the period
+bshape shape 0 v = (1-{square}) * sin(2*pi*{fcar}*time) + {square} * min(1, max(-1, sin(2*pi*{fcar}*time)/0.06))
+
 * ELECTRODE
 * The electrode amplifier is referred to VCM without loading it, and steps to
 * 400 mV and back at carrier zero crossings.
-bv1 v1 0 v = ({v1on} + ({v1off}-{v1on}) * (time > {toff}) * (time < {ton})) * sin(2*pi*{fcar}*time)
+bv1 v1 0 v = ({v1on} + ({v1off}-{v1on}) * (time > {toff}) * (time < {ton})) * v(shape)
 ev1p v1p_source vcm_sense v1 0 1
 ev1n v1n_source vcm_sense v1 0 -1
 evcm vcm_sense 0 vcm 0 1
@@ -36,9 +40,8 @@ rv1p v1p_source v1p 100
 rv1n v1n_source v1n 100
 
 * CARRIER
-ecarp carp_source vcarcm carrier 0 1
-ecarn carn_source vcarcm carrier 0 -1
-vcarrier carrier 0 sin(0 {v2} {fcar})
+ecarp carp_source vcarcm shape 0 {v2}
+ecarn carn_source vcarcm shape 0 {-v2}
 rcarp carp_source carp 1k
 rcarn carn_source carn 1k
 
