@@ -1,0 +1,101 @@
+# Empiq
+
+Empiq is a hard macro for a wearable bioimpedance and ECG chip in SKY130 (1.8 V devices, VDD 1.7 to 1.9 V,
+-10 to 70 C). It is a four-quadrant synchronous demodulator: the electrode voltage v1 is multiplied by a carrier
+v2 of up to 1 MHz in a single-OTRA multiplier, the product is low-pass filtered at 5 kHz, and a comparator with
+hysteresis raises an electrode-off flag that a small sequencer masks during wake-up.
+
+```
+ CARP,CARN ──► adder ──GP,GN = VC ± v2──┐
+                                        ▼
+ V1P,V1N ─────────────────────────────► core ──INP,INN──► otra ──VO──► lpf ──DEMOD──► comparator ──FLAG_RAW──► sequencer ──► FLAG
+ (VCM ± v1)                              ▲                  │                            ▲                          ▲
+                                         └─── VC1, VC2 ◄──  │ ◄── feedback M5, M6 ◄── VO   └── VTH                    └── CLK, PD
+ IREF, PD ──► bias ──► VCM, VC, VC1, VC2, VCARCM, VTH, bias currents (every block)
+```
+
+The core's four triode nfet_01v8_lvt feed the OTRA's virtual grounds, which sit at VCM, and the feedback pair
+gated by VC1 and VC2 closes the loop, so that vo = VO - VCM = 4 v1 v2 / (VC2 - VC1). With VC2 - VC1 = 0.25 V
+the full scale is 160 mV at v1 = v2 = 100 mV, and the filtered output is 80 mV for in-phase sines.
+
+## Results
+
+All figures are from `signoff run signoff/empiq.toml` on the schematics (junction areas from the kit's symbols,
+estimated wire loads). No block is drawn yet, so no figure is from an extracted layout. Worst case over the
+corners that each row names (typical, slow_cold, slow_hot, fast_hot).
+
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| bandwidth (bw_mhz) | >= 4 MHz, extracted | 10.4 MHz | slow_hot | met on the schematic |
+| linearity (nonlin_pct) | <= 3 %, extracted | 2.86 % | fast_hot | met on the schematic |
+| offset (vos_mv, 3 sigma of 30) | <= 20 mV | 46.5 mV | typical | missed |
+| headroom (headroom_mv) | >= 50 mV | 62.3 mV | slow_cold | met |
+| stability (pm_deg) | >= 45 deg | 72.6 deg | slow_cold | met |
+| function_typical (demod_mv) | 72 to 88 mV | 79.5 mV | typical | met |
+| function (demod_mv) | 60 to 100 mV | 65.1 to 90.9 mV | slow_hot, fast_hot | met |
+| flag (flag_errors) | 0 | 0 | every corner | met |
+| wakeup (wake_us) | <= 2 us | 0.75 us | slow_cold | met |
+| pd_current (ipd_na) | <= 200 nA | 116 nA | fast_hot | met |
+| active_current (iact_ua) | <= 650 uA | 296 uA | typical | met |
+| hysteresis (hyst_mv) | 15 to 35 mV | 23.5 to 27.4 mV | every corner | met |
+| model_agreement, logic rows | | | | not built yet |
+| bandwidth_stretch | >= 8 MHz at typical | 13.9 MHz | typical | met on the schematic (stretch) |
+| flag_square (project row) | 0 | 0 | fast_hot, square waves | met |
+| otra_rin (project row) | <= 300 ohm | 510 ohm | slow_cold | missed |
+| otra_inner_stability (project row) | >= 45 deg | 67.1 deg | fast_hot | met |
+
+Every row that is not met, and every part of the specification that is not built yet, is listed in
+signoff/pending with its reason. Only a final line of SIGNOFF PASS from `signoff run` is a sign-off. Until the
+pending list is empty the verdict is SIGNOFF OPEN.
+
+## Use
+
+On a fresh machine with the tools below:
+
+| Command | What it does |
+|---|---|
+| `make typ` | builds the netlists and the sequencer, then runs the whole circuit with a 1 MHz carrier at typical and prints demod_mv and flag_errors |
+| `make test` | builds everything, runs the project's tests (pytest, a short RTL run) and `signoff run signoff/empiq.toml` |
+
+`signoff sim signoff/empiq.toml BENCH --corner typical` runs one testbench at one corner while designing.
+`.ci/run` installs the packages, checks for the tools and runs `make test`, then prints signoff/pending.
+
+## Tools
+
+The project needs, on the PATH:
+
+- `signoff`, the project's sign-off command, which runs the testbenches at the corners and holds each figure to
+  the locked limits in signoff/empiq.limits.toml;
+- ngspice 45 with XSPICE d_cosim and the Icarus shim (ivlng), xschem, Yosys with read_slang, Icarus Verilog;
+- the SKY130 kit (sky130A) at $PDK_ROOT, including sky130_fd_sc_hd;
+- Python 3 with numpy and pytest.
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V | |
+| IREF | input | 10 uA into the pin | sunk by a diode-connected nfet, path opened in power-down, so the pin rises to the reference's rail |
+| PD | input | CMOS, high = power-down | asynchronous |
+| CLK | input | CMOS, 1 MHz | sequencer clock, gated inside in power-down |
+| V1P, V1N | input | VCM ± v1, abs(v1) up to 100 mV in range | driven from at most 100 ohm |
+| CARP, CARN | input | VCARCM ± v2, abs(v2) up to 100 mV | 10 kHz to 1 MHz, driven from 1 kohm |
+| VCM | output | 0.45 V | no DC load, at most 5 pF |
+| VCARCM | output | about VC - Vsg | buffered, no DC load, at most 5 pF |
+| DEMOD | output | VCM + filtered vo | no DC load, at most 1 pF |
+| FLAG | output | CMOS | low in power-down and for the mask of 32 clocks |
+
+## Contents
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: otra, core, adder, bias (written by xschem/generate.py from its device tables), lpf and comparator (hand-written) |
+| netlist/ | hand-written SPICE above the leaf cells: demod (all analog blocks), empiq (demod, sequencer and boundary cells), the sequencer's d_cosim wrapper |
+| rtl/ | the wake-up sequencer in SystemVerilog |
+| scripts/ | sequencer synthesis, netlist conversion to SPICE, and the testbench measurements |
+| benches/ | ngspice testbenches |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest cases for the measurements, a short RTL testbench, inputs in tests/cases/ |
+| doc/ | design review table and engineering notes, one for each design failure |
+
+The core has an extra VCM port, the body of its isolated p-well, which the architecture's port list leaves out.
