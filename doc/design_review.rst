@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the requirements, the plan, the locked limits and the
-kit's model files, with hand calculation and no simulation. A second reading of the plan added cases 11 to 13.
+Before design work the plan was checked against the requirements, the locked limits and the kit's model
+files by hand calculation, with no simulation. A second reading of the plan added cases 11 to 13, and the
+design moved on to fix each of them.
 Each row names the failing case, its severity, the fix and the bench or run that covers it. A row whose test
 comes with a later part of the work says so.
 
