@@ -1,13 +1,12 @@
 Multiplier bandwidth at the carrier port, v1 = 100 mV DC
 
 .include netlist/demod.spice
+.include benches/reference.spice
 .param v1=0.1
 
 vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
-iref_master refgate 0 10u
-xref0 refgate refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
-xref1 iref refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
+xreference iref refsup bench_reference
 vpd pd 0 0
 
 * ELECTRODE, 100 MV DC

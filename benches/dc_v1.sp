@@ -1,14 +1,13 @@
 Multiplier DC transfer in v1 on the whole analog path: linearity, triode headroom, bias margins
 
 .include netlist/demod.spice
+.include benches/reference.spice
 .param v2=0.1
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
-iref_master refgate 0 10u
-xref0 refgate refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
-xref1 iref refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
+xreference iref refsup bench_reference
 vpd pd 0 0
 
 * ELECTRODE

@@ -2,13 +2,12 @@ OTRA loop gain with Tian's probe at VO, v1 = v2 = 100 mV DC
 
 * The analog path is built here block by block, as in the demod netlist, with
 * the probe between the OTRA output and the net that feeds M5, M6 and the filter.
+.include benches/reference.spice
 .param v1=0.1 v2=0.1
 
 vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
-iref_master refgate 0 10u
-xref0 refgate refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
-xref1 iref refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
+xreference iref refsup bench_reference
 vpd pd 0 0
 
 * INPUTS

@@ -1,12 +1,11 @@
 Multiplier output offset at v1 = v2 = 0, one mismatch sample a run
 
 .include netlist/demod.spice
+.include benches/reference.spice
 
 vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
-iref_master refgate 0 10u
-xref0 refgate refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
-xref1 iref refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
+xreference iref refsup bench_reference
 vpd pd 0 0
 
 * INPUTS AT THEIR COMMON MODES

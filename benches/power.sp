@@ -4,6 +4,7 @@ Empiq power testbench: power-down, wake-up with DC inputs, active current with t
 .include netlist/empiq.spice
 .include build/rtl/wake_sequencer.spice
 .include build/rtl/standard_cells.spice
+.include benches/reference.spice
 
 .param fcar=1e6 v1=0.1 v2=0.1
 .param tpd=20u tsettled=34u tcarrier=36u
@@ -13,9 +14,7 @@ vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
 
 * REFERENCE
-iref_master refgate 0 10u
-xref0 refgate refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
-xref1 iref_out refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
+xreference iref_out refsup bench_reference
 viref iref_out iref 0
 
 * CONTROL

@@ -4,6 +4,7 @@ Empiq system testbench: 1 MHz carrier, electrode on, off and back on
 .include netlist/empiq.spice
 .include netlist/wake_sequencer_cosim.spice
 .include build/rtl/standard_cells.spice
+.include benches/reference.spice
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
 
 .param fcar=1e6 v1on=0.1 v1off=0.4 v2=0.1 square=0
@@ -14,10 +15,7 @@ vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
 
 * REFERENCE
-* A pfet mirror on its own supply, so the pin rises to that rail when bias opens it.
-iref_master refgate 0 10u
-xref0 refgate refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
-xref1 iref refgate refsup refsup sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
+xreference iref refsup bench_reference
 
 * CONTROL
 vpd pd_source 0 pwl(0 {vdd} {tpd} {vdd} {tpd+2n} 0)
