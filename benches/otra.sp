@@ -1,31 +1,33 @@
 OTRA virtual grounds, inner loop and supply current
 
 * SUPPLY AND REFERENCE
+* The bias block has its own supply, so iq_ua and ipd_na are the otra's alone.
 vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
 vss vss 0 0
 vpd pdsrc 0 pwl(0 0 6u 0 6.002u {vdd})
 rpd pdsrc pd 1k
-iref ibias vss pwl(0 10u 6u 10u 6.002u 0)
+iref_master refgate 0 10u
+xref0 refgate refgate vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
+xref1 iref refgate vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
+
+* BIAS
+xbias iref pd vcmbias vc vc1 vc2 vcarcm vth ibias ib_adder ib_comp vddb vss bias
+cvcm vcmbias 0 5p
+cvcarcm vcarcm 0 5p
+rib_adder vddb ib_adder 20k
+rib_comp vddb ib_comp 20k
 
 * COMMON MODE
 * The OTRA's VCM pin gets its own AC source, while the core load keeps a quiet body, so that
 * the second AC run excites the error amplifiers alone.
-vcmsrc cmref 0 0.45
+ecm cmref 0 vcmbias 0 1
 vcmac cmac cmref dc 0 ac 0
 rcm cmac vcm 30k
 
-* BENCH BIAS
-vbench vbench 0 1.8
-vrep repsrc 0 0.45
-irep vbench vc1rep 4.5u
-xrep vc1rep vc1rep repsrc repsrc sky130_fd_pr__nfet_01v8_lvt W=4 L=6 nf=1
-evc1 vc1src 0 vc1rep 0 1
-vdvc vc2src vc1src 0.25
-rvc1 vc1src vc1 20k
-rvc2 vc2src vc2 20k
-vvc vcsrc 0 1.25
-rgp vcsrc gp 2k
-rgn vcsrc gn 2k
+* CORE DRIVE
+rgp vc gp 2k
+rgn vc gn 2k
 rv1p cmref v1p 100
 rv1n cmref v1n 100
 
@@ -46,7 +48,7 @@ iinp 0 inp dc 0 ac 1
 iinn 0 inn dc 0 ac 0
 
 .control
-save inp inn xdut.gp xdut.gn i(vprp) i(vprn) i(vdd) out
+save inp inn cmref xdut.gp xdut.gn i(vprp) i(vprn) i(vdd) out
 
 * current into INP, then into INN, then AC on the OTRA's VCM pin
 ac dec 40 10k 1g
@@ -102,9 +104,16 @@ tran 2n 10u
 meas tran iq avg i(vdd) from=4u to=6u
 meas tran ipd avg i(vdd) from=9u to=10u
 meas tran voutpd find v(out) at=10u
+meas tran vgp find v(inp) at=5u
+meas tran vgn find v(inn) at=5u
+meas tran vcmpin find v(cmref) at=5u
 let iq_ua = -iq * 1e6
 let ipd_na = -ipd * 1e9
 let vout_pd_mv = voutpd * 1e3
+let vg_err_mv = (vgp - vcmpin) * 1e3
+if abs(vgn - vcmpin) > abs(vgp - vcmpin)
+  let vg_err_mv = (vgn - vcmpin) * 1e3
+end
 
 setplot ac2
 print rin_ohm
@@ -116,5 +125,6 @@ setplot tran
 print iq_ua
 print ipd_na
 print vout_pd_mv
+print vg_err_mv
 .endc
 .end

@@ -73,39 +73,39 @@ OTRA = [
     # BIAS
     fet("MPB", "pfet_01v8", 20, 2, "IBIAS", "IBIAS", "VDD", "VDD", "10 uA reference diode"),
     fet("MPR", "pfet_01v8", 20, 2, "NB", "IBIAS", "VDD", "VDD", "10 uA to nfet diode"),
-    fet("MNB", "nfet_01v8", 4, 2, "NB", "NB", "VSS", "VSS", "nfet reference diode"),
+    fet("MNB", "nfet_01v8", 8, 12, "NB", "NB", "VSS", "VSS", "reference, L of MNSP"),
 
     # ERROR AMPLIFIERS
-    fet("MNAR", "nfet_01v8_lvt", 16, 2, "AR", "VCM", "SR", "VSS", "replica of MNAP, MNAN"),
+    fet("MNAR", "nfet_01v8_lvt", 60, 3, "AR", "VCM", "SR", "VSS", "replica of MNAP, MNAN"),
     fet("MNER", "nfet_01v8", 10, 0.15, "SR", "PDB", "VSS", "VSS", "enable, copied in each amp"),
-    fet("MPLR", "pfet_01v8_lvt", 4, 2, "AR", "AR", "VDD", "VDD", "load reference diode"),
-    fet("MNAP", "nfet_01v8_lvt", 16, 2, "GP", "INP", "SP", "VSS", "senses INP against VCM"),
+    fet("MPLR", "pfet_01v8_lvt", 32, 8, "AR", "AR", "VDD", "VDD", "AR near GP"),
+    fet("MNAP", "nfet_01v8_lvt", 60, 3, "GP", "INP", "SP", "VSS", "sigma Vt 0.4 mV"),
     fet("MNEP", "nfet_01v8", 10, 0.15, "SP", "PDB", "VSS", "VSS", "matches MNER"),
-    fet("MPLP", "pfet_01v8_lvt", 4, 2, "GP", "AR", "VDD", "VDD", "load, copy of MPLR"),
-    fet("MNAN", "nfet_01v8_lvt", 16, 2, "GN", "INN", "SN", "VSS", "senses INN against VCM"),
+    fet("MPLP", "pfet_01v8_lvt", 32, 8, "GP", "AR", "VDD", "VDD", "load, copy of MPLR"),
+    fet("MNAN", "nfet_01v8_lvt", 60, 3, "GN", "INN", "SN", "VSS", "same as MNAP"),
     fet("MNEN", "nfet_01v8", 10, 0.15, "SN", "PDB", "VSS", "VSS", "matches MNER"),
-    fet("MPLN", "pfet_01v8_lvt", 4, 2, "GN", "AR", "VDD", "VDD", "load, copy of MPLR"),
-    ("CGP", "cap_mim_m3_1", (11, 11), {"c0": "GP", "c1": "VSS"}, "inner loop UGF 30 MHz"),
-    ("CGN", "cap_mim_m3_1", (11, 11), {"c0": "GN", "c1": "VSS"}, "inner loop UGF 30 MHz"),
+    fet("MPLN", "pfet_01v8_lvt", 32, 8, "GN", "AR", "VDD", "VDD", "load, copy of MPLR"),
+    ("CGP", "cap_mim_m3_1", (18, 18), {"c0": "GP", "c1": "VSS"}, "inner loop UGF 19 MHz"),
+    ("CGN", "cap_mim_m3_1", (18, 18), {"c0": "GN", "c1": "VSS"}, "inner loop UGF 19 MHz"),
 
     # VIRTUAL GROUNDS
     fet("MNCP", "nfet_01v8_lvt", 20, 0.5, "DP", "GP", "INP", "INP", "own p-well, no body effect"),
     fet("MNCN", "nfet_01v8_lvt", 20, 0.5, "Z", "GN", "INN", "INN", "own p-well, no body effect"),
-    fet("MNSP", "nfet_01v8", 8, 2, "INP", "NB", "VSS", "VSS", "20 uA standing current"),
-    fet("MNSN", "nfet_01v8", 8, 2, "INN", "NB", "VSS", "VSS", "20 uA standing current"),
+    fet("MNSP", "nfet_01v8", 16, 12, "INP", "NB", "VSS", "VSS", "20 uA, low gm/Id"),
+    fet("MNSN", "nfet_01v8", 16, 12, "INN", "NB", "VSS", "VSS", "20 uA, low gm/Id"),
 
     # INP MIRROR
-    fet("MPMP1", "pfet_01v8_lvt", 8, 1, "DP", "DP", "VDD", "VDD", "extra mirror, INP side"),
-    fet("MPMP2", "pfet_01v8_lvt", 8, 1, "Z", "DP", "VDD", "VDD", "extra mirror, INP side"),
+    fet("MPMP1", "pfet_01v8_lvt", 14, 3.5, "DP", "DP", "VDD", "VDD", "area against mirror pole"),
+    fet("MPMP2", "pfet_01v8_lvt", 14, 3.5, "Z", "DP", "VDD", "VDD", "area against mirror pole"),
 
     # OUTPUT STAGE
-    fet("MPO", "pfet_01v8_lvt", 40, 1, "OUT", "Z", "VDD", "VDD", "100 uA, MPMP density"),
-    fet("MNO", "nfet_01v8", 40, 2, "OUT", "NB", "VSS", "VSS", "100 uA sink"),
+    fet("MPO", "pfet_01v8_lvt", 40, 2, "OUT", "Z", "VDD", "VDD", "110 uA, Z level with DP"),
+    fet("MNO", "nfet_01v8", 60, 8, "OUT", "NB", "VSS", "VSS", "110 uA sink"),
     ("RZ", "res_high_po", (1, 6), {"P": "Z", "M": "ZC", "B": "VSS"}, "nulling resistor"),
     ("CC", "cap_mim_m3_1", (15, 15), {"c0": "ZC", "c1": "OUT"}, "Miller, sets loop UGF"),
 
     # POWER DOWN
-    fet("MPI", "pfet_01v8", 1, 0.15, "PDB", "PD", "VDD", "VDD"),
+    fet("MPI", "pfet_01v8", 1, 1, "PDB", "PD", "VDD", "VDD", "long for low leakage"),
     fet("MNI", "nfet_01v8", 0.5, 0.15, "PDB", "PD", "VSS", "VSS"),
     fet("MPSB", "pfet_01v8", 1, 0.15, "IBIAS", "PDB", "VDD", "VDD"),
     fet("MPSD", "pfet_01v8", 1, 0.15, "DP", "PDB", "VDD", "VDD"),

@@ -24,13 +24,13 @@ C {lab_pin.sym} 240 0 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 280 -30 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=VDD}
 T {10 uA to nfet diode} 300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MNB W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MNB W=8 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=NB}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=NB}
 C {lab_pin.sym} 540 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=VSS}
-T {nfet reference diode} 560 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 0 0 0 {name=MNAR W=16 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {reference, L of MNSP} 560 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 0 0 0 {name=MNAR W=60 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=AR}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=VCM}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=SR}
@@ -42,56 +42,56 @@ C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=PDB}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=VSS}
 T {enable, copied in each amp} 1080 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MPLR W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MPLR W=32 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 1 {name=l21 lab=AR}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=AR}
 C {lab_pin.sym} 1320 -30 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=VDD}
-T {load reference diode} 1340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNAP W=16 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {AR near GP} 1340 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNAP W=60 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=GP}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=INP}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=SP}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=VSS}
-T {senses INP against VCM} 40 240 0 0 0.2 0.2 {}
+T {sigma Vt 0.4 mV} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 200 0 0 {name=MNEP W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 170 0 1 {name=l29 lab=SP}
 C {lab_pin.sym} 240 200 0 0 {name=l30 lab=PDB}
 C {lab_pin.sym} 280 230 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 280 200 0 1 {name=l32 lab=VSS}
 T {matches MNER} 300 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 200 0 0 {name=MPLP W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 200 0 0 {name=MPLP W=32 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 230 0 1 {name=l33 lab=GP}
 C {lab_pin.sym} 500 200 0 0 {name=l34 lab=AR}
 C {lab_pin.sym} 540 170 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 540 200 0 1 {name=l36 lab=VDD}
 T {load, copy of MPLR} 560 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 200 0 0 {name=MNAN W=16 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 200 0 0 {name=MNAN W=60 L=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 170 0 1 {name=l37 lab=GN}
 C {lab_pin.sym} 760 200 0 0 {name=l38 lab=INN}
 C {lab_pin.sym} 800 230 0 1 {name=l39 lab=SN}
 C {lab_pin.sym} 800 200 0 1 {name=l40 lab=VSS}
-T {senses INN against VCM} 820 240 0 0 0.2 0.2 {}
+T {same as MNAP} 820 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MNEN W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l41 lab=SN}
 C {lab_pin.sym} 1020 200 0 0 {name=l42 lab=PDB}
 C {lab_pin.sym} 1060 230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1060 200 0 1 {name=l44 lab=VSS}
 T {matches MNER} 1080 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 200 0 0 {name=MPLN W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 200 0 0 {name=MPLN W=32 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 1 {name=l45 lab=GN}
 C {lab_pin.sym} 1280 200 0 0 {name=l46 lab=AR}
 C {lab_pin.sym} 1320 170 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1320 200 0 1 {name=l48 lab=VDD}
 T {load, copy of MPLR} 1340 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CGP W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CGP W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l49 lab=GP}
 C {lab_pin.sym} 0 430 0 0 {name=l50 lab=VSS}
-T {inner loop UGF 30 MHz} 40 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 400 0 0 {name=CGN W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {inner loop UGF 19 MHz} 40 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 400 0 0 {name=CGN W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 260 370 0 0 {name=l51 lab=GN}
 C {lab_pin.sym} 260 430 0 0 {name=l52 lab=VSS}
-T {inner loop UGF 30 MHz} 300 440 0 0 0.2 0.2 {}
+T {inner loop UGF 19 MHz} 300 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 400 0 0 {name=MNCP W=20 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 370 0 1 {name=l53 lab=DP}
 C {lab_pin.sym} 500 400 0 0 {name=l54 lab=GP}
@@ -104,42 +104,42 @@ C {lab_pin.sym} 760 400 0 0 {name=l58 lab=GN}
 C {lab_pin.sym} 800 430 0 1 {name=l59 lab=INN}
 C {lab_pin.sym} 800 400 0 1 {name=l60 lab=INN}
 T {own p-well, no body effect} 820 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=MNSP W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=MNSP W=16 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 1 {name=l61 lab=INP}
 C {lab_pin.sym} 1020 400 0 0 {name=l62 lab=NB}
 C {lab_pin.sym} 1060 430 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1060 400 0 1 {name=l64 lab=VSS}
-T {20 uA standing current} 1080 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MNSN W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {20 uA, low gm/Id} 1080 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MNSN W=16 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 370 0 1 {name=l65 lab=INN}
 C {lab_pin.sym} 1280 400 0 0 {name=l66 lab=NB}
 C {lab_pin.sym} 1320 430 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1320 400 0 1 {name=l68 lab=VSS}
-T {20 uA standing current} 1340 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MPMP1 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {20 uA, low gm/Id} 1340 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MPMP1 W=14 L=3.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l69 lab=DP}
 C {lab_pin.sym} -20 600 0 0 {name=l70 lab=DP}
 C {lab_pin.sym} 20 570 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 20 600 0 1 {name=l72 lab=VDD}
-T {extra mirror, INP side} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 600 0 0 {name=MPMP2 W=8 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {area against mirror pole} 40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 600 0 0 {name=MPMP2 W=14 L=3.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 630 0 1 {name=l73 lab=Z}
 C {lab_pin.sym} 240 600 0 0 {name=l74 lab=DP}
 C {lab_pin.sym} 280 570 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 280 600 0 1 {name=l76 lab=VDD}
-T {extra mirror, INP side} 300 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 600 0 0 {name=MPO W=40 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {area against mirror pole} 300 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 600 0 0 {name=MPO W=40 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 630 0 1 {name=l77 lab=OUT}
 C {lab_pin.sym} 500 600 0 0 {name=l78 lab=Z}
 C {lab_pin.sym} 540 570 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 540 600 0 1 {name=l80 lab=VDD}
-T {100 uA, MPMP density} 560 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=MNO W=40 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {110 uA, Z level with DP} 560 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=MNO W=60 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 1 {name=l81 lab=OUT}
 C {lab_pin.sym} 760 600 0 0 {name=l82 lab=NB}
 C {lab_pin.sym} 800 630 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 800 600 0 1 {name=l84 lab=VSS}
-T {100 uA sink} 820 640 0 0 0.2 0.2 {}
+T {110 uA sink} 820 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 600 0 0 {name=RZ W=1 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 570 0 0 {name=l85 lab=Z}
 C {lab_pin.sym} 1040 630 0 0 {name=l86 lab=ZC}
@@ -149,11 +149,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 600 0 0 {name=CC W=15 L=15 MF=1 model=cap
 C {lab_pin.sym} 1300 570 0 0 {name=l88 lab=ZC}
 C {lab_pin.sym} 1300 630 0 0 {name=l89 lab=OUT}
 T {Miller, sets loop UGF} 1340 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPI W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPI W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l90 lab=PDB}
 C {lab_pin.sym} -20 800 0 0 {name=l91 lab=PD}
 C {lab_pin.sym} 20 770 0 1 {name=l92 lab=VDD}
 C {lab_pin.sym} 20 800 0 1 {name=l93 lab=VDD}
+T {long for low leakage} 40 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 800 0 0 {name=MNI W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 770 0 1 {name=l94 lab=PDB}
 C {lab_pin.sym} 240 800 0 0 {name=l95 lab=PD}

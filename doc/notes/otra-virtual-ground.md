@@ -10,7 +10,7 @@ The pair output (GP) has to sit one Vgs of MNCP above VCM, near 1.0 V, while the
 
 Each error amplifier is now a single nfet_01v8_lvt (MNAP, MNAN) with its gate on the input, loaded by a pfet copy of a replica branch. The replica (MNAR with its gate at VCM into the diode MPLR) sets the load current, so each input is servoed to the voltage at which MNAP carries the replica current, which is VCM. Every branch has an identical enable device in its source, so the power-down switch adds no offset. The virtual grounds at typical now sit 2.5 mV from VCM.
 
-## Open points
+## Later changes
 
-- The amplifier current follows the lvt threshold against VCM. With the bench holding VCM at 0.45 V, the current falls at slow_cold and the input resistance reaches 510 ohm (inner loop UGF 5.8 MHz). The bias block puts VCM at 0.50 V there, which will help, but this has not been simulated.
-- The 2.5 mV systematic error comes from the drain voltage difference between MNAR (about 1.2 V) and MNAP (about 1.0 V). A longer MNAR/MNAP or a matched drain for MNAR would remove it.
+- benches/otra.sp now takes VCM from the bias block, which puts it at 0.48 V at slow_cold. With the amplifier devices at 60/3 the input resistance there is 234 ohm.
+- The drain voltage difference between MNAR and MNAP was reduced by sizing the loads (32/8), so AR sits near GP. The systematic error is 0.4 mV at typical and at most 2.3 mV over the corners (otra-load-slow-hot.md).
