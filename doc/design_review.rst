@@ -105,4 +105,4 @@ comes with a later part of the work says so.
      - medium
      - Both pins allow up to 5 pF, which every macro bench fits. power also prints wake_vo_us, the settling of
        VO itself.
-     - power (row wakeup at slow_cold), bias prints settle_us with 5 pF on both pins.
+     - power (rows wakeup and wakeup_vo at slow_cold), bias prints settle_us with 5 pF on both pins.
