@@ -96,11 +96,13 @@ OTRA = [
     fet("MNSN", "nfet_01v8", 16, 12, "INN", "NB", "VSS", "VSS", "20 uA, low gm/Id"),
 
     # INP MIRROR
-    fet("MPMP1", "pfet_01v8_lvt", 14, 3.5, "DP", "DP", "VDD", "VDD", "area against mirror pole"),
-    fet("MPMP2", "pfet_01v8_lvt", 14, 3.5, "Z", "DP", "VDD", "VDD", "area against mirror pole"),
+    fet("MPMP1", "pfet_01v8_lvt", 50, 1.2, "DP", "DP", "SP1", "SP1", "own n-well, gm/Id 12"),
+    fet("MPMP2", "pfet_01v8_lvt", 50, 1.2, "Z", "DP", "SP2", "SP2", "own n-well, gm/Id 12"),
+    ("RMP1", "res_high_po", (2, 50), {"P": "VDD", "M": "SP1", "B": "VSS"}, "degeneration, gm R 2"),
+    ("RMP2", "res_high_po", (2, 50), {"P": "VDD", "M": "SP2", "B": "VSS"}, "degeneration, gm R 2"),
 
     # OUTPUT STAGE
-    fet("MPO", "pfet_01v8_lvt", 40, 2, "OUT", "Z", "VDD", "VDD", "110 uA, Z level with DP"),
+    fet("MPO", "pfet_01v8_lvt", 64, 2, "OUT", "Z", "VDD", "VDD", "110 uA, Z near DP"),
     fet("MNO", "nfet_01v8", 60, 8, "OUT", "NB", "VSS", "VSS", "110 uA sink"),
     ("RZ", "res_high_po", (1, 6), {"P": "Z", "M": "ZC", "B": "VSS"}, "nulling resistor"),
     ("CC", "cap_mim_m3_1", (15, 15), {"c0": "ZC", "c1": "OUT"}, "Miller, sets loop UGF"),
@@ -127,6 +129,8 @@ OTRA = [
     wire("CW7", "INP", "10f"),
     wire("CW8", "INN", "10f"),
     wire("CW9", "OUT", "10f"),
+    wire("CW10", "SP1"),
+    wire("CW11", "SP2"),
 ]
 
 # CORE

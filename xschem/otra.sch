@@ -116,124 +116,142 @@ C {lab_pin.sym} 1280 400 0 0 {name=l66 lab=NB}
 C {lab_pin.sym} 1320 430 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1320 400 0 1 {name=l68 lab=VSS}
 T {20 uA, low gm/Id} 1340 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MPMP1 W=14 L=3.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MPMP1 W=50 L=1.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l69 lab=DP}
 C {lab_pin.sym} -20 600 0 0 {name=l70 lab=DP}
-C {lab_pin.sym} 20 570 0 1 {name=l71 lab=VDD}
-C {lab_pin.sym} 20 600 0 1 {name=l72 lab=VDD}
-T {area against mirror pole} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 600 0 0 {name=MPMP2 W=14 L=3.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l71 lab=SP1}
+C {lab_pin.sym} 20 600 0 1 {name=l72 lab=SP1}
+T {own n-well, gm/Id 12} 40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 600 0 0 {name=MPMP2 W=50 L=1.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 630 0 1 {name=l73 lab=Z}
 C {lab_pin.sym} 240 600 0 0 {name=l74 lab=DP}
-C {lab_pin.sym} 280 570 0 1 {name=l75 lab=VDD}
-C {lab_pin.sym} 280 600 0 1 {name=l76 lab=VDD}
-T {area against mirror pole} 300 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 600 0 0 {name=MPO W=40 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 630 0 1 {name=l77 lab=OUT}
-C {lab_pin.sym} 500 600 0 0 {name=l78 lab=Z}
-C {lab_pin.sym} 540 570 0 1 {name=l79 lab=VDD}
-C {lab_pin.sym} 540 600 0 1 {name=l80 lab=VDD}
-T {110 uA, Z level with DP} 560 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 600 0 0 {name=MNO W=60 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 570 0 1 {name=l81 lab=OUT}
-C {lab_pin.sym} 760 600 0 0 {name=l82 lab=NB}
-C {lab_pin.sym} 800 630 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 800 600 0 1 {name=l84 lab=VSS}
-T {110 uA sink} 820 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 600 0 0 {name=RZ W=1 L=6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 570 0 0 {name=l85 lab=Z}
-C {lab_pin.sym} 1040 630 0 0 {name=l86 lab=ZC}
-C {lab_pin.sym} 1020 600 0 0 {name=l87 lab=VSS}
-T {nulling resistor} 1080 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 600 0 0 {name=CC W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1300 570 0 0 {name=l88 lab=ZC}
-C {lab_pin.sym} 1300 630 0 0 {name=l89 lab=OUT}
-T {Miller, sets loop UGF} 1340 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPI W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 830 0 1 {name=l90 lab=PDB}
-C {lab_pin.sym} -20 800 0 0 {name=l91 lab=PD}
-C {lab_pin.sym} 20 770 0 1 {name=l92 lab=VDD}
-C {lab_pin.sym} 20 800 0 1 {name=l93 lab=VDD}
-T {long for low leakage} 40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 800 0 0 {name=MNI W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 770 0 1 {name=l94 lab=PDB}
-C {lab_pin.sym} 240 800 0 0 {name=l95 lab=PD}
-C {lab_pin.sym} 280 830 0 1 {name=l96 lab=VSS}
-C {lab_pin.sym} 280 800 0 1 {name=l97 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 520 800 0 0 {name=MPSB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 830 0 1 {name=l98 lab=IBIAS}
-C {lab_pin.sym} 500 800 0 0 {name=l99 lab=PDB}
-C {lab_pin.sym} 540 770 0 1 {name=l100 lab=VDD}
-C {lab_pin.sym} 540 800 0 1 {name=l101 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 780 800 0 0 {name=MPSD W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 830 0 1 {name=l102 lab=DP}
-C {lab_pin.sym} 760 800 0 0 {name=l103 lab=PDB}
-C {lab_pin.sym} 800 770 0 1 {name=l104 lab=VDD}
-C {lab_pin.sym} 800 800 0 1 {name=l105 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 800 0 0 {name=MPSZ W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 830 0 1 {name=l106 lab=Z}
-C {lab_pin.sym} 1020 800 0 0 {name=l107 lab=PDB}
-C {lab_pin.sym} 1060 770 0 1 {name=l108 lab=VDD}
-C {lab_pin.sym} 1060 800 0 1 {name=l109 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=MNSB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 770 0 1 {name=l110 lab=NB}
-C {lab_pin.sym} 1280 800 0 0 {name=l111 lab=PD}
-C {lab_pin.sym} 1320 830 0 1 {name=l112 lab=VSS}
-C {lab_pin.sym} 1320 800 0 1 {name=l113 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPSR W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 1 {name=l114 lab=AR}
-C {lab_pin.sym} -20 1000 0 0 {name=l115 lab=PDB}
-C {lab_pin.sym} 20 970 0 1 {name=l116 lab=VDD}
-C {lab_pin.sym} 20 1000 0 1 {name=l117 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1000 0 0 {name=MNSGP W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 970 0 1 {name=l118 lab=GP}
-C {lab_pin.sym} 240 1000 0 0 {name=l119 lab=PD}
-C {lab_pin.sym} 280 1030 0 1 {name=l120 lab=VSS}
-C {lab_pin.sym} 280 1000 0 1 {name=l121 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1000 0 0 {name=MNSGN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 970 0 1 {name=l122 lab=GN}
-C {lab_pin.sym} 500 1000 0 0 {name=l123 lab=PD}
-C {lab_pin.sym} 540 1030 0 1 {name=l124 lab=VSS}
-C {lab_pin.sym} 540 1000 0 1 {name=l125 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1000 0 0 {name=MNSO W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 970 0 1 {name=l126 lab=OUT}
-C {lab_pin.sym} 760 1000 0 0 {name=l127 lab=PD}
-C {lab_pin.sym} 800 1030 0 1 {name=l128 lab=VSS}
-C {lab_pin.sym} 800 1000 0 1 {name=l129 lab=VSS}
-T {OUT to VSS in power-down} 820 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1040 1000 0 0 {name=CW1 value=5f m=1}
-C {lab_pin.sym} 1040 970 0 0 {name=l130 lab=DP}
-C {lab_pin.sym} 1040 1030 0 0 {name=l131 lab=VSS}
-T {wire} 1080 1040 0 0 0.2 0.2 {}
-C {capa.sym} 1300 1000 0 0 {name=CW2 value=5f m=1}
-C {lab_pin.sym} 1300 970 0 0 {name=l132 lab=Z}
-C {lab_pin.sym} 1300 1030 0 0 {name=l133 lab=VSS}
-T {wire} 1340 1040 0 0 0.2 0.2 {}
-C {capa.sym} 0 1200 0 0 {name=CW3 value=5f m=1}
-C {lab_pin.sym} 0 1170 0 0 {name=l134 lab=GP}
-C {lab_pin.sym} 0 1230 0 0 {name=l135 lab=VSS}
+C {lab_pin.sym} 280 570 0 1 {name=l75 lab=SP2}
+C {lab_pin.sym} 280 600 0 1 {name=l76 lab=SP2}
+T {own n-well, gm/Id 12} 300 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 600 0 0 {name=RMP1 W=2 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 570 0 0 {name=l77 lab=VDD}
+C {lab_pin.sym} 520 630 0 0 {name=l78 lab=SP1}
+C {lab_pin.sym} 500 600 0 0 {name=l79 lab=VSS}
+T {degeneration, gm R 2} 560 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 780 600 0 0 {name=RMP2 W=2 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 780 570 0 0 {name=l80 lab=VDD}
+C {lab_pin.sym} 780 630 0 0 {name=l81 lab=SP2}
+C {lab_pin.sym} 760 600 0 0 {name=l82 lab=VSS}
+T {degeneration, gm R 2} 820 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 600 0 0 {name=MPO W=64 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 630 0 1 {name=l83 lab=OUT}
+C {lab_pin.sym} 1020 600 0 0 {name=l84 lab=Z}
+C {lab_pin.sym} 1060 570 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 1060 600 0 1 {name=l86 lab=VDD}
+T {110 uA, Z near DP} 1080 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=MNO W=60 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 570 0 1 {name=l87 lab=OUT}
+C {lab_pin.sym} 1280 600 0 0 {name=l88 lab=NB}
+C {lab_pin.sym} 1320 630 0 1 {name=l89 lab=VSS}
+C {lab_pin.sym} 1320 600 0 1 {name=l90 lab=VSS}
+T {110 uA sink} 1340 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RZ W=1 L=6 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 770 0 0 {name=l91 lab=Z}
+C {lab_pin.sym} 0 830 0 0 {name=l92 lab=ZC}
+C {lab_pin.sym} -20 800 0 0 {name=l93 lab=VSS}
+T {nulling resistor} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 800 0 0 {name=CC W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 260 770 0 0 {name=l94 lab=ZC}
+C {lab_pin.sym} 260 830 0 0 {name=l95 lab=OUT}
+T {Miller, sets loop UGF} 300 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 800 0 0 {name=MPI W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 830 0 1 {name=l96 lab=PDB}
+C {lab_pin.sym} 500 800 0 0 {name=l97 lab=PD}
+C {lab_pin.sym} 540 770 0 1 {name=l98 lab=VDD}
+C {lab_pin.sym} 540 800 0 1 {name=l99 lab=VDD}
+T {long for low leakage} 560 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 800 0 0 {name=MNI W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 770 0 1 {name=l100 lab=PDB}
+C {lab_pin.sym} 760 800 0 0 {name=l101 lab=PD}
+C {lab_pin.sym} 800 830 0 1 {name=l102 lab=VSS}
+C {lab_pin.sym} 800 800 0 1 {name=l103 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 800 0 0 {name=MPSB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 830 0 1 {name=l104 lab=IBIAS}
+C {lab_pin.sym} 1020 800 0 0 {name=l105 lab=PDB}
+C {lab_pin.sym} 1060 770 0 1 {name=l106 lab=VDD}
+C {lab_pin.sym} 1060 800 0 1 {name=l107 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 800 0 0 {name=MPSD W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 830 0 1 {name=l108 lab=DP}
+C {lab_pin.sym} 1280 800 0 0 {name=l109 lab=PDB}
+C {lab_pin.sym} 1320 770 0 1 {name=l110 lab=VDD}
+C {lab_pin.sym} 1320 800 0 1 {name=l111 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPSZ W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 1 {name=l112 lab=Z}
+C {lab_pin.sym} -20 1000 0 0 {name=l113 lab=PDB}
+C {lab_pin.sym} 20 970 0 1 {name=l114 lab=VDD}
+C {lab_pin.sym} 20 1000 0 1 {name=l115 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1000 0 0 {name=MNSB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 970 0 1 {name=l116 lab=NB}
+C {lab_pin.sym} 240 1000 0 0 {name=l117 lab=PD}
+C {lab_pin.sym} 280 1030 0 1 {name=l118 lab=VSS}
+C {lab_pin.sym} 280 1000 0 1 {name=l119 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1000 0 0 {name=MPSR W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1030 0 1 {name=l120 lab=AR}
+C {lab_pin.sym} 500 1000 0 0 {name=l121 lab=PDB}
+C {lab_pin.sym} 540 970 0 1 {name=l122 lab=VDD}
+C {lab_pin.sym} 540 1000 0 1 {name=l123 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1000 0 0 {name=MNSGP W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 970 0 1 {name=l124 lab=GP}
+C {lab_pin.sym} 760 1000 0 0 {name=l125 lab=PD}
+C {lab_pin.sym} 800 1030 0 1 {name=l126 lab=VSS}
+C {lab_pin.sym} 800 1000 0 1 {name=l127 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1000 0 0 {name=MNSGN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 970 0 1 {name=l128 lab=GN}
+C {lab_pin.sym} 1020 1000 0 0 {name=l129 lab=PD}
+C {lab_pin.sym} 1060 1030 0 1 {name=l130 lab=VSS}
+C {lab_pin.sym} 1060 1000 0 1 {name=l131 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1000 0 0 {name=MNSO W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 970 0 1 {name=l132 lab=OUT}
+C {lab_pin.sym} 1280 1000 0 0 {name=l133 lab=PD}
+C {lab_pin.sym} 1320 1030 0 1 {name=l134 lab=VSS}
+C {lab_pin.sym} 1320 1000 0 1 {name=l135 lab=VSS}
+T {OUT to VSS in power-down} 1340 1040 0 0 0.2 0.2 {}
+C {capa.sym} 0 1200 0 0 {name=CW1 value=5f m=1}
+C {lab_pin.sym} 0 1170 0 0 {name=l136 lab=DP}
+C {lab_pin.sym} 0 1230 0 0 {name=l137 lab=VSS}
 T {wire} 40 1240 0 0 0.2 0.2 {}
-C {capa.sym} 260 1200 0 0 {name=CW4 value=5f m=1}
-C {lab_pin.sym} 260 1170 0 0 {name=l136 lab=GN}
-C {lab_pin.sym} 260 1230 0 0 {name=l137 lab=VSS}
+C {capa.sym} 260 1200 0 0 {name=CW2 value=5f m=1}
+C {lab_pin.sym} 260 1170 0 0 {name=l138 lab=Z}
+C {lab_pin.sym} 260 1230 0 0 {name=l139 lab=VSS}
 T {wire} 300 1240 0 0 0.2 0.2 {}
-C {capa.sym} 520 1200 0 0 {name=CW5 value=10f m=1}
-C {lab_pin.sym} 520 1170 0 0 {name=l138 lab=NB}
-C {lab_pin.sym} 520 1230 0 0 {name=l139 lab=VSS}
+C {capa.sym} 520 1200 0 0 {name=CW3 value=5f m=1}
+C {lab_pin.sym} 520 1170 0 0 {name=l140 lab=GP}
+C {lab_pin.sym} 520 1230 0 0 {name=l141 lab=VSS}
 T {wire} 560 1240 0 0 0.2 0.2 {}
-C {capa.sym} 780 1200 0 0 {name=CW6 value=10f m=1}
-C {lab_pin.sym} 780 1170 0 0 {name=l140 lab=IBIAS}
-C {lab_pin.sym} 780 1230 0 0 {name=l141 lab=VSS}
+C {capa.sym} 780 1200 0 0 {name=CW4 value=5f m=1}
+C {lab_pin.sym} 780 1170 0 0 {name=l142 lab=GN}
+C {lab_pin.sym} 780 1230 0 0 {name=l143 lab=VSS}
 T {wire} 820 1240 0 0 0.2 0.2 {}
-C {capa.sym} 1040 1200 0 0 {name=CW7 value=10f m=1}
-C {lab_pin.sym} 1040 1170 0 0 {name=l142 lab=INP}
-C {lab_pin.sym} 1040 1230 0 0 {name=l143 lab=VSS}
+C {capa.sym} 1040 1200 0 0 {name=CW5 value=10f m=1}
+C {lab_pin.sym} 1040 1170 0 0 {name=l144 lab=NB}
+C {lab_pin.sym} 1040 1230 0 0 {name=l145 lab=VSS}
 T {wire} 1080 1240 0 0 0.2 0.2 {}
-C {capa.sym} 1300 1200 0 0 {name=CW8 value=10f m=1}
-C {lab_pin.sym} 1300 1170 0 0 {name=l144 lab=INN}
-C {lab_pin.sym} 1300 1230 0 0 {name=l145 lab=VSS}
+C {capa.sym} 1300 1200 0 0 {name=CW6 value=10f m=1}
+C {lab_pin.sym} 1300 1170 0 0 {name=l146 lab=IBIAS}
+C {lab_pin.sym} 1300 1230 0 0 {name=l147 lab=VSS}
 T {wire} 1340 1240 0 0 0.2 0.2 {}
-C {capa.sym} 0 1400 0 0 {name=CW9 value=10f m=1}
-C {lab_pin.sym} 0 1370 0 0 {name=l146 lab=OUT}
-C {lab_pin.sym} 0 1430 0 0 {name=l147 lab=VSS}
+C {capa.sym} 0 1400 0 0 {name=CW7 value=10f m=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l148 lab=INP}
+C {lab_pin.sym} 0 1430 0 0 {name=l149 lab=VSS}
 T {wire} 40 1440 0 0 0.2 0.2 {}
+C {capa.sym} 260 1400 0 0 {name=CW8 value=10f m=1}
+C {lab_pin.sym} 260 1370 0 0 {name=l150 lab=INN}
+C {lab_pin.sym} 260 1430 0 0 {name=l151 lab=VSS}
+T {wire} 300 1440 0 0 0.2 0.2 {}
+C {capa.sym} 520 1400 0 0 {name=CW9 value=10f m=1}
+C {lab_pin.sym} 520 1370 0 0 {name=l152 lab=OUT}
+C {lab_pin.sym} 520 1430 0 0 {name=l153 lab=VSS}
+T {wire} 560 1440 0 0 0.2 0.2 {}
+C {capa.sym} 780 1400 0 0 {name=CW10 value=5f m=1}
+C {lab_pin.sym} 780 1370 0 0 {name=l154 lab=SP1}
+C {lab_pin.sym} 780 1430 0 0 {name=l155 lab=VSS}
+T {wire} 820 1440 0 0 0.2 0.2 {}
+C {capa.sym} 1040 1400 0 0 {name=CW11 value=5f m=1}
+C {lab_pin.sym} 1040 1370 0 0 {name=l156 lab=SP2}
+C {lab_pin.sym} 1040 1430 0 0 {name=l157 lab=VSS}
+T {wire} 1080 1440 0 0 0.2 0.2 {}

@@ -4,7 +4,9 @@
 
 The otra is a current differencing input stage followed by a Miller-compensated common-source output. Each input is the source of a common-gate nfet_01v8_lvt (MNCP, MNCN) that carries the 20 uA standing current of an nfet sink (MNSP, MNSN). A local amplifier holds each input at VCM by driving that common-gate device, so the input resistance is the common-gate 1/gm divided by the local loop gain.
 
-The INP current reaches the high-impedance node Z through one pfet mirror (MPMP1, MPMP2), and the INN current reaches Z directly through MNCN. Z therefore carries the difference INP - INN, with the extra mirror on the INP side as required. The pfet_01v8_lvt output device MPO drives OUT against the sink MNO, with CC and RZ from Z to OUT. MPO is sized so that Z sits within 10 mV of DP at typical, which keeps the drain voltages of MPMP1 and MPMP2 equal and the systematic offset small.
+The INP current reaches the high-impedance node Z through one pfet mirror (MPMP1, MPMP2), and the INN current reaches Z directly through MNCN. Z therefore carries the difference INP - INN, with the extra mirror on the INP side as required. Each mirror device has a res_high_po resistor (RMP1, RMP2) from VDD to its source and its own n-well tied to that source. The degeneration (gm R about 2) sets the current matching, so the devices can be wide and fairly short. Each has 0.21 pF of gate capacitance against a gm of 250 uS, which puts the mirror pole far above the loop crossover.
+
+The pfet_01v8_lvt output device MPO drives OUT against the sink MNO, with CC and RZ from Z to OUT. MPO is sized so that Z sits about 60 mV below DP at typical. The degeneration raises the output resistance of MPMP2, so this gap costs only 1.5 mV of systematic offset at vo.
 
 In power-down (PD high) a local inverter makes PDB. IBIAS, DP, Z and the replica diode are pulled to VDD, the nfet reference and both error amplifier outputs to VSS, and OUT is pulled to VSS by MNSO.
 
@@ -26,8 +28,9 @@ The core is the quad M1 to M4, the feedback pair M5 and M6 and one dummy, all nf
 | MNSP, MNSN | 16/12 | 20 uA from the 10 uA nfet reference MNB (8/12), low gm/Id for matching |
 | MNAR, MNAP, MNAN | 60/3 | error amplifier, about 7 uA at typical, sigma Vt 0.4 mV |
 | MPLR, MPLP, MPLN | 32/8 | pfet_01v8_lvt load, AR close to GP over the corners |
-| MPMP1, MPMP2 | 14/3.5 | pfet_01v8_lvt, low Vsg for the common-gate devices, area set against the mirror pole |
-| MPO | 40/2 | 110 uA with Z level with DP, L=2 for low leakage |
+| MPMP1, MPMP2 | 50/1.2 | pfet_01v8_lvt, gm/Id about 12, own n-well at the source to keep Vsg low |
+| RMP1, RMP2 | res_high_po 2/50 | about 8.3 kohm, 0.18 V at typical, leaves DP 0.11 V above INP at slow_cold with v1 = -100 mV |
+| MPO | 64/2 | 110 uA with Z close to DP, L=2 for low leakage |
 | MNO | 60/8 | 110 uA sink, OUT down to 0.25 V |
 | CC | 15 x 15 MIM | loop UGF about 12 MHz at typical |
 | RZ | res_high_po 1/6 | moves the Miller zero into the left half-plane |
@@ -47,30 +50,34 @@ benches/core_loop.sp and benches/core_dc.sp feed the blocks from bench bias. VCM
 
 ## Results
 
-All figures are from the schematic, with `signoff sim signoff/empiq.toml BENCH --corner CORNER` run from the worktree root. The offset row uses `--samples 30` at typical and gives a mean of 1.7 mV and a sigma of 3.4 mV, so mean plus 3 sigma is 12.0 mV (first cut 46.5 mV).
+All figures are from the schematic, with `signoff sim signoff/empiq.toml BENCH --corner CORNER` run from the worktree root (`make sequencer` first for the power bench). The offset row uses `--samples 30` at typical and gives a mean of -0.2 mV and a sigma of 3.3 mV, so mean plus 3 sigma is 10.2 mV (first cut 46.5 mV, 14/3.5 mirror 12.0 mV). The nominal models give -1.5 mV.
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| otra.rin_ohm | <= 300 | 195 | 234 | 110 | 217 |
-| otra.inner_pm_deg | stable | 62 | 68 | 54 | 58 |
-| otra.inner_ugf_mhz | | 19.4 | 14.1 | 35.1 | 22.1 |
-| otra.iq_ua | <= 380 | 191 | 183 | 236 | 195 |
-| otra.ipd_na | <= 40 at fast_hot | 2.4 | 2.0 | 2.7 | 10.9 |
+| otra.rin_ohm | <= 300 | 192 | 228 | 107 | 212 |
+| otra.inner_pm_deg | stable | 60 | 66 | 52 | 56 |
+| otra.inner_ugf_mhz | | 19.6 | 14.3 | 35.5 | 22.3 |
+| otra.iq_ua | <= 380 | 191 | 183 | 236 | 194 |
+| otra.ipd_na | <= 40 at fast_hot | 2.4 | 2.0 | 2.8 | 14.4 |
 | otra.vg_err_mv | +-2 at typical | 0.4 | -1.5 | -2.1 | 2.3 |
-| loop.pm_deg | >= 55 | 76 | 70 | 89 | 82 |
-| loop.ugf_mhz | >= 9 typical, >= 6 slow_hot | 12.5 | 12.7 | 10.0 | 10.9 |
-| bw.bw_mhz | >= 4 | 8.2 | 10.5 | 6.4 | 6.2 |
-| dc_v1.nonlin_pct | <= 3 | 0.37 | 0.34 | 0.50 | 1.38 |
-| dc_v1.headroom_mv | >= 50 at slow_cold | 78 | 61 | 129 | 93 |
-| core_loop.pm_deg | | 87 | 80 | 92 | 93 |
-| core_loop.ugf_mhz | | 11.8 | 10.5 | 8.0 | 10.9 |
-| core_loop.bw_mhz | | 9.1 | 10.9 | 6.6 | 7.6 |
-| core_dc.nonlin_pct | | 0.56 | 0.71 | 0.31 | 0.58 |
-| core_dc.headroom_mv | | 66 | 42 | 99 | 94 |
+| loop.pm_deg | >= 55 | 72 | 66 | 84 | 77 |
+| loop.ugf_mhz | >= 9 typical, >= 6 slow_hot | 11.4 | 12.2 | 9.2 | 9.6 |
+| bw.bw_mhz | >= 4 | 12.0 | 15.4 | 8.5 | 8.5 |
+| dc_v1.nonlin_pct | <= 3 | 0.62 | 0.50 | 0.27 | 1.35 |
+| dc_v1.headroom_mv | >= 50 at slow_cold | 81 | 63 | 132 | 99 |
+| power.iact_ua | <= 650 at typical | 312 | 301 | | 317 |
+| power.wake_us | <= 2 at slow_cold | 1.19 | 1.39 | | 1.06 |
+| power.ipd_na | <= 200 at fast_hot | 8.2 | 6.8 | | 76.9 |
+| core_loop.pm_deg | | 80 | 72 | 83 | 85 |
+| core_loop.ugf_mhz | | 10.2 | 9.8 | 7.3 | 9.1 |
+| core_loop.bw_mhz | | 13.0 | 13.9 | 8.5 | 9.8 |
+| core_dc.nonlin_pct | | 0.79 | 0.97 | 0.27 | 0.67 |
+| core_dc.headroom_mv | | 69 | 44 | 102 | 99 |
+
+With the 14/3.5 mirror the bw testbench gave 8.2, 10.5, 6.4 and 6.2 MHz at the same corners.
 
 ## Open points
 
-- The bandwidth at the carrier port fell from 13.9 MHz to 8.2 MHz at typical (6.2 MHz at fast_hot), because the larger INP mirror puts a pole in the INP path (otra-mirror-bandwidth.md). The 8 MHz stretch row at typical is met with little room.
-- The error amplifier current follows VCM - Vt, so the otra draws 236 uA at slow_hot and the inner loop crosses at 35 MHz there with 54 deg.
-- core_dc.headroom_mv is 42 mV at slow_cold with the fixed bench bias of core_dc.sp. The macro dc_v1 testbench, which uses the bias block, gives 61 mV.
-- benches/power.sp stops on its power-down measures (`to={tpd}` is not accepted by meas in a control block), so the macro supply current was not taken from it.
+- The error amplifier current follows VCM - Vt, so the otra draws 236 uA at slow_hot and the inner loop crosses at 35 MHz there with 52 deg.
+- core_dc.headroom_mv is 44 mV at slow_cold with the fixed bench bias of core_dc.sp. The macro dc_v1 testbench, which uses the bias block, gives 63 mV.
+- The degenerated mirror lowers dc_v1 gain_err_pct from -1.3 to -2.6 at typical, because its small-signal gain is gm/(gm + gds) at L = 1.2 um and the loop amplifies that error (otra-mirror-degeneration.md).

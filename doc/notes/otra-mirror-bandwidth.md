@@ -9,3 +9,5 @@ The mirror gate capacitance sets a pole in the INP current path only. For a fixe
 ## Fix
 
 The mirror is 14/3.5. The bw testbench gives 8.2 MHz at typical and at least 6.2 MHz at every corner, while the mirror pair still contributes 2.3 mV each to the 4.4 mV sigma of vo. The loop phase margin stays above 69 deg at every corner.
+
+The 14/3.5 mirror was later replaced by a degenerated 50/1.2 mirror (otra-core.md), which gives 12.0 MHz at typical and 8.5 MHz at fast_hot with 10.2 mV of offset.

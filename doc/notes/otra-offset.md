@@ -40,3 +40,7 @@ A virtual-ground error of 1 mV moves vo by 4 to 5 mV, and an offset current of 1
 | Current terms (MPMP1, MPMP2, MNSP, MNSN) | 3.4 | 0.15 uA |
 | Voltage terms (error amplifiers and loads) | 2.9 | about 0.6 mV |
 | Systematic (nominal models) | 0.3 | |
+
+## Degenerated mirror
+
+The INP mirror is now 50/1.2 over res_high_po 2/50 (otra-core.md). With gm R about 2 the Vt term of each device falls to about 0.11 uA, against 0.16 uA for the 14/3.5 mirror, and the resistor mismatch adds about 0.03 uA. The offset testbench gives a sigma of 3.3 mV and 10.2 mV as mean plus 3 sigma.
