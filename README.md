@@ -26,23 +26,30 @@ corners that each row names (typical, slow_cold, slow_hot, fast_hot).
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| bandwidth (bw_mhz) | >= 4 MHz, extracted | 10.4 MHz | slow_hot | met on the schematic |
-| linearity (nonlin_pct) | <= 3 %, extracted | 2.86 % | fast_hot | met on the schematic |
-| offset (vos_mv, 3 sigma of 30) | <= 20 mV | 46.5 mV | typical | missed |
-| headroom (headroom_mv) | >= 50 mV | 62.3 mV | slow_cold | met |
-| stability (pm_deg) | >= 45 deg | 72.6 deg | slow_cold | met |
-| function_typical (demod_mv) | 72 to 88 mV | 79.5 mV | typical | met |
-| function (demod_mv) | 60 to 100 mV | 65.1 to 90.9 mV | slow_hot, fast_hot | met |
+| bandwidth (bw_mhz) | >= 4 MHz, extracted | 8.46 MHz (8.46 to 15.4) | slow_hot | met on the schematic |
+| linearity (nonlin_pct) | <= 3 %, extracted | 1.35 % | fast_hot | met on the schematic |
+| offset (vos_mv, 3 sigma of 30) | -20 to 20 mV | -10.2 mV (-10.2 to 9.8) | typical | met |
+| headroom (headroom_mv) | >= 50 mV | 62.6 mV | slow_cold | met |
+| stability (pm_deg) | >= 45 deg | 66.0 deg | slow_cold | met |
+| function_typical (demod_mv) | 72 to 88 mV | 76.4 mV | typical | met |
+| function (demod_mv) | 60 to 100 mV | 64.0 mV (64.0 to 83.4) | slow_hot | met |
 | flag (flag_errors) | 0 | 0 | every corner | met |
-| wakeup (wake_us) | <= 2 us | 0.75 us | slow_cold | met |
-| pd_current (ipd_na) | <= 200 nA | 116 nA | fast_hot | met |
-| active_current (iact_ua) | <= 650 uA | 296 uA | typical | met |
+| wakeup (wake_us) | <= 2 us | 1.39 us | slow_cold | met |
+| pd_current (ipd_na) | <= 200 nA | 76.9 nA | fast_hot | met |
+| active_current (iact_ua) | <= 650 uA | 312 uA | typical | met |
 | hysteresis (hyst_mv) | 15 to 35 mV | 23.5 to 27.4 mV | every corner | met |
 | model_agreement, logic rows | | | | not built yet |
-| bandwidth_stretch | >= 8 MHz at typical | 13.9 MHz | typical | met on the schematic (stretch) |
+| bandwidth_stretch | >= 8 MHz at typical, extracted | 12.0 MHz | typical | met on the schematic (stretch) |
+| thd_stretch | <= 0.5 % | | | not built yet (stretch) |
 | flag_square (project row) | 0 | 0 | fast_hot, square waves | met |
-| otra_rin (project row) | <= 300 ohm | 510 ohm | slow_cold | missed |
-| otra_inner_stability (project row) | >= 45 deg | 67.1 deg | fast_hot | met |
+| otra_rin (project row) | <= 300 ohm | 228 ohm | slow_cold | met |
+| otra_inner_stability (project row) | >= 45 deg | 51.8 deg | slow_hot | met |
+| wakeup_vo (project row) | <= 2 us | 1.48 us | slow_cold | met |
+
+The whole run takes about 100 s on 8 cores. The longest single testbench is system, about 60 s at one corner.
+The filtered output at slow_hot (64.0 mV) sits 4 mV above its limit, because the multiplier gain falls by about
+14 % there (dc_v1 prints gain_err_pct). No figure has been taken from an extracted layout yet, so the 30 %
+bandwidth allowance for extraction is still to be shown.
 
 Every row that is not met, and every part of the specification that is not built yet, is listed in
 signoff/pending with its reason. Only a final line of SIGNOFF PASS from `signoff run` is a sign-off. Until the
