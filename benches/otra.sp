@@ -1,5 +1,7 @@
 OTRA virtual grounds, inner loop and supply current
 
+.include benches/reference.spice
+
 * SUPPLY AND REFERENCE
 * The bias block has its own supply, so iq_ua and ipd_na are the otra's alone.
 vdd vdd 0 {vdd}
@@ -7,9 +9,7 @@ vddb vddb 0 {vdd}
 vss vss 0 0
 vpd pdsrc 0 pwl(0 0 6u 0 6.002u {vdd})
 rpd pdsrc pd 1k
-iref_master refgate 0 10u
-xref0 refgate refgate vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
-xref1 iref refgate vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
+xreference iref vddb bench_reference
 
 * BIAS
 xbias iref pd vcmbias vc vc1 vc2 vcarcm vth ibias ib_adder ib_comp vddb vss bias

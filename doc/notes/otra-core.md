@@ -42,15 +42,13 @@ xschem/generate.py writes both schematics from its device tables, so sizes are c
 
 ## Benches
 
-benches/core_loop.sp and benches/core_dc.sp feed the blocks from bench bias. VCM is 0.45 V through 30 kohm, VC1 comes from a diode replica of the triode device (4.5 uA, source and body at 0.45 V), VC2 is VC1 + 0.25 V, both through 20 kohm, VC is 1.25 V and GP, GN go through 2 kohm. V1P and V1N are driven through 100 ohm, and OUT is loaded by the lpf cell. benches/otra.sp takes VCM, VC1, VC2, VC and the otra bias current from the bias cell on its own supply, because the amplifier current follows VCM and the slow corners must be judged at the levels of the bias block.
+The loop, bandwidth and DC figures come from the macro testbenches (loop, bw, dc_v1), which run the whole analog path with the bias block. Two block testbenches with fixed bench bias served the first cut and were dropped once the macro testbenches covered the same figures. benches/otra.sp takes VCM, VC1, VC2, VC and the otra bias current from the bias cell on its own supply, because the amplifier current follows VCM and the slow corners must be judged at the levels of the bias block.
 
 - benches/otra.sp loads the otra with the core, whose OUT pin is fed from OUT through a DC-only path so that the outer loop is open for AC. rin_ohm is the input impedance of the otra alone at 2 MHz (the current into the core is taken off), the worse of the two inputs. The inner loop gain is -A H, with A = GP/INP from a current injected at the input and H = INP/GP from a run with AC on the otra VCM pin, where the core body stays on a quiet node. iq_ua is the mean supply current in a transient, before PD rises, and ipd_na is taken after it. vg_err_mv is the larger of INP - VCM and INN - VCM before PD rises.
-- benches/core_loop.sp breaks the loop at VO with Tian's probe (a series voltage source and a shunt current source in two AC runs) and prints pm_deg and ugf_mhz, then bw_mhz from vo/v2 with v1 = 100 mV.
-- benches/core_dc.sp sweeps v1 over +-100 mV at v2 = 100 mV and fits a least-squares line. Vt for headroom_mv is read from replica devices whose terminals are copied from each core device, drain on the higher channel node.
 
 ## Results
 
-All figures are from the schematic, with `signoff sim signoff/empiq.toml BENCH --corner CORNER` run from the worktree root (`make sequencer` first for the power bench). The offset row uses `--samples 30` at typical and gives a mean of -0.2 mV and a sigma of 3.3 mV, so mean plus 3 sigma is 10.2 mV (first cut 46.5 mV, 14/3.5 mirror 12.0 mV). The nominal models give -1.5 mV.
+All figures are from the schematic, with `signoff sim signoff/empiq.toml BENCH --corner CORNER` run from the project root (`make sequencer` first for the power bench). The offset row uses `--samples 30` at typical and gives a mean of -0.2 mV and a sigma of 3.3 mV, so mean plus 3 sigma is 10.2 mV (first cut 46.5 mV, 14/3.5 mirror 12.0 mV). The nominal models give -1.5 mV.
 
 | Figure | Limit | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
@@ -68,16 +66,10 @@ All figures are from the schematic, with `signoff sim signoff/empiq.toml BENCH -
 | power.iact_ua | <= 650 at typical | 312 | 301 | | 317 |
 | power.wake_us | <= 2 at slow_cold | 1.19 | 1.39 | | 1.06 |
 | power.ipd_na | <= 200 at fast_hot | 8.2 | 6.8 | | 76.9 |
-| core_loop.pm_deg | | 80 | 72 | 83 | 85 |
-| core_loop.ugf_mhz | | 10.2 | 9.8 | 7.3 | 9.1 |
-| core_loop.bw_mhz | | 13.0 | 13.9 | 8.5 | 9.8 |
-| core_dc.nonlin_pct | | 0.79 | 0.97 | 0.27 | 0.67 |
-| core_dc.headroom_mv | | 69 | 44 | 102 | 99 |
 
 With the 14/3.5 mirror the bw testbench gave 8.2, 10.5, 6.4 and 6.2 MHz at the same corners.
 
 ## Open points
 
 - The error amplifier current follows VCM - Vt, so the otra draws 236 uA at slow_hot and the inner loop crosses at 35 MHz there with 52 deg.
-- core_dc.headroom_mv is 44 mV at slow_cold with the fixed bench bias of core_dc.sp. The macro dc_v1 testbench, which uses the bias block, gives 63 mV.
 - The degenerated mirror lowers dc_v1 gain_err_pct from -1.3 to -2.6 at typical, because its small-signal gain is gm/(gm + gds) at L = 1.2 um and the loop amplifies that error (otra-mirror-degeneration.md).
