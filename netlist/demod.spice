@@ -9,8 +9,8 @@ xlpf VO DEMOD VSS lpf
 xcomp DEMOD VTH FLAG_RAW IB_COMP PD VDD VSS comparator
 
 * WIRE LOADS
-* Estimated from the floorplan: the adder and core sit beside the OTRA, the
-* bias ladder and comparator further off.
+* Rough estimates for a placement with the adder and core beside the OTRA and the
+* bias ladder and comparator further off; no layout exists yet.
 cw_gp GP VSS 15f
 cw_gn GN VSS 15f
 cw_inp INP VSS 10f

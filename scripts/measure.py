@@ -1,9 +1,13 @@
 """Figures of the Empiq testbenches, computed from ngspice wrdata tables."""
 import math
 import os
+import re
 import sys
 
 import numpy as np
+
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 
 class MeasureError(Exception):
@@ -154,12 +158,47 @@ def system(table, vdd, expected, window):
     }
 
 
-SYSTEM_SAMPLES = [
-    (10e-6, 0), (20e-6, 0), (30e-6, 0),
-    (100e-6, 0), (200e-6, 0), (290e-6, 0),
-    (400e-6, 1), (440e-6, 1),
-    (600e-6, 0), (640e-6, 0),
-]
+# DECK TIMING
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise MeasureError(f"not a plain SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def deck_parameters(path):
+    """Plain numeric .param values of a testbench, so the figures use the deck's own timing."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    values = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+                if not value.startswith("{"):
+                    values[name] = spice_number(value)
+    return values
+
+
+def parameter(values, name):
+    if name not in values:
+        raise MeasureError(f"the testbench has no .param {name}")
+    return values[name]
+
+
+def system_samples(tpd, toff, ton):
+    """Expected FLAG levels: in the mask, electrode on, off, and back on."""
+    return [
+        (tpd + 8e-6, 0), (tpd + 18e-6, 0), (tpd + 28e-6, 0),
+        (tpd + 98e-6, 0), (tpd + 198e-6, 0), (toff - 12e-6, 0),
+        (toff + 98e-6, 1), (ton - 12e-6, 1),
+        (ton + 148e-6, 0), (ton + 188e-6, 0),
+    ]
 
 
 def main(argv):
@@ -168,13 +207,16 @@ def main(argv):
     bench = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     table = read_table(os.path.join(folder, f"{bench}.txt"))
+    deck = deck_parameters(os.path.join(ROOT, "benches", f"{bench}.sp"))
     if bench == "dc_v1":
         figures = dc_v1(table)
     elif bench == "power":
-        figures = power(table, tpd=20e-6, tsettled=34e-6, tcarrier=36e-6)
+        figures = power(table, *(parameter(deck, name) for name in ("tpd", "tsettled", "tcarrier")))
     elif bench == "system":
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = system(table, vdd, SYSTEM_SAMPLES, window=(292e-6, 302e-6))
+        tpd, toff, ton = (parameter(deck, name) for name in ("tpd", "toff", "ton"))
+        # ten whole carrier periods from 290 us after PD falls
+        figures = system(table, vdd, system_samples(tpd, toff, ton), window=(tpd + 290e-6, tpd + 300e-6))
     else:
         raise MeasureError(f"no figures for bench {bench}")
     for name, value in figures.items():

@@ -127,3 +127,33 @@ def test_command_prints_figures_and_fails_on_a_missing_file(tmp_path):
     (tmp_path / "system.txt").unlink()
     result = subprocess.run([sys.executable, script, "system"], env=environment, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+# DECK TIMING
+def test_deck_parameters_read_suffixes(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title\n.param tpd=2u toff=302u fcar=1meg vdd_half={vdd/2}\n.param cload=5p\n")
+    values = measure.deck_parameters(deck)
+    assert values["tpd"] == pytest.approx(2e-6)
+    assert values["toff"] == pytest.approx(302e-6)
+    assert values["fcar"] == pytest.approx(1e6)
+    assert values["cload"] == pytest.approx(5e-12)
+    assert "vdd_half" not in values
+    with pytest.raises(MeasureError):
+        measure.parameter(values, "ton")
+
+
+def test_deck_parameters_refuse_garbled_numbers(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title\n.param tpd=2uu\n")
+    with pytest.raises(MeasureError):
+        measure.deck_parameters(deck)
+    with pytest.raises(MeasureError):
+        measure.deck_parameters(tmp_path / "missing.sp")
+
+
+def test_system_samples_follow_the_deck():
+    samples = measure.system_samples(2e-6, 302e-6, 452e-6)
+    assert [level for _, level in samples] == [0, 0, 0, 0, 0, 0, 1, 1, 0, 0]
+    assert samples[6][0] == pytest.approx(400e-6)
+    assert samples[-1][0] == pytest.approx(640e-6)
