@@ -7,7 +7,7 @@ Empiq power testbench: power-down, wake-up with DC inputs, active current with t
 .include benches/reference.spice
 
 .param fcar=1e6 v1=0.1 v2=0.1
-.param tpd=20u tsettled=34u tcarrier=36u
+.param tpor=0.2u tpd=20u tsettled=34u tcarrier=36u
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -18,7 +18,8 @@ xreference iref_out refsup bench_reference
 viref iref_out iref 0
 
 * CONTROL
-vpd pd_source 0 pwl(0 {vdd} {tpd} {vdd} {tpd+2n} 0)
+* PD rises once at the start, as a power-on reset gives.
+vpd pd_source 0 pwl(0 0 {tpor} 0 {tpor+2n} {vdd} {tpd} {vdd} {tpd+2n} 0)
 rpd pd_source pd 100
 vclk clk_source 0 pulse(0 {vdd} 250n 2n 2n 498n 1u)
 rclk clk_source clk 100

@@ -1,4 +1,4 @@
-Empiq system testbench: 1 MHz carrier, electrode on, off and back on
+Empiq system testbench: 1 MHz carrier, electrode on, off and back on, then a wake-up with the electrode off
 
 .include netlist/demod.spice
 .include netlist/empiq.spice
@@ -8,7 +8,7 @@ Empiq system testbench: 1 MHz carrier, electrode on, off and back on
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
 
 .param fcar=1e6 v1on=0.1 v1off=0.4 v2=0.1 square=0
-.param tpd=2u toff=302u ton=452u
+.param tpor=0.2u tpd=2u toff=302u ton=452u tsleep=650u twake=660u
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -18,7 +18,10 @@ vrefsup refsup 0 {vdd}
 xreference iref refsup bench_reference
 
 * CONTROL
-vpd pd_source 0 pwl(0 {vdd} {tpd} {vdd} {tpd+2n} 0)
+* PD rises once at the start, as a power-on reset gives, because the RTL's
+* registers start unknown and its clear acts on the PD edge.
+vpd pd_source 0 pwl(0 0 {tpor} 0 {tpor+2n} {vdd} {tpd} {vdd} {tpd+2n} 0
++ {tsleep} 0 {tsleep+2n} {vdd} {twake} {vdd} {twake+2n} 0)
 rpd pd_source pd 100
 vclk clk_source 0 pulse(0 {vdd} 250n 2n 2n 498n 1u)
 rclk clk_source clk 100
@@ -29,8 +32,9 @@ bshape shape 0 v = (1-{square}) * sin(2*pi*{fcar}*time) + {square} * min(1, max(
 
 * ELECTRODE
 * The electrode amplifier is referred to VCM without loading it, and steps to
-* 400 mV and back at carrier zero crossings.
-bv1 v1 0 v = ({v1on} + ({v1off}-{v1on}) * (time > {toff}) * (time < {ton})) * v(shape)
+* 400 mV and back at carrier zero crossings. It is off again through the
+* second power-down and the wake-up after it.
+bv1 v1 0 v = ({v1on} + ({v1off}-{v1on}) * ((time > {toff}) * (time < {ton}) + (time > {tsleep}))) * v(shape)
 ev1p v1p_source vcm_sense v1 0 1
 ev1n v1n_source vcm_sense v1 0 -1
 evcm vcm_sense 0 vcm 0 1
@@ -52,16 +56,17 @@ cdemod demod 0 1p
 xflag_load flag 0 0 vdd vdd flag_load sky130_fd_sc_hd__buf_2
 
 .control
-save v(demod) v(vcm) v(flag)
-tran 20n 650u 0 20n
+save v(demod) v(vcm) v(flag) v(xdut.flag_digital)
+tran 20n 730u 0 20n
 
 * Figures come from the post script, which reads this table
 let demod = v(demod)
 let vcm = v(vcm)
 let flag = v(flag)
+let bridge = v(xdut.flag_digital)
 set wr_singlescale
 set wr_vecnames
-wrdata system.txt demod vcm flag
+wrdata system.txt demod vcm flag bridge
 
 meas tran demod_off_max max v(demod) from=400u to=452u
 meas tran vcm_off avg v(vcm) from=400u to=452u

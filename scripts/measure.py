@@ -108,19 +108,26 @@ def sample(t, y, when):
     return float(np.interp(when, t, y))
 
 
-def flag_errors(t, flag, expected, vdd):
-    """Count samples whose logic level differs from the expected one; expected is [(time, level)]."""
+def logic_level(value, vdd):
+    """1 or 0 within 10 % of a rail, else None (a mid level)."""
+    if min(value, vdd - value) < 0.1 * vdd:
+        return int(value > vdd / 2)
+    return None
+
+
+def flag_errors(t, flag, expected, vdd, bridge=None):
+    """Count samples whose logic level differs from the expected one; expected is [(time, level)].
+
+    With bridge, the sequencer's own output is held to the same level, so a mid level
+    that a buffer turns into a full one still counts as wrong."""
     if not expected:
         raise MeasureError("no expected samples")
     errors = 0
     for when, level in expected:
-        value = sample(t, flag, when)
-        if min(value, vdd - value) < 0.1 * vdd:
-            state = int(value > vdd / 2)
-        else:
-            state = None
-        if state != level:
-            errors += 1
+        wrong = logic_level(sample(t, flag, when), vdd) != level
+        if bridge is not None:
+            wrong = wrong or logic_level(sample(t, bridge, when), vdd) != level
+        errors += int(wrong)
     return errors
 
 
@@ -146,15 +153,20 @@ def power(table, tpd, tsettled, tcarrier):
     return figures
 
 
-def system(table, vdd, expected, window):
+def system(table, vdd, expected, window, ripple_window):
     t = column(table, "time")
     demod = column(table, "demod")
     vcm = column(table, "vcm")
     flag = column(table, "flag")
+    bridge = column(table, "bridge")
     start, stop = window
+    inside = (t >= ripple_window[0]) & (t <= ripple_window[1])
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("too few samples in the ripple window")
     return {
         "demod_mv": 1000 * (window_mean(t, demod, start, stop) - window_mean(t, vcm, start, stop)),
-        "flag_errors": flag_errors(t, flag, expected, vdd),
+        "flag_errors": flag_errors(t, flag, expected, vdd, bridge),
+        "vcm_ripple_mv": 1000 * float(np.ptp(vcm[inside])),
     }
 
 
@@ -191,13 +203,17 @@ def parameter(values, name):
     return values[name]
 
 
-def system_samples(tpd, toff, ton):
-    """Expected FLAG levels: in the mask, electrode on, off, and back on."""
+def system_samples(tpd, toff, ton, tsleep, twake):
+    """Expected FLAG levels: in the mask, electrode on, off, back on, then asleep and
+    woken with the electrode off, where the mask must hold FLAG low before it rises."""
     return [
         (tpd + 8e-6, 0), (tpd + 18e-6, 0), (tpd + 28e-6, 0),
         (tpd + 98e-6, 0), (tpd + 198e-6, 0), (toff - 12e-6, 0),
         (toff + 98e-6, 1), (ton - 12e-6, 1),
         (ton + 148e-6, 0), (ton + 188e-6, 0),
+        (tsleep + 5e-6, 0),
+        (twake + 6e-6, 0), (twake + 16e-6, 0), (twake + 26e-6, 0), (twake + 31e-6, 0),
+        (twake + 48e-6, 1), (twake + 68e-6, 1),
     ]
 
 
@@ -214,9 +230,10 @@ def main(argv):
         figures = power(table, *(parameter(deck, name) for name in ("tpd", "tsettled", "tcarrier")))
     elif bench == "system":
         vdd = float(os.environ["SIGNOFF_VDD"])
-        tpd, toff, ton = (parameter(deck, name) for name in ("tpd", "toff", "ton"))
-        # ten whole carrier periods from 290 us after PD falls
-        figures = system(table, vdd, system_samples(tpd, toff, ton), window=(tpd + 290e-6, tpd + 300e-6))
+        tpd, toff, ton, tsleep, twake = (parameter(deck, name) for name in ("tpd", "toff", "ton", "tsleep", "twake"))
+        # ten whole carrier periods from 290 us after PD falls; ripple over the 40 us before them
+        figures = system(table, vdd, system_samples(tpd, toff, ton, tsleep, twake),
+                         window=(tpd + 290e-6, tpd + 300e-6), ripple_window=(tpd + 250e-6, tpd + 290e-6))
     else:
         raise MeasureError(f"no figures for bench {bench}")
     for name, value in figures.items():

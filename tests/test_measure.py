@@ -89,6 +89,17 @@ def test_flag_errors_counts_swapped_levels():
     assert measure.flag_errors(t, middle, right, 1.8) == 2
 
 
+def test_flag_errors_counts_a_mid_level_bridge():
+    t = np.linspace(0, 10e-6, 1001)
+    flag = np.where(t > 5e-6, 1.8, 0.0)
+    bridge = np.where(t > 5e-6, 1.8, 0.0)
+    right = [(2e-6, 0), (8e-6, 1)]
+    assert measure.flag_errors(t, flag, right, 1.8, bridge) == 0
+    bridge[t < 3e-6] = 0.9
+    assert measure.flag_errors(t, flag, right, 1.8, bridge) == 1
+    assert measure.flag_errors(t, flag, right, 1.8, np.full_like(t, 0.9)) == 2
+
+
 def test_flag_errors_needs_samples_inside_the_record():
     t = np.linspace(0, 10e-6, 11)
     with pytest.raises(MeasureError):
@@ -110,23 +121,50 @@ def test_missing_column_fails(tmp_path):
         measure.column(table, "flag")
 
 
-def test_command_prints_figures_and_fails_on_a_missing_file(tmp_path):
-    t = np.linspace(0, 650e-6, 65001)
-    vcm = np.full_like(t, 0.45)
+def system_record(t):
+    """A clean system record: 80 mV in range, flag high while the electrode is off."""
+    vcm = np.full_like(t, 0.45) + 0.0004 * np.sin(2 * math.pi * 2e6 * t)
     demod = vcm + 0.08 + 0.01 * np.sin(2 * math.pi * 1e6 * t)
-    off = (t > 340e-6) & (t < 500e-6)
+    off = ((t > 340e-6) & (t < 500e-6)) | (t > 696e-6)
     flag = np.where(off, 1.8, 0.0)
-    write_table(tmp_path / "system.txt", {"time": t, "demod": demod, "vcm": vcm, "flag": flag})
+    return {"time": t, "demod": demod, "vcm": vcm, "flag": flag, "bridge": flag.copy()}
+
+
+def run_system(folder):
     script = os.path.join(HERE, "..", "scripts", "measure.py")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
-    result = subprocess.run([sys.executable, script, "system"], env=environment, capture_output=True, text=True)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8")
+    return subprocess.run([sys.executable, script, "system"], env=environment, capture_output=True, text=True)
+
+
+def test_command_prints_figures_and_fails_on_a_missing_file(tmp_path):
+    t = np.linspace(0, 730e-6, 73001)
+    write_table(tmp_path / "system.txt", system_record(t))
+    result = run_system(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["demod_mv"]) == pytest.approx(80, abs=0.01)
     assert float(figures["flag_errors"]) == 0
+    assert float(figures["vcm_ripple_mv"]) == pytest.approx(0.8, abs=0.01)
     (tmp_path / "system.txt").unlink()
-    result = subprocess.run([sys.executable, script, "system"], env=environment, capture_output=True, text=True)
-    assert result.returncode != 0
+    assert run_system(tmp_path).returncode != 0
+
+
+def test_command_counts_an_early_flag_after_the_second_wake(tmp_path):
+    t = np.linspace(0, 730e-6, 73001)
+    record = system_record(t)
+    early = (t > 670e-6) & (t < 696e-6)
+    record["flag"][early] = 1.8
+    write_table(tmp_path / "system.txt", record)
+    figures = dict(line.split(" = ") for line in run_system(tmp_path).stdout.splitlines())
+    assert float(figures["flag_errors"]) == 3
+
+
+def test_command_fails_without_the_bridge_column(tmp_path):
+    t = np.linspace(0, 730e-6, 73001)
+    record = system_record(t)
+    del record["bridge"]
+    write_table(tmp_path / "system.txt", record)
+    assert run_system(tmp_path).returncode != 0
 
 
 # DECK TIMING
@@ -153,7 +191,10 @@ def test_deck_parameters_refuse_garbled_numbers(tmp_path):
 
 
 def test_system_samples_follow_the_deck():
-    samples = measure.system_samples(2e-6, 302e-6, 452e-6)
-    assert [level for _, level in samples] == [0, 0, 0, 0, 0, 0, 1, 1, 0, 0]
+    samples = measure.system_samples(2e-6, 302e-6, 452e-6, 650e-6, 660e-6)
+    levels = [level for _, level in samples]
+    assert levels == [0, 0, 0, 0, 0, 0, 1, 1, 0, 0, 0, 0, 0, 0, 0, 1, 1]
     assert samples[6][0] == pytest.approx(400e-6)
-    assert samples[-1][0] == pytest.approx(640e-6)
+    assert samples[9][0] == pytest.approx(640e-6)
+    assert samples[14][0] == pytest.approx(691e-6)
+    assert samples[-1][0] == pytest.approx(728e-6)
