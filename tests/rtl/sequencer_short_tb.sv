@@ -1,4 +1,4 @@
-// Short run of the wake-up sequencer: mask length, stopped clock in power-down, sub-period PD pulse.
+// Short run of the wake-up sequencer: mask length, stopped clock in power-down and while active, sub-period PD pulse.
 `timescale 1ns / 1ps
 
 module sequencer_short_tb;
@@ -56,6 +56,25 @@ module sequencer_short_tb;
     expect_flag(1'b0, "mask restarted by the short pulse");
     #20_000;
     expect_flag(1'b1, "mask over after the short pulse");
+
+    // CLOCK STOPPED WHILE ACTIVE
+    // FLAG is synchronous to CLK, so it holds its level while the clock stops.
+    #2_000;
+    expect_flag(1'b1, "electrode off, clock running");
+    clock_on = 1'b0;
+    #1_000 flag_raw = 1'b0;
+    #10_000;
+    expect_flag(1'b1, "clock stopped, electrode back on: FLAG holds high");
+    clock_on = 1'b1;
+    #4_000;
+    expect_flag(1'b0, "clock restarted: FLAG follows");
+    clock_on = 1'b0;
+    #1_000 flag_raw = 1'b1;
+    #10_000;
+    expect_flag(1'b0, "clock stopped, electrode off: FLAG holds low");
+    clock_on = 1'b1;
+    #4_000;
+    expect_flag(1'b1, "clock restarted: FLAG rises");
 
     // SHORT PD PULSE WITH THE CLOCK STOPPED
     clock_on = 1'b0;
