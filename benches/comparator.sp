@@ -1,51 +1,56 @@
-* comparator hysteresis, lpf source and standard-cell load
+Comparator hysteresis on its real sources: bias cell VTH and current, OTRA driving the low-pass
 
-.param vth=0.754
-.param vlow='vth-0.06' vhigh='vth+0.06'
+.include netlist/demod.spice
+.include benches/reference.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param v2=0.1 v1low=0.05 v1high=0.35 tpd=2u tup=1600u tdown=3200u
 
-* SUPPLIES
+* SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
-vsense vdd vddcomp 0
-vpd pd 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
-ibias ibias 0 pwl(0 0 20u 0 20.001u 10u)
+vrefsup refsup 0 {vdd}
+xreference iref refsup bench_reference
+vpd pd_source 0 pwl(0 {vdd} {tpd} {vdd} {tpd+2n} 0)
+rpd pd_source pd 100
 
-* SOURCES
-* VO ramps at 0.1 mV/us and INP lags it by up to 4 mV, so the trips are read at INP itself.
-vo vo_ideal 0 pwl(0 {vlow} 100u {vlow} 1300u {vhigh} 1400u {vhigh} 2600u {vlow})
-rvo vo_ideal vo 1k
-xfilter vo inp 0 lpf
-cdemod inp 0 1p
-vvth vth_ideal 0 {vth}
-rvth vth_ideal inn 40k
+* ELECTRODE RAMP
+* v1 rises slowly with a DC carrier, so DEMOD sweeps through VTH and back at
+* about 0.4 mV/us, well below the slew that the low-pass allows.
+vone v1 0 pwl(0 {v1low} 100u {v1low} {tup} {v1high} {tup+100u} {v1high} {tdown} {v1low})
+evcm vcm_sense 0 vcm 0 1
+ev1p v1p_source vcm_sense v1 0 1
+ev1n v1n_source vcm_sense v1 0 -1
+rv1p v1p_source v1p 100
+rv1n v1n_source v1n 100
 
-* DEVICE UNDER TEST
-xdut inp inn out ibias pd vddcomp 0 comparator
+* CARRIER, V2 = 100 MV DC
+ecarp carp_source vcarcm 0 0 1
+vcarp carp_offset carp_source {v2}
+ecarn carn_source vcarcm 0 0 1
+vcarn carn_offset carn_source {-v2}
+rcarp carp_offset carp 1k
+rcarn carn_offset carn 1k
+
+xdut v1p v1n carp carn iref pd vcm vcarcm demod flag_raw vdd 0 demod
+cvcm vcm 0 5p
+cvcarcm vcarcm 0 5p
+cdemod demod 0 1p
 
 * LOAD
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-xload out 0 0 vdd vdd flag sky130_fd_sc_hd__buf_1
-cflag flag 0 5f
+* The boundary buffer of the macro, as in empiq
+xload flag_raw 0 0 vdd vdd flag sky130_fd_sc_hd__buf_2
+cflag flag 0 10f
 
-.tran 0.5u 2700u 0 1u
+.save v(demod) v(xdut.vth) v(flag_raw)
+.tran 0.5u 3300u 0 1u
 
 * TRIP POINTS
-* The output is read where it crosses half supply and the inputs are taken at that instant.
-.meas tran inp_up find v(inp) when v(out)='vdd/2' rise=1 from=100u
-.meas tran inn_up find v(inn) when v(out)='vdd/2' rise=1 from=100u
-.meas tran inp_dn find v(inp) when v(out)='vdd/2' fall=1 from=100u
-.meas tran inn_dn find v(inn) when v(out)='vdd/2' fall=1 from=100u
+* The output is read where it crosses half supply and DEMOD and VTH are taken at that instant.
+.meas tran inp_up find v(demod) when v(flag_raw)='vdd/2' rise=1 from=100u
+.meas tran inn_up find v(xdut.vth) when v(flag_raw)='vdd/2' rise=1 from=100u
+.meas tran inp_dn find v(demod) when v(flag_raw)='vdd/2' fall=1 from=100u
+.meas tran inn_dn find v(xdut.vth) when v(flag_raw)='vdd/2' fall=1 from=100u
 .meas tran hyst_mv param='1000*(inp_up-inp_dn)'
 .meas tran trip_up_mv param='1000*(inp_up-inn_up)'
 .meas tran trip_dn_mv param='1000*(inp_dn-inn_dn)'
-
-* SUPPLY CURRENT
-* OUT high is the heavier state, because the second stage then carries the tail current.
-.meas tran iq_high avg i(vsense) from=1320u to=1390u
-.meas tran iq_low avg i(vsense) from=60u to=95u
-.meas tran iq_ua param='1e6*max(iq_high,iq_low)'
-.meas tran ipd avg i(vsense) from=10u to=19u
-.meas tran ipd_na param='1e9*ipd'
-.meas tran out_pd_max max v(out) from=1u to=19u
-.meas tran out_pd_mv param='1000*out_pd_max'
 
 .end
