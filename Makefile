@@ -38,7 +38,7 @@ build/rtl/standard_cells.spice: build/rtl/wake_sequencer.spice netlist/empiq.spi
 	@test $$(grep -c '^\.subckt' $@) -eq $$(wc -l < build/rtl/standard_cells.txt)
 
 # BUILD
-.PHONY: build typ test pytest rtl-test model layout schematics
+.PHONY: build typ test pytest rtl-test model layout schematics crossings
 build: netlists sequencer
 
 # Schematics written by the generator are rebuilt by hand with this target and committed
@@ -63,6 +63,10 @@ build/rtl/sequencer_short.vvp: rtl/wake_sequencer.sv tests/rtl/sequencer_short_t
 rtl-test: build/rtl/sequencer_short.vvp
 	vvp -n $< | tee build/rtl/sequencer_short.log
 	@grep -q '^[0-9]* passed, 0 failed' build/rtl/sequencer_short.log
+
+# Crossings outside CI, recorded in doc/crossings.rst
+crossings: build
+	python3 scripts/crossings.py
 
 model layout:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
