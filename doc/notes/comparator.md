@@ -46,20 +46,20 @@ With PD high, the pfet mirror gates (IBIAS, LEFT, RIGHT) are pulled to VDD and t
 
 ## Results
 
-Schematic, comparator testbench (benches/comparator.sp), VTH = 0.63 V. The supply current includes the 10 uA that flows through MP0 into IBIAS and is taken with OUT high, the heavier state.
+Schematic, comparator testbench (benches/comparator.sp), run with `signoff sim signoff/empiq.toml comparator --corner CORNER`. The testbench holds the whole analog path (demod): the bias cell gives the comparator its real VTH and IB_COMP, and the OTRA drives the lpf cell, which drives INP as it does in the macro. v1 ramps slowly from 50 to 350 mV and back with a DC carrier of 100 mV, so DEMOD sweeps through VTH at about 0.4 mV/us. FLAG_RAW drives a sky130_fd_sc_hd__buf_2, the boundary buffer of the macro. The trips are read at DEMOD where FLAG_RAW crosses half supply.
 
-| Corner | hyst_mv | trip_up_mv | trip_dn_mv | iq_ua | ipd_na |
-|---|---|---|---|---|---|
-| typical | 25.2 | 12.5 | -12.5 | 17.8 | 0.03 |
-| slow_cold | 23.7 | 11.7 | -11.8 | 17.8 | 0.01 |
-| slow_hot | 27.5 | 13.7 | -13.7 | 17.2 | 0.07 |
-| fast_hot | 23.7 | 11.8 | -11.8 | 17.7 | 2.5 |
+| Corner | VTH (V) | hyst_mv | trip_up_mv | trip_dn_mv |
+|---|---|---|---|---|
+| typical | 0.754 | 25.9 | 13.0 | -12.6 |
+| slow_cold | 0.812 | 24.6 | 12.4 | -12.0 |
+| slow_hot | 0.860 | 28.0 | 13.9 | -13.8 |
+| fast_hot | 0.680 | 24.3 | 12.1 | -12.0 |
+| slow_cold_lowrc | 0.613 | 25.0 | 12.3 | -12.4 |
 
-The command is `signoff sim signoff/empiq.toml comparator --corner CORNER`. The common-mode ends were run with `--at vth=0.55,0.95` at slow_cold and fast_hot, and the hysteresis stayed between 23.2 and 23.7 mV, with at most 18.0 uA of supply current.
+With 30 mismatch samples at typical (`--samples 30`, project row hysteresis_mismatch) the hysteresis lies between 22.2 and 29.9 mV. The spread comes from the load ratios, since the pair offset moves both trips alike.
 
-The testbench feeds INP from a slow VO ramp (0.1 mV/us up, then down) through the lpf cell with 1 pF on DEMOD, and INN from 0.63 V through 40 kohm. OUT drives a sky130_fd_sc_hd__buf_1. The trips are read at INP where OUT crosses half supply.
+The supply and power-down currents of the comparator alone are no longer printed, because it shares its supply with the other blocks in this testbench. The power testbench holds the power-down current of the whole macro. Before this testbench was changed, the comparator alone drew 17.2 to 17.8 uA with OUT high and at most 2.5 nA in power-down (fast_hot).
 
 ## Open points
 
-- Ten mismatch samples at typical (`--samples 10`) gave a hysteresis of 22.7 to 29.4 mV (sigma 1.9 mV) and a rising trip of 8.5 to 16.8 mV (sigma 2.7 mV). The hysteresis spread comes from the load ratios, since the pair offset moves both trips alike. At slow_hot, 3 sigma of this spread reaches about 33 mV, so larger loads may be needed once the row is run with mismatch.
-- The testbench holds VO at the low end of the ramp during power-down, whereas the OTRA pulls it to VSS. This does not change the power-down current.
+- Mismatch is sampled at typical only. At slow_hot, where the nominal hysteresis is 2 mV higher, the same spread would still stay under 35 mV, but it has not been run.
