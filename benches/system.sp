@@ -57,7 +57,7 @@ xflag_load flag 0 0 vdd vdd flag_load sky130_fd_sc_hd__buf_2
 
 .control
 save v(demod) v(vcm) v(flag) v(xdut.flag_digital)
-tran 20n 730u 0 20n
+tran 20n 780u 0 20n
 
 * Figures come from the post script, which reads this table
 let demod = v(demod)

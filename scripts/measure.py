@@ -213,7 +213,7 @@ def system_samples(tpd, toff, ton, tsleep, twake):
         (ton + 148e-6, 0), (ton + 188e-6, 0),
         (tsleep + 5e-6, 0),
         (twake + 6e-6, 0), (twake + 16e-6, 0), (twake + 26e-6, 0), (twake + 31e-6, 0),
-        (twake + 48e-6, 1), (twake + 68e-6, 1),
+        (twake + 98e-6, 1), (twake + 118e-6, 1),
     ]
 
 

@@ -137,7 +137,7 @@ def run_system(folder):
 
 
 def test_command_prints_figures_and_fails_on_a_missing_file(tmp_path):
-    t = np.linspace(0, 730e-6, 73001)
+    t = np.linspace(0, 780e-6, 78001)
     write_table(tmp_path / "system.txt", system_record(t))
     result = run_system(tmp_path)
     assert result.returncode == 0, result.stderr
@@ -150,7 +150,7 @@ def test_command_prints_figures_and_fails_on_a_missing_file(tmp_path):
 
 
 def test_command_counts_an_early_flag_after_the_second_wake(tmp_path):
-    t = np.linspace(0, 730e-6, 73001)
+    t = np.linspace(0, 780e-6, 78001)
     record = system_record(t)
     early = (t > 670e-6) & (t < 696e-6)
     record["flag"][early] = 1.8
@@ -160,7 +160,7 @@ def test_command_counts_an_early_flag_after_the_second_wake(tmp_path):
 
 
 def test_command_fails_without_the_bridge_column(tmp_path):
-    t = np.linspace(0, 730e-6, 73001)
+    t = np.linspace(0, 780e-6, 78001)
     record = system_record(t)
     del record["bridge"]
     write_table(tmp_path / "system.txt", record)
@@ -197,4 +197,4 @@ def test_system_samples_follow_the_deck():
     assert samples[6][0] == pytest.approx(400e-6)
     assert samples[9][0] == pytest.approx(640e-6)
     assert samples[14][0] == pytest.approx(691e-6)
-    assert samples[-1][0] == pytest.approx(728e-6)
+    assert samples[-1][0] == pytest.approx(778e-6)
