@@ -50,7 +50,7 @@ typ: build
 	signoff sim signoff/empiq.toml system --corner typical
 
 # TESTS
-test: build pytest rtl-test
+test: build layout pytest rtl-test
 	signoff run signoff/empiq.toml
 
 pytest:
@@ -64,6 +64,17 @@ rtl-test: build/rtl/sequencer_short.vvp
 	vvp -n $< | tee build/rtl/sequencer_short.log
 	@grep -q '^[0-9]* passed, 0 failed' build/rtl/sequencer_short.log
 
-model layout:
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := core adder
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > magic.log 2>&1 < /dev/null
+	@test -s $@
+
+model:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1

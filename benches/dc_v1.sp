@@ -59,9 +59,18 @@ xr4 h4 rgp l4 rbody sky130_fd_pr__nfet_01v8_lvt W=4 L=6 nf=1 mult=1
 xr5 h5 rvc1 l5 rbody sky130_fd_pr__nfet_01v8_lvt W=4 L=6 nf=1 mult=1
 xr6 h6 rvc2 l6 rbody sky130_fd_pr__nfet_01v8_lvt W=4 L=6 nf=1 mult=1
 
+* FOLLOWER SOURCE REPLICAS
+* Copies of the adder's current sources MSP1 and MSN1 on their port voltages, for Vdsat.
+esgp rsgp 0 xdut.gp 0 1
+esgn rsgn 0 xdut.gn 0 1
+esib rsib 0 xdut.ib_adder 0 1
+esvdd rsvdd 0 vdd 0 1
+xrsp rsgp rsib rsvdd rsvdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1
+xrsn rsgn rsib rsvdd rsvdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1
+
 .control
 save all @m.xr1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr2.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr3.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr4.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr5.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr6.msky130_fd_pr__nfet_01v8_lvt[vth]
-save @m.xdut.xbias.xmpl.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xadder.xmsp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xadder.xmsn1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xbias.xmpl.msky130_fd_pr__pfet_01v8[vdsat] @m.xrsp.msky130_fd_pr__pfet_01v8[vdsat] @m.xrsn.msky130_fd_pr__pfet_01v8[vdsat]
 dc vone -0.1 0.1 0.005
 
 * HEADROOM
@@ -83,8 +92,8 @@ wrdata dc_v1.txt electrode vo headroom1 headroom2 headroom3 headroom4 headroom5 
 * BIAS MARGINS
 * Vds - Vdsat of the ladder feed and the two follower sources
 let feed = v(vdd) - v(xdut.vc2) - abs(@m.xdut.xbias.xmpl.msky130_fd_pr__pfet_01v8[vdsat])
-let source_p = v(vdd) - v(xdut.gp) - abs(@m.xdut.xadder.xmsp1.msky130_fd_pr__pfet_01v8[vdsat])
-let source_n = v(vdd) - v(xdut.gn) - abs(@m.xdut.xadder.xmsn1.msky130_fd_pr__pfet_01v8[vdsat])
+let source_p = v(vdd) - v(xdut.gp) - abs(@m.xrsp.msky130_fd_pr__pfet_01v8[vdsat])
+let source_n = v(vdd) - v(xdut.gn) - abs(@m.xrsn.msky130_fd_pr__pfet_01v8[vdsat])
 let feed_margin_mv = vecmin(feed) * 1000
 let source_margin_mv = vecmin(source_p) * 1000
 if vecmin(source_n) * 1000 < source_margin_mv

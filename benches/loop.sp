@@ -25,7 +25,7 @@ rcarn carn_source carn 1k
 * ANALOG PATH
 xbias iref pd vcm vc vc1 vc2 vcarcm vth ib_otra ib_adder ib_comp vdd 0 bias
 xadder carp carn gp gn ib_adder pd vdd 0 adder
-xcore v1p v1n gp gn vc1 vc2 inp inn vo vcm 0 core
+xcore v1p v1n gp gn vc1 vc2 inp inn vo vcm vdd 0 core
 xotra inp inn otra_out vcm ib_otra pd vdd 0 otra
 xlpf vo demod 0 lpf
 xcomp demod vth flag_raw ib_comp pd vdd 0 comparator

@@ -40,7 +40,7 @@ lfb out outdc 1e9
 cfb outdc 0 1
 vprp inp inpc 0
 vprn inn innc 0
-xcore v1p v1n gp gn vc1 vc2 inpc innc outdc cmref vss core
+xcore v1p v1n gp gn vc1 vc2 inpc innc outdc cmref vddb vss core
 xlpf out demod vss lpf
 
 * INJECTION

@@ -3,7 +3,7 @@
 .subckt demod V1P V1N CARP CARN IREF PD VCM VCARCM DEMOD FLAG_RAW VDD VSS
 xbias IREF PD VCM VC VC1 VC2 VCARCM VTH IB_OTRA IB_ADDER IB_COMP VDD VSS bias
 xadder CARP CARN GP GN IB_ADDER PD VDD VSS adder
-xcore V1P V1N GP GN VC1 VC2 INP INN VO VCM VSS core
+xcore V1P V1N GP GN VC1 VC2 INP INN VO VCM VDD VSS core
 xotra INP INN VO VCM IB_OTRA PD VDD VSS otra
 xlpf VO DEMOD VSS lpf
 xcomp DEMOD VTH FLAG_RAW IB_COMP PD VDD VSS comparator

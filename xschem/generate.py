@@ -136,7 +136,7 @@ OTRA = [
 ]
 
 # CORE
-CORE_PORTS = ["V1P", "V1N", "GP", "GN", "VC1", "VC2", "INP", "INN", "OUT", "VCM", "VSS"]
+CORE_PORTS = ["V1P", "V1N", "GP", "GN", "VC1", "VC2", "INP", "INN", "OUT", "VCM", "VDD", "VSS"]
 
 TRIODE_W = 4
 TRIODE_L = 6
@@ -149,9 +149,6 @@ CORE = [
     fet("M5", "nfet_01v8_lvt", TRIODE_W, TRIODE_L, "OUT", "VC1", "INP", "VCM", "feedback, same as M1"),
     fet("M6", "nfet_01v8_lvt", TRIODE_W, TRIODE_L, "OUT", "VC2", "INN", "VCM", "feedback, same as M1"),
     fet("MD", "nfet_01v8_lvt", TRIODE_W, TRIODE_L, "INP", "VSS", "INN", "VCM", "dummy, off, loads both inputs alike"),
-    wire("CW1", "INP"),
-    wire("CW2", "INN"),
-    wire("CW3", "OUT"),
 ]
 
 # BIAS
@@ -269,10 +266,6 @@ ADDER = [
     # POWER DOWN
     fet("MPDP", "nfet_01v8", 0.5, 0.15, "GP", "PD", "VSS", "VSS", "PD pull-down"),
     fet("MPDN", "nfet_01v8", 0.5, 0.15, "GN", "PD", "VSS", "VSS", "PD pull-down"),
-
-    # WIRE LOADS
-    wire("CIB", "IBIAS"),
-    wire("CPDB", "PDB"),
 ]
 
 ADDER_FINGERS = {"MFP": 8, "MFN": 8}  # 10 um fingers, matched by MFR in bias
