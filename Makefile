@@ -68,7 +68,9 @@ rtl-test: build/rtl/sequencer_short.vvp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := core adder
 
+# Each drawn cell is signed off alone: DRC, LVS, extraction and its own row
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+	for cell in $(LAYOUT_CELLS); do signoff run -j 2 signoff/$$cell.toml || exit 1; done
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout/$*

@@ -39,6 +39,18 @@ XM3 vcm gn vcm vcm sky130_fd_pr__nfet_01v8_lvt W=4 L=6 nf=1 mult=1
 CWP gp 0 10f
 CWN gn 0 10f
 
+* REPLICAS
+* Copies of MSP1, MSN1 and MFP on the adder's port voltages, for Vdsat and Vt once the
+* adder is extracted and its devices are renumbered.
+ERGP rgp 0 gp 0 1
+ERGN rgn 0 gn 0 1
+ERIB rib 0 iba 0 1
+ERVDD rvdd 0 vdda 0 1
+ERCP rcarp 0 carp 0 1
+XRSP rgp rib rvdd rvdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1
+XRSN rgn rib rvdd rvdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1
+XRFP 0 rcarp rgp rgp sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 mult=1
+
 .control
 * SUPPLY CURRENT
 save i(vdda) v(gp) v(gn) v(vc)
@@ -50,7 +62,7 @@ let ipd_na = -1e9 * iaddpd
 print iq_ua ipd_na
 
 * GAIN AND MARGINS
-save v(gp) v(gn) v(vc) v(vcarcm) v(carp) v(vdda) @m.xadd.xmsp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xadd.xmsn1.msky130_fd_pr__pfet_01v8[vdsat] @m.xadd.xmfp.msky130_fd_pr__pfet_01v8[vth]
+save v(gp) v(gn) v(vc) v(vcarcm) v(carp) v(vdda) @m.xrsp.msky130_fd_pr__pfet_01v8[vdsat] @m.xrsn.msky130_fd_pr__pfet_01v8[vdsat] @m.xrfp.msky130_fd_pr__pfet_01v8[vth]
 dc V2 -0.1 0.1 0.05
 meas dc gp_lo find v(gp) at=-0.1
 meas dc gp_hi find v(gp) at=0.1
@@ -76,14 +88,14 @@ end
 print gp_err_mv
 
 * Each source is worst at its follower's highest output.
-let margin_p = v(vdda) - v(gp) - abs(@m.xadd.xmsp1.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_n = v(vdda) - v(gn) - abs(@m.xadd.xmsn1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_p = v(vdda) - v(gp) - abs(@m.xrsp.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_n = v(vdda) - v(gn) - abs(@m.xrsn.msky130_fd_pr__pfet_01v8[vdsat])
 let src_margin_mv = 1000 * vecmin(margin_p)
 if vecmin(margin_n) < vecmin(margin_p)
   let src_margin_mv = 1000 * vecmin(margin_n)
 end
 print src_margin_mv
-meas dc vt_follower find @m.xadd.xmfp.msky130_fd_pr__pfet_01v8[vth] at=0
+meas dc vt_follower find @m.xrfp.msky130_fd_pr__pfet_01v8[vth] at=0
 meas dc carp_v find v(carp) at=0
 let follower_ov_mv = 1000 * (gp_mid - carp_v - abs(vt_follower))
 print follower_ov_mv
