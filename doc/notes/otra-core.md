@@ -17,7 +17,7 @@ The core is the quad M1 to M4, the feedback pair M5 and M6 and one dummy, all nf
 | Cell | Port order |
 |---|---|
 | otra | INP INN OUT VCM IBIAS PD VDD VSS |
-| core | V1P V1N GP GN VC1 VC2 INP INN OUT VCM VSS |
+| core | V1P V1N GP GN VC1 VC2 INP INN OUT VCM VDD VSS |
 
 ## Sizes
 
