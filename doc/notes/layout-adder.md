@@ -4,6 +4,8 @@ The adder is drawn by layout/adder.tcl with the kit's pfet_01v8 and nfet_01v8 ge
 
 ![adder](../layout-adder.png)
 
+The view is rendered from build/layout/adder.gds with `$PYTHON_EXE layout/render.py GDS PNG`.
+
 ## Floor plan
 
 - The five current sources sit in one row in a VDD n-well, in the order MSP1 MSN1 MBIAS MSN2 MSP2, so that the GP and GN sources share a centroid with the diode. The drains face the centre.

@@ -4,6 +4,8 @@ The core is drawn by layout/core.tcl with the kit's nfet_01v8_lvt generator. Eve
 
 ![core](../layout-core.png)
 
+The view is rendered from build/layout/core.gds with `$PYTHON_EXE layout/render.py GDS PNG`.
+
 ## Floor plan
 
 - The quad row is D 1 2 3 4 4 3 2 1 D. The right half mirrors the left one, including which strip goes to V1P or V1N and which to INP or INN.
