@@ -50,7 +50,7 @@ typ: build
 	signoff sim signoff/empiq.toml system --corner typical
 
 # TESTS
-test: build pytest rtl-test
+test: build layout pytest rtl-test
 	signoff run signoff/empiq.toml
 
 pytest:
@@ -65,9 +65,23 @@ rtl-test: build/rtl/sequencer_short.vvp
 	@grep -q '^[0-9]* passed, 0 failed' build/rtl/sequencer_short.log
 
 # Crossings outside CI, recorded in doc/crossings.rst
-crossings: build
+crossings: build layout
 	python3 scripts/crossings.py
 
-model layout:
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := core adder
+
+# Each drawn cell is signed off alone: DRC, LVS, extraction and its own row
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+	for cell in $(LAYOUT_CELLS); do signoff run -j 2 signoff/$$cell.toml || exit 1; done
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > magic.log 2>&1 < /dev/null
+	@test -s $@
+
+model:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
