@@ -32,7 +32,7 @@ cvcarcm vcarcm 0 5p
 cdemod demod 0 1p
 
 * TRIODE REPLICAS
-* Each replica copies one core device's terminals, drain on the higher channel
+* Each replica copies one unit of a core device (W = 2) and its terminals, drain on the higher channel
 * node, so its threshold is read at the same bias whatever extraction names the
 * core devices.
 bh1 h1 0 v = max(v(v1p), v(xdut.inp))
@@ -52,12 +52,12 @@ egn rgn 0 xdut.gn 0 1
 evc1 rvc1 0 xdut.vc1 0 1
 evc2 rvc2 0 xdut.vc2 0 1
 ebody rbody 0 vcm 0 1
-xr1 h1 rgp l1 rbody sky130_fd_pr__nfet_01v8_lvt W=4 L=6 nf=1 mult=1
-xr2 h2 rgn l2 rbody sky130_fd_pr__nfet_01v8_lvt W=4 L=6 nf=1 mult=1
-xr3 h3 rgn l3 rbody sky130_fd_pr__nfet_01v8_lvt W=4 L=6 nf=1 mult=1
-xr4 h4 rgp l4 rbody sky130_fd_pr__nfet_01v8_lvt W=4 L=6 nf=1 mult=1
-xr5 h5 rvc1 l5 rbody sky130_fd_pr__nfet_01v8_lvt W=4 L=6 nf=1 mult=1
-xr6 h6 rvc2 l6 rbody sky130_fd_pr__nfet_01v8_lvt W=4 L=6 nf=1 mult=1
+xr1 h1 rgp l1 rbody sky130_fd_pr__nfet_01v8_lvt W=2 L=6 nf=1 mult=1
+xr2 h2 rgn l2 rbody sky130_fd_pr__nfet_01v8_lvt W=2 L=6 nf=1 mult=1
+xr3 h3 rgn l3 rbody sky130_fd_pr__nfet_01v8_lvt W=2 L=6 nf=1 mult=1
+xr4 h4 rgp l4 rbody sky130_fd_pr__nfet_01v8_lvt W=2 L=6 nf=1 mult=1
+xr5 h5 rvc1 l5 rbody sky130_fd_pr__nfet_01v8_lvt W=2 L=6 nf=1 mult=1
+xr6 h6 rvc2 l6 rbody sky130_fd_pr__nfet_01v8_lvt W=2 L=6 nf=1 mult=1
 
 * FOLLOWER SOURCE REPLICAS
 * Copies of the adder's current sources MSP1 and MSN1 on their port voltages, for Vdsat.

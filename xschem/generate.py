@@ -138,17 +138,25 @@ OTRA = [
 # CORE
 CORE_PORTS = ["V1P", "V1N", "GP", "GN", "VC1", "VC2", "INP", "INN", "OUT", "VCM", "VDD", "VSS"]
 
-TRIODE_W = 4
+UNIT_W = 2  # each triode device is two units, as drawn in the common-centroid rows
 TRIODE_L = 6
 
+
+def triode(name, drain, gate, source, note):
+    return [
+        fet(f"{name}A", "nfet_01v8_lvt", UNIT_W, TRIODE_L, drain, gate, source, "VCM", note),
+        fet(f"{name}B", "nfet_01v8_lvt", UNIT_W, TRIODE_L, drain, gate, source, "VCM", "second unit"),
+    ]
+
+
 CORE = [
-    fet("M1", "nfet_01v8_lvt", TRIODE_W, TRIODE_L, "V1P", "GP", "INP", "VCM", "K 170 uA/V2, long for matching"),
-    fet("M2", "nfet_01v8_lvt", TRIODE_W, TRIODE_L, "V1N", "GN", "INP", "VCM", "same as M1"),
-    fet("M3", "nfet_01v8_lvt", TRIODE_W, TRIODE_L, "V1P", "GN", "INN", "VCM", "same as M1"),
-    fet("M4", "nfet_01v8_lvt", TRIODE_W, TRIODE_L, "V1N", "GP", "INN", "VCM", "same as M1"),
-    fet("M5", "nfet_01v8_lvt", TRIODE_W, TRIODE_L, "OUT", "VC1", "INP", "VCM", "feedback, same as M1"),
-    fet("M6", "nfet_01v8_lvt", TRIODE_W, TRIODE_L, "OUT", "VC2", "INN", "VCM", "feedback, same as M1"),
-    fet("MD", "nfet_01v8_lvt", TRIODE_W, TRIODE_L, "INP", "VSS", "INN", "VCM", "dummy, off, loads both inputs alike"),
+    *triode("M1", "V1P", "GP", "INP", "K 170 uA/V2, long for matching"),
+    *triode("M2", "V1N", "GN", "INP", "same as M1"),
+    *triode("M3", "V1P", "GN", "INN", "same as M1"),
+    *triode("M4", "V1N", "GP", "INN", "same as M1"),
+    *triode("M5", "OUT", "VC1", "INP", "feedback, same as M1"),
+    *triode("M6", "OUT", "VC2", "INN", "feedback, same as M1"),
+    *triode("MD", "INP", "VSS", "INN", "dummy, off, loads both inputs alike"),
 ]
 
 # BIAS
