@@ -89,14 +89,16 @@ OTRA = [
     fet("MPAN", "pfet_01v8_lvt", 120, 3, "CN", "INN", "SE", "VDD", "same as MPAP"),
     fet("MPCN", "pfet_01v8_lvt", 20, 1, "EN", "VSS", "CN", "VDD", "copy of MPCR"),
     fet("MNLN", "nfet_01v8", 16, 4, "EN", "AR", "VSS", "VSS", "copy of MNLR"),
-    ("CEP", "cap_mim_m3_1", (20, 20), {"c0": "EP", "c1": "VSS"}, "inner loop UGF"),
-    ("CEN", "cap_mim_m3_1", (20, 20), {"c0": "EN", "c1": "VSS"}, "inner loop UGF"),
+    ("CEP", "cap_mim_m3_1", (20, 20), {"c0": "EPZ", "c1": "VSS"}, "inner loop UGF"),
+    ("REP", "res_high_po", (1, 15), {"P": "EP", "M": "EPZ", "B": "VSS"}, "zero above the inner crossover"),
+    ("CEN", "cap_mim_m3_1", (20, 20), {"c0": "ENZ", "c1": "VSS"}, "inner loop UGF"),
+    ("REN", "res_high_po", (1, 15), {"P": "EN", "M": "ENZ", "B": "VSS"}, "zero above the inner crossover"),
 
     # LEVEL SHIFT
     fet("MPSP", "pfet_01v8", 20, 2, "GP", "IBIAS", "VDD", "VDD", "10 uA, copy of MPB"),
-    fet("MPFP", "pfet_01v8_lvt", 20, 1, "VSS", "EP", "GP", "GP", "own n-well, lifts GP above EP"),
+    fet("MPFP", "pfet_01v8_lvt", 80, 1, "VSS", "EP", "GP", "GP", "own n-well, lifts GP above EP"),
     fet("MPSN", "pfet_01v8", 20, 2, "GN", "IBIAS", "VDD", "VDD", "10 uA, copy of MPB"),
-    fet("MPFN", "pfet_01v8_lvt", 20, 1, "VSS", "EN", "GN", "GN", "own n-well, lifts GN above EN"),
+    fet("MPFN", "pfet_01v8_lvt", 80, 1, "VSS", "EN", "GN", "GN", "own n-well, lifts GN above EN"),
 
     # VIRTUAL GROUNDS
     fet("MNCP", "nfet_01v8_lvt", 20, 0.5, "DP", "GP", "INP", "INP", "own p-well, no body effect"),
