@@ -79,26 +79,26 @@ OTRA = [
     fet("MNB", "nfet_01v8", 8, 12, "NB", "NB", "VSS", "VSS", "reference, L of MNSP"),
 
     # ERROR AMPLIFIERS
-    fet("MPT", "pfet_01v8", 90, 2, "SE", "IBIAS", "VDD", "VDD", "30 uA tail, 3 x MPB"),
-    fet("MPAR", "pfet_01v8_lvt", 200, 4, "CR", "VCM", "SE", "VDD", "replica of MPAP, MPAN"),
-    fet("MPCR", "pfet_01v8_lvt", 20, 1, "AR", "VSS", "CR", "VDD", "cascode, equal drain voltages"),
-    fet("MNLR", "nfet_01v8", 24, 6, "AR", "AR", "VSS", "VSS", "load diode"),
-    fet("MPAP", "pfet_01v8_lvt", 200, 4, "CP", "INP", "SE", "VDD", "sigma Vt 0.57 mV"),
+    fet("MPT", "pfet_01v8", 90, 2, "SE", "IBIAS", "VDD", "VDD", "45 uA tail, 15 uA per input"),
+    fet("MPAR", "pfet_01v8_lvt", 200, 4, "CR", "VCM", "SE", "VDD", "replica at VCM, as MPAP"),
+    fet("MPCR", "pfet_01v8_lvt", 20, 1, "AR", "VSS", "CR", "VDD", "levels the input drains"),
+    fet("MNLR", "nfet_01v8", 24, 6, "AR", "AR", "VSS", "VSS", "load diode, AR below CR"),
+    fet("MPAP", "pfet_01v8_lvt", 200, 4, "CP", "INP", "SE", "VDD", "sigma Vt 0.39 mV"),
     fet("MPCP", "pfet_01v8_lvt", 20, 1, "EP", "VSS", "CP", "VDD", "copy of MPCR"),
     fet("MNLP", "nfet_01v8", 24, 6, "EP", "AR", "VSS", "VSS", "copy of MNLR"),
     fet("MPAN", "pfet_01v8_lvt", 200, 4, "CN", "INN", "SE", "VDD", "same as MPAP"),
     fet("MPCN", "pfet_01v8_lvt", 20, 1, "EN", "VSS", "CN", "VDD", "copy of MPCR"),
     fet("MNLN", "nfet_01v8", 24, 6, "EN", "AR", "VSS", "VSS", "copy of MNLR"),
-    ("CEP", "cap_mim_m3_1", (20, 20), {"c0": "EPZ", "c1": "VSS"}, "inner loop UGF"),
-    ("REP", "res_high_po", (1, 15), {"P": "EP", "M": "EPZ", "B": "VSS"}, "zero above the inner crossover"),
-    ("CEN", "cap_mim_m3_1", (20, 20), {"c0": "ENZ", "c1": "VSS"}, "inner loop UGF"),
-    ("REN", "res_high_po", (1, 15), {"P": "EN", "M": "ENZ", "B": "VSS"}, "zero above the inner crossover"),
+    ("CEP", "cap_mim_m3_1", (20, 20), {"c0": "EPZ", "c1": "VSS"}, "inner crossover 11 to 15 MHz"),
+    ("REP", "res_high_po", (1, 15), {"P": "EP", "M": "EPZ", "B": "VSS"}, "5k, zero above the crossover"),
+    ("CEN", "cap_mim_m3_1", (20, 20), {"c0": "ENZ", "c1": "VSS"}, "inner crossover 11 to 15 MHz"),
+    ("REN", "res_high_po", (1, 15), {"P": "EN", "M": "ENZ", "B": "VSS"}, "5k, zero above the crossover"),
 
     # LEVEL SHIFT
-    fet("MPSP", "pfet_01v8", 20, 2, "GP", "IBIAS", "VDD", "VDD", "10 uA, copy of MPB"),
-    fet("MPFP", "pfet_01v8_lvt", 80, 1, "VSS", "EP", "GP", "GP", "own n-well, lifts GP above EP"),
-    fet("MPSN", "pfet_01v8", 20, 2, "GN", "IBIAS", "VDD", "VDD", "10 uA, copy of MPB"),
-    fet("MPFN", "pfet_01v8_lvt", 80, 1, "VSS", "EN", "GN", "GN", "own n-well, lifts GN above EN"),
+    fet("MPSP", "pfet_01v8", 20, 2, "GP", "IBIAS", "VDD", "VDD", "10 uA follower bias"),
+    fet("MPFP", "pfet_01v8_lvt", 80, 1, "VSS", "EP", "GP", "GP", "own n-well, weak inversion"),
+    fet("MPSN", "pfet_01v8", 20, 2, "GN", "IBIAS", "VDD", "VDD", "10 uA follower bias"),
+    fet("MPFN", "pfet_01v8_lvt", 80, 1, "VSS", "EN", "GN", "GN", "own n-well, weak inversion"),
 
     # VIRTUAL GROUNDS
     fet("MNCP", "nfet_01v8_lvt", 20, 0.5, "DP", "GP", "INP", "INP", "own p-well, no body effect"),
@@ -142,6 +142,10 @@ OTRA = [
     wire("CW9", "OUT", "10f"),
     wire("CW10", "SP1"),
     wire("CW11", "SP2"),
+    wire("CW12", "SE", "10f"),
+    wire("CW13", "EP"),
+    wire("CW14", "EN"),
+    wire("CW15", "AR"),
 ]
 
 # CORE
