@@ -14,3 +14,4 @@ Each error amplifier is now a single nfet_01v8_lvt (MNAP, MNAN) with its gate on
 
 - benches/otra.sp now takes VCM from the bias block, which puts it at 0.48 V at slow_cold. With the amplifier devices at 60/3 the input resistance there is 234 ohm.
 - The drain voltage difference between MNAR and MNAP was reduced by sizing the loads (32/8), so AR sits near GP. The systematic error is 0.4 mV at typical and at most 2.3 mV over the corners (otra-load-slow-hot.md).
+- At slow_cold_lowrc, with VCM at 0.37 V, the nfet amplifiers starved. They were replaced by a pfet input stage on a mirrored tail (OTRA error amplifiers on a mirrored current).
