@@ -24,13 +24,13 @@ An nfet with its gate at VCM cannot carry a useful current at this corner, whate
 
 ## Attempts that failed
 
-All runs below are from `signoff sim signoff/empiq.toml otra --corner CORNER -j 2` on the schematic.
+Unless noted, the runs below are from `signoff sim signoff/empiq.toml otra --corner CORNER -j 2` on the schematic.
 
-- A flipped voltage follower holding SE at VCM + Vsg oscillated. The three input devices put about 5 pF on SE, so that node's pole (an estimated 9 MHz) sat below the follower loop's crossover.
+- A flipped voltage follower holding SE at VCM + Vsg oscillated in a scratch transient of the otra deck at slow_cold_lowrc. The three input devices put about 5 pF on SE, so that node's pole (an estimated 9 MHz) sat below the follower loop's crossover.
 - With the pfet drains directly on GP, the drain had to sit one Vgs of MNCP above VCM. That left MPAP less than 0.05 V of Vsd - Vdsat at slow_hot and fast_hot, so rin_ohm reached 398 at slow_hot and vg_err_mv -6.2 mV. Widening MNCP to 80/1 to lower GP cost about 13 deg of inner phase margin.
-- pfet_01v8 inputs need Vsg of 1.08 to 1.26 V, which leaves less than 0.15 V for the tail at slow_cold.
+- In a scratch operating-point scan, pfet_01v8 inputs needed Vsg of 1.08 to 1.26 V at slow_cold, which leaves less than 0.15 V for the tail at slow_cold.
 - Without the cascodes, loads of nfet_01v8_lvt 4/8 put AR at 0.83 V and EP at 0.24 V, and vg_err_mv reached 10 mV at slow_cold_lowrc. Loads of 16/16 pushed MPAR into triode at fast_hot (14 mV).
-- Inputs of 120/3 with 16/4 loads gave 17.8 mV as 3 sigma of 30 offset samples. The final 200/4 inputs and 24/6 loads give 14.5 mV.
+- Inputs of 120/3 with 16/4 loads gave 17.8 mV as 3 sigma of 30 samples of the offset testbench (`--samples 30` at typical). The final 200/4 inputs and 24/6 loads give 14.5 mV.
 
 ## Inner loop figure
 
