@@ -22,6 +22,8 @@ XDUT iref pd vcm vc vc1 vc2 vcarcm vth ibo iba ibc vdd 0 bias
 * BUFFER PROBE
 * AC current into the replica output, zero at DC, for the VCARCM buffer loop.
 IPROBE 0 xdut.vcarrep DC 0 AC 1
+* The same for the VCM follower, from its gate; switched on after the buffer runs.
+IPROBEV 0 xdut.vg DC 0 AC 0
 
 * LOADS
 CVCM vcm 0 5p
@@ -143,5 +145,38 @@ if pm_bare < pm_deg
   let pm_deg = pm_bare
 end
 print pm_bare pm_deg
+
+* VCM DRIVER STABILITY
+* The follower's local loop is read the same way from its gate, with 5 pF and with no user capacitor.
+alter ccar = 5e-12
+alter @iprobe[acmag] = 0
+alter @iprobev[acmag] = 1
+save v(vcm) v(xdut.vg)
+ac dec 40 1k 10g
+let h = v(vcm) / v(xdut.vg)
+let loop = h / (1 - h)
+let loop_mag = mag(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac ugf_vcm when loop_mag=1 fall=1
+meas ac phase_vcm find loop_deg at=ugf_vcm
+let vcm_pm_5p = 180 + phase_vcm
+let vcm_ugf_mhz = ugf_vcm / 1e6
+print vcm_ugf_mhz vcm_pm_5p
+set vcm_pm_loaded = "$&vcm_pm_5p"
+
+alter cvcm = 1e-15
+ac dec 40 1k 10g
+let h = v(vcm) / v(xdut.vg)
+let loop = h / (1 - h)
+let loop_mag = mag(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac ugf_vcm_bare when loop_mag=1 fall=1
+meas ac phase_vcm_bare find loop_deg at=ugf_vcm_bare
+let vcm_pm_bare = 180 + phase_vcm_bare
+let vcm_pm_deg = $vcm_pm_loaded
+if vcm_pm_bare < vcm_pm_deg
+  let vcm_pm_deg = vcm_pm_bare
+end
+print vcm_pm_bare vcm_pm_deg
 .endc
 .end

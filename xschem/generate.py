@@ -171,47 +171,54 @@ BIAS = [
     fet("MINVP", "pfet_01v8", 1, 0.15, "PDB", "PD", "VDD", "VDD", "PD inverter"),
     fet("MINVN", "nfet_01v8", 0.5, 0.15, "PDB", "PD", "VSS", "VSS", "PD inverter"),
 
-    # REFERENCE AND SINKS
+    # REFERENCE AND GAIN PAIR
+    # MREF and MSINK set VC2 - VC1 alone, so they are one large pair at one length.
     fet("MSWREF", "nfet_01v8", 2, 0.15, "IREF", "PDB", "NG", "VSS", "opens IREF in PD"),
-    fet("MREF", "nfet_01v8", 5, 2, "NG", "NG", "VSS", "VSS", "10 uA, Vov 0.15 V"),
+    fet("MREF", "nfet_01v8", 20, 8, "NG", "NG", "VSS", "VSS", "10 uA, Vov 0.15 V"),
+    fet("MSINK", "nfet_01v8", 20, 8, "NSK", "NG", "VSS", "VSS", "ladder current, matched to MREF"),
+    fet("MCAS", "nfet_01v8", 10, 1, "VC1", "VG", "NSK", "VSS", "holds MSINK near MREF's Vds"),
+    fet("MNP", "nfet_01v8", 20, 8, "PB", "NG", "VSS", "VSS", "feeds pfet master"),
     fet("MPDNG", "nfet_01v8", 0.5, 0.15, "NG", "PD", "VSS", "VSS", "PD pull-down"),
-    fet("MNP", "nfet_01v8", 5, 2, "PB", "NG", "VSS", "VSS", "feeds pfet master"),
-    fet("MNO", "nfet_01v8", 5, 2, "IB_OTRA", "NG", "VSS", "VSS", "10 uA sink"),
-    fet("MNA", "nfet_01v8", 5, 2, "IB_ADDER", "NG", "VSS", "VSS", "10 uA sink"),
-    fet("MNC", "nfet_01v8", 5, 2, "IB_COMP", "NG", "VSS", "VSS", "10 uA sink"),
+
+    # NFET UNITS
+    fet("MPN", "pfet_01v8", 40, 1, "NC", "PB", "VDD", "VDD", "feeds the unit diode"),
+    fet("MNCD", "nfet_01v8", 5, 2, "NC", "NC", "VSS", "VSS", "unit diode, small gate load"),
+    fet("MPDNC", "nfet_01v8", 0.5, 0.15, "NC", "PD", "VSS", "VSS", "PD pull-down"),
+    fet("MNO", "nfet_01v8", 5, 2, "IB_OTRA", "NC", "VSS", "VSS", "10 uA sink"),
+    fet("MNA", "nfet_01v8", 5, 2, "IB_ADDER", "NC", "VSS", "VSS", "10 uA sink"),
+    fet("MNC", "nfet_01v8", 5, 2, "IB_COMP", "NC", "VSS", "VSS", "10 uA sink"),
 
     # REPLICA STACK
-    fet("MNR1", "nfet_01v8", 5, 2, "VCARREP", "NG", "NS1", "VSS", "4 in series, about 2 uA"),
-    fet("MNR2", "nfet_01v8", 5, 2, "NS1", "NG", "NS2", "VSS", "series unit"),
-    fet("MNR3", "nfet_01v8", 5, 2, "NS2", "NG", "NS3", "VSS", "series unit"),
-    fet("MNR4", "nfet_01v8", 5, 2, "NS3", "NG", "VSS", "VSS", "series unit"),
+    fet("MNR1", "nfet_01v8", 5, 2, "VCARREP", "NC", "NS1", "VSS", "4 in series, about 2 uA"),
+    fet("MNR2", "nfet_01v8", 5, 2, "NS1", "NC", "NS2", "VSS", "series unit"),
+    fet("MNR3", "nfet_01v8", 5, 2, "NS2", "NC", "NS3", "VSS", "series unit"),
+    fet("MNR4", "nfet_01v8", 5, 2, "NS3", "NC", "VSS", "VSS", "series unit"),
 
     # PFET MASTER AND FEEDS
-    fet("MPB", "pfet_01v8", 16, 1, "PBD", "PB", "VDD", "VDD", "pfet master, 10 uA"),
+    # Every PB copy keeps the master's width per microampere.
+    fet("MPB", "pfet_01v8", 40, 1, "PBD", "PB", "VDD", "VDD", "pfet master, 10 uA, Vdsat 0.1 V"),
     high_po("RPB", (1, 183.6), "PBD", "PB", "drops master Vds to the feeds' level"),
     fet("MPUPB", "pfet_01v8", 1, 0.15, "PB", "PDB", "VDD", "VDD", "PD pull-up"),
-    fet("MPL", "pfet_01v8", 16, 1, "VC2", "PB", "VDD", "VDD", "ladder feed, Vdsat 0.13 V"),
-    fet("MPT", "pfet_01v8", 16, 1, "VTH", "PB", "VDD", "VDD", "VTH leg feed, 10 uA"),
+    fet("MPL", "pfet_01v8", 120, 1, "VC2", "PB", "VDD", "VDD", "30 uA, replica and ladder"),
+    fet("MPT", "pfet_01v8", 40, 1, "VTH", "PB", "VDD", "VDD", "VTH leg feed, 10 uA"),
 
     # REPLICA CURRENT RETURN
-    fet("MNI1", "nfet_01v8", 5, 2, "PIR", "NG", "NI1", "VSS", "copy of replica sink"),
-    fet("MNI2", "nfet_01v8", 5, 2, "NI1", "NG", "NI2", "VSS", "series unit"),
-    fet("MNI3", "nfet_01v8", 5, 2, "NI2", "NG", "NI3", "VSS", "series unit"),
-    fet("MNI4", "nfet_01v8", 5, 2, "NI3", "NG", "VSS", "VSS", "series unit"),
+    fet("MNI1", "nfet_01v8", 5, 2, "PIR", "NC", "NI1", "VSS", "copy of replica sink"),
+    fet("MNI2", "nfet_01v8", 5, 2, "NI1", "NC", "NI2", "VSS", "series unit"),
+    fet("MNI3", "nfet_01v8", 5, 2, "NI2", "NC", "NI3", "VSS", "series unit"),
+    fet("MNI4", "nfet_01v8", 5, 2, "NI3", "NC", "VSS", "VSS", "series unit"),
     fet("MPIR", "pfet_01v8", 4, 1, "PIR", "PIR", "VDD", "VDD", "1:1 with MPI"),
     fet("MPUPIR", "pfet_01v8", 1, 0.15, "PIR", "PDB", "VDD", "VDD", "PD pull-up"),
     fet("MPI", "pfet_01v8", 4, 1, "VC", "PIR", "VDD", "VDD", "returns replica current to VC"),
 
     # LADDER
+    # The replica takes what MSINK leaves of the 30 uA, so VC2 sits one replica Vgs above VCM.
+    fet("MREP", "nfet_01v8_lvt", 3, 6, "VC2", "VC2", "VCM", "VCM", "core L, 20 uA, Vov 0.52 V at ss -10 C"),
     high_po("RA1", RES_5K, "VC2", "RA12", "5k unit"),
     high_po("RA2", RES_5K, "RA12", "VC", "VC2 - VC 10k"),
     high_po("RB1", RES_5K, "VC", "RB12", "5k unit"),
     high_po("RB2", RES_5K, "RB12", "RB23", "5k unit"),
     high_po("RB3", RES_5K, "RB23", "VC1", "VC - VC1 15k"),
-    fet("MREP", "nfet_01v8_lvt", 7.5, 6, "VC1", "VC1", "VCM", "VCM", "core L, Vov 0.25 V at tt"),
-    high_po("RM1", RES_7K5, "VCM", "RM12", "2 legs x 45k"),
-    high_po("RM2", RES_7K5, "RM12", "RM23", "7.5k unit"),
-    high_po("RM3", RES_7K5, "RM23", "VSS", "7.5k unit"),
 
     # VTH LEG
     high_po("RT10", RES_3K, "VTH", "RT9", "VCM + 0.30 V at the top"),
@@ -225,9 +232,24 @@ BIAS = [
     high_po("RT2", RES_3K, "RT2", "RT1", "3k unit"),
     high_po("RT1", RES_3K, "RT1", "VCM", "3k unit"),
 
+    # VCM DRIVER
+    # A source follower holds VCM, because the triode gates and wells inject VO's
+    # 2 MHz swing there and a resistor leg or a passive capacitor is too slow or too high.
+    fet("MPG", "pfet_01v8", 40, 1, "VG", "PB", "VDD", "VDD", "reference leg feed, 10 uA"),
+    fet("MVR", "nfet_01v8", 30, 0.5, "VG", "VG", "VR", "VSS", "1/3 of MVF, same density"),
+    high_po("RV1", RES_7K5, "VR", "RV12", "10 uA x 45k"),
+    high_po("RV2", RES_7K5, "RV12", "RV23", "7.5k unit"),
+    high_po("RV3", RES_7K5, "RV23", "RV34", "7.5k unit"),
+    high_po("RV4", RES_7K5, "RV34", "RV45", "7.5k unit"),
+    high_po("RV5", RES_7K5, "RV45", "RV56", "7.5k unit"),
+    high_po("RV6", RES_7K5, "RV56", "VSS", "7.5k unit"),
+    ("CVG", "cap_mim_m3_1", (22, 22), {"c0": "VG", "c1": "VSS"}, "1 pF, holds the follower gate"),
+    fet("MVF", "nfet_01v8", 120, 0.5, "VDD", "VG", "VCM", "VSS", "follower, 30 uA"),
+    fet("MSF", "nfet_01v8", 35, 2, "VCM", "NC", "VSS", "VSS", "60 uA, follower and both legs"),
+
     # VCARCM REPLICA AND BUFFER
     fet("MFR", "pfet_01v8", 8.5, 0.5, "VCARREP", "VCARREP", "VC", "VC", "follower density, 1/8 W"),
-    fet("MPTAIL", "pfet_01v8", 16, 1, "TAIL", "PB", "VDD", "VDD", "buffer tail, 10 uA"),
+    fet("MPTAIL", "pfet_01v8", 40, 1, "TAIL", "PB", "VDD", "VDD", "buffer tail, 10 uA"),
     fet("MPINP", "pfet_01v8", 20, 1, "MIR", "VCARREP", "TAIL", "TAIL", "weak inversion pair"),
     fet("MPINN", "pfet_01v8", 20, 1, "VCARCM", "VCARCM", "TAIL", "TAIL", "weak inversion pair"),
     fet("MNMIR", "nfet_01v8", 4, 4, "MIR", "MIR", "VSS", "VSS", "mirror load"),
@@ -239,9 +261,12 @@ BIAS = [
     fet("MPDREP", "nfet_01v8", 0.5, 0.15, "VCARREP", "PD", "VSS", "VSS", "PD pull-down"),
     fet("MPDVC1", "nfet_01v8", 0.5, 0.15, "VC1", "PD", "VSS", "VSS", "PD pull-down"),
     fet("MPDCAR", "nfet_01v8", 0.5, 0.15, "VCARCM", "PD", "VSS", "VSS", "PD pull-down"),
+    fet("MPDVG", "nfet_01v8", 0.5, 0.15, "VG", "PD", "VSS", "VSS", "PD pull-down"),
+    fet("MPDVCM", "nfet_01v8", 0.5, 0.15, "VCM", "PD", "VSS", "VSS", "PD pull-down"),
 
     # WIRE LOADS
     wire("CNG", "NG"),
+    wire("CNC", "NC"),
     wire("CPB", "PB", "10f"),
     wire("CPDB", "PDB"),
 ]
@@ -255,12 +280,12 @@ ADDER = [
     fet("MINVN", "nfet_01v8", 0.5, 0.15, "PDB", "PD", "VSS", "VSS", "PD inverter"),
 
     # CURRENT SOURCES
-    fet("MBIAS", "pfet_01v8", 16, 1, "IBIAS", "IBIAS", "VDD", "VDD", "10 uA diode, Vdsat 0.13 V"),
+    fet("MBIAS", "pfet_01v8", 40, 1, "IBIAS", "IBIAS", "VDD", "VDD", "10 uA diode, Vdsat 0.1 V"),
     fet("MPUB", "pfet_01v8", 1, 0.15, "IBIAS", "PDB", "VDD", "VDD", "PD pull-up"),
-    fet("MSP1", "pfet_01v8", 16, 1, "GP", "IBIAS", "VDD", "VDD", "2 x 10 uA source"),
-    fet("MSP2", "pfet_01v8", 16, 1, "GP", "IBIAS", "VDD", "VDD", "unit source"),
-    fet("MSN1", "pfet_01v8", 16, 1, "GN", "IBIAS", "VDD", "VDD", "2 x 10 uA source"),
-    fet("MSN2", "pfet_01v8", 16, 1, "GN", "IBIAS", "VDD", "VDD", "unit source"),
+    fet("MSP1", "pfet_01v8", 40, 1, "GP", "IBIAS", "VDD", "VDD", "2 x 10 uA source"),
+    fet("MSP2", "pfet_01v8", 40, 1, "GP", "IBIAS", "VDD", "VDD", "unit source"),
+    fet("MSN1", "pfet_01v8", 40, 1, "GN", "IBIAS", "VDD", "VDD", "2 x 10 uA source"),
+    fet("MSN2", "pfet_01v8", 40, 1, "GN", "IBIAS", "VDD", "VDD", "unit source"),
 
     # FOLLOWERS
     fet("MFP", "pfet_01v8", 80, 0.5, "VSS", "CARP", "GP", "GP", "20 uA, Vsg - Vt below 0"),
