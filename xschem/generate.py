@@ -213,7 +213,7 @@ BIAS = [
 
     # LADDER
     # The replica takes what MSINK leaves of the 30 uA, so VC2 sits one replica Vgs above VCM.
-    fet("MREP", "nfet_01v8_lvt", 3.2, 6, "VC2", "VC2", "VCM", "VCM", "core L, 20 uA, Vov 0.52 V at ss -10 C"),
+    fet("MREP", "nfet_01v8_lvt", 3.3, 6, "VC2", "VC2", "VCM", "VCM", "core L, 20 uA, Vov 0.48 V at ss -10 C"),
     high_po("RA1", RES_5K, "VC2", "RA12", "5k unit"),
     high_po("RA2", RES_5K, "RA12", "VC", "VC2 - VC 10k"),
     high_po("RB1", RES_5K, "VC", "RB12", "5k unit"),
