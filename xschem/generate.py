@@ -213,6 +213,7 @@ BIAS = [
 
     # LADDER
     # The replica takes what MSINK leaves of the 30 uA, so VC2 sits one replica Vgs above VCM.
+    # Its width trades headroom at slow_cold against the electrode-off swing at slow_hot.
     fet("MREP", "nfet_01v8_lvt", 3.3, 6, "VC2", "VC2", "VCM", "VCM", "core L, 20 uA, Vov 0.48 V at ss -10 C"),
     high_po("RA1", RES_5K, "VC2", "RA12", "5k unit"),
     high_po("RA2", RES_5K, "RA12", "VC", "VC2 - VC 10k"),
@@ -236,7 +237,7 @@ BIAS = [
     # A source follower holds VCM, because the triode gates and wells inject VO's
     # 2 MHz swing there and a resistor leg or a passive capacitor is too slow or too high.
     fet("MPG", "pfet_01v8", 40, 1, "VG", "PB", "VDD", "VDD", "reference leg feed, 10 uA"),
-    fet("MVR", "nfet_01v8", 30, 0.5, "VG", "VG", "VR", "VSS", "1/3 of MVF, same density"),
+    fet("MVR", "nfet_01v8", 30, 0.5, "VG", "VG", "VR", "VSS", "1/4 of MVF, same density"),
     high_po("RV1", RES_7K5, "VR", "RV12", "10 uA x 45k"),
     high_po("RV2", RES_7K5, "RV12", "RV23", "7.5k unit"),
     high_po("RV3", RES_7K5, "RV23", "RV34", "7.5k unit"),
@@ -244,8 +245,8 @@ BIAS = [
     high_po("RV5", RES_7K5, "RV45", "RV56", "7.5k unit"),
     high_po("RV6", RES_7K5, "RV56", "VSS", "7.5k unit"),
     ("CVG", "cap_mim_m3_1", (22, 22), {"c0": "VG", "c1": "VSS"}, "1 pF, holds the follower gate"),
-    fet("MVF", "nfet_01v8", 120, 0.5, "VDD", "VG", "VCM", "VSS", "follower, 30 uA"),
-    fet("MSF", "nfet_01v8", 35, 2, "VCM", "NC", "VSS", "VSS", "60 uA, follower and both legs"),
+    fet("MVF", "nfet_01v8", 120, 0.5, "VDD", "VG", "VCM", "VSS", "40 uA, about 1 kohm out"),
+    fet("MSF", "nfet_01v8", 35, 2, "VCM", "NC", "VSS", "VSS", "70 uA, follower and both legs"),
 
     # VCARCM REPLICA AND BUFFER
     fet("MFR", "pfet_01v8", 8.5, 0.5, "VCARREP", "VCARREP", "VC", "VC", "follower density, 1/8 W"),

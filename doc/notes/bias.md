@@ -1,20 +1,38 @@
 # Bias
 
-The bias block turns the 10 uA bench reference into the taps and bias currents of the macro. IREF is sunk by a diode-connected nfet_01v8 (MREF, W=5 L=2), and every current in the block is a copy of that unit. One nfet copy feeds a pfet master (MPB), whose copies feed two resistor legs that meet at VCM.
+The bias block turns the 10 uA bench reference into the taps and bias currents of the macro. IREF is sunk by a diode-connected nfet_01v8 (MREF, W=20 L=8). Its one matched partner, MSINK, sets the ladder current and with it VC2 - VC1, so the multiplier gain depends on a single mirror pair and the ladder resistors.
 
-- Ladder leg: MPL feeds VC2, then 10 kohm to VC, 15 kohm to VC1, then the diode-connected replica MREP into VCM. VC2 - VC1 is 10 uA times 25 kohm of res_high_po, so the multiplier gain follows the resistor.
-- VTH leg: MPT feeds ten 3 kohm units that end at VCM, and VTH is the top of the leg, 10 uA times 30 kohm above VCM (0.30 V at typical). The step follows the resistor and the mirrored current, from 274 mV at fast_hot to 348 mV at slow_hot, so it tracks DEMOD, which scales with 1/R.
-- VCM is the 20 uA of both legs in 22.5 kohm (two 45 kohm legs in parallel), so VCM = 10 uA x 45 kohm as planned with half the source resistance, which the 5 pF wake-up needs.
+- Gain pair: MREF and MSINK are the same large device (W=20 L=8, about 0.4 % current sigma). A third copy, MNP, feeds the pfet master MPB. MSINK's drain is held near MREF's Vds by a cascode (MCAS) whose gate is the VCM follower's gate VG.
+- Unit currents: a PB copy (MPN) feeds a small nfet diode (MNCD, W=5 L=2), and IB_OTRA, IB_ADDER, IB_COMP and the VCARCM replica stacks are copied from it. This keeps the large L=8 gates off the many small copies, which would slow the wake-up.
+- PB copies: MPB is W=40 L=1 (Vdsat about 0.1 V at 10 uA), and every copy keeps its width per microampere: MPL (W=120, 30 uA), MPT, MPTAIL, MPN and MPG (W=40, 10 uA each). RPB (60 kohm) drops the master's Vds to the level of its copies.
 
-MREP is nfet_01v8_lvt at the core length (L = 6 um), W = 7.5 um, with source and body at VCM. Its gate sits one Vgs above VCM at 10 uA, so VC1, VC and VC2 move with the triode threshold. The overdrive is 0.248 V at typical and 0.218 V at slow_cold.
+## Ladder
+
+MPL feeds 30 uA into VC2. The replica MREP (nfet_01v8_lvt W=3.3 L=6, source and body at VCM, in the triode devices' isolated p-well) is diode-connected at VC2 and takes the 20 uA that MSINK leaves. The ladder runs from VC2 through 10 kohm to VC and 15 kohm to VC1, where MSINK takes its 10 uA.
+
+VC2 therefore sits one replica Vgs above VCM, and VC2 - VC1 = 10 uA x 25 kohm follows res_high_po. The headroom of M5 (gate VC1) at full scale is the replica overdrive minus (VC2 - VC1) minus 0.04 V²/(VC2 - VC1). The last two terms move by less than 30 mV over the resistor corners, so one replica size holds the headroom at both passive ends. M6 and M1 to M4 have more headroom than M5.
+
+The replica's overdrive (0.48 V at ss and -10 C) rises by about a quarter at 70 C. Its width trades the cold headroom against the hot corner, where a high VC1 and VC2 take the ladder feed close to triode and weaken the OTRA's railing with the electrode off. W=3.3 um gives 72.6 mV of headroom at slow_cold and about VCM + 0.41 V of electrode-off DEMOD at slow_hot.
+
+## VTH
+
+MPT feeds ten 3 kohm units that end at VCM, and VTH is the top of the leg, 10 uA x 30 kohm above VCM (0.30 V at typical). The step follows the resistor and the mirrored current, from 251 mV at slow_cold_lowrc to 352 mV at slow_hot, so it tracks DEMOD, which scales with 1/R.
+
+## VCM
+
+VCM carries the replica's 20 uA and the VTH leg's 10 uA, and the OTRA's and the core's wells inject VO's 2 MHz swing into it (about 1.8 uA peak to peak from M5 and M6 alone). A resistor leg that sinks 30 uA at 0.45 V is 15 kohm, too high for the 1 mV ripple limit, so VCM is driven by a source follower.
+
+- MPG feeds 10 uA into the replica diode MVR (nfet_01v8 W=30 L=0.5) and a 45 kohm res_high_po leg, so VR = 10 uA x 45 kohm, as VCM was before.
+- The follower MVF (W=120 L=0.5) has 4 times MVR's width and runs at 40 uA, so VCM = VR. A 1 pF MIM capacitor (CVG) holds its gate.
+- MSF sinks 70 uA from VCM, which is the follower's 40 uA and the 30 uA of the two legs. The follower keeps a current margin of more than 30 uA over mirror errors.
+
+The follower's output resistance is about 1 kohm, and its local loop has more than 100 degrees of phase margin with 5 pF and with no user capacitor.
 
 ## VCARCM
 
 MFR is a diode-connected pfet_01v8 hung from VC, with its n-well tied to VC, carrying about 2 uA from a stack of four nfet units. It has the finger width of the adder followers and 8.5/80 of their width, which matches their current density, so its drain (VCARREP) sits one follower Vsg below VC. A second identical stack feeds the pfet diode MPIR, and MPI returns the same current into VC, so the ladder current below VC is not disturbed.
 
-VCARREP is too weak to charge 5 pF, so a unity-gain buffer drives VCARCM. It is a pfet-input five-transistor amplifier (pair W=20 L=1 in their own well tied to the tail, nfet mirror W=4 L=4) with a 10 uA tail. A 20 x 20 um MIM capacitor (about 0.8 pF) on VCARCM keeps it stable with no user capacitor.
-
-The master pfet has 60 kohm (RPB) between its drain and its gate. This drops its Vds to about 0.45 V, near that of the ladder feed, because the mirror error otherwise took VC2 - VC1 to 242 mV at typical.
+A unity-gain pfet-input buffer drives VCARCM from VCARREP (pair W=20 L=1 in their own well tied to the tail, nfet mirror W=4 L=4, 10 uA tail from MPTAIL). A 20 x 20 um MIM capacitor (about 0.8 pF) on VCARCM keeps it stable with no user capacitor.
 
 xschem/generate.py writes bias.sch from its BIAS table, so sizes are changed there and the schematic is regenerated.
 
@@ -23,8 +41,8 @@ xschem/generate.py writes bias.sch from its BIAS table, so sizes are changed the
 PD drives a small inverter (PDB). In power-down:
 
 - MSWREF opens the IREF path, and the pin rises to the reference's supply.
-- NG is pulled to VSS, PB and PIR to VDD, so every mirror is off.
-- VC1, VCARREP, the buffer mirror and VCARCM are pulled to VSS. VC and VC2 follow VC1 through the ladder, VTH and VCM fall through their resistors.
+- NG, NC and VG are pulled to VSS and PB and PIR to VDD, so every mirror and the follower are off.
+- VC1, VCM, VCARREP, the buffer mirror and VCARCM are pulled to VSS. VC and VC2 follow through the ladder and the replica, and VTH through its leg.
 
 The buffer tail node floats near 0.14 V in power-down. It is the source of the input pair and its well, not a gate.
 
@@ -32,41 +50,61 @@ The buffer tail node floats near 0.14 V in power-down. It is the source of the i
 
 | Port | Level (typical) | Load assumed in the testbench |
 |---|---|---|
-| IREF | 10 uA in, 0.745 V | pfet mirror on its own supply |
+| IREF | 10 uA in | pfet mirror on its own supply |
 | PD | CMOS, high = power-down | 1 kohm from the source |
-| VCM | 0.450 V | 5 pF |
-| VC | 1.275 V | 20 fF |
-| VC1, VC2 | 1.127 V, 1.374 V | gate of one W=4 L=6 lvt device each |
-| VCARCM | 0.301 V | 5 pF |
-| VTH | 0.754 V | comparator gate |
+| VCM | 0.454 V | 5 pF |
+| VC | 1.339 V | 20 fF |
+| VC1, VC2 | 1.191 V, 1.438 V | gate of one W=4 L=6 lvt device each |
+| VCARCM | 0.363 V | 5 pF |
+| VTH | 0.761 V | comparator gate |
 | IB_OTRA, IB_ADDER, IB_COMP | 10 uA sunk | pfet diode W=16 L=1 |
 
 ## Results
 
-Taken with `signoff sim signoff/empiq.toml bias --corner CORNER` on the schematic. iq_ua is the VDD current plus the IREF current, and ipd_na is the same sum with PD high. settle_us runs from PD falling to the last tap entering 1 % of its final value. pm_deg is the lower of the buffer's phase margins with 5 pF and with no user capacitor. feed_margin_mv and vth_feed_margin_mv are Vds - Vdsat of MPL and MPT, and ceiling_mv is VDD - 0.2 V minus the highest tap (VC2).
+All figures are from the schematic. The tap budget is taken with `signoff sim signoff/empiq.toml bias --corner CORNER`. iq_ua is the VDD current plus the IREF current, and ipd_na is the same sum with PD high. settle_us runs from PD falling to the last tap entering 1 % of its final value. pm_deg is the lower of the VCARCM buffer's phase margins with 5 pF and with no user capacitor, and vcm_pm_deg the same for the VCM follower. The feed margins are Vds - Vdsat of MPL and MPT, and ceiling_mv is VDD - 0.2 V minus the highest tap (VC2).
 
-| Figure | typical | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|
-| vcm_v | 0.450 | 0.483 | 0.511 | 0.406 |
-| vc1_v | 1.127 | 1.181 | 1.200 | 1.061 |
-| vc_v | 1.275 | 1.339 | 1.366 | 1.195 |
-| vc2_v | 1.374 | 1.444 | 1.478 | 1.284 |
-| vcarcm_v | 0.301 | 0.277 | 0.456 | 0.321 |
-| vth_v | 0.754 | 0.811 | 0.860 | 0.680 |
-| vth_vcm_mv (VTH - VCM) | 303.8 | 328.5 | 348.3 | 273.6 |
-| dvc_mv (VC2 - VC1) | 246.6 | 263.5 | 277.8 | 223.4 |
-| vc1_ov_mv (VC1 - VCM - Vt) | 247.7 | 218.2 | 275.8 | 280.3 |
-| feed_margin_mv | 293 | 133 | 76 | 471 |
-| vth_feed_margin_mv | 913 | 766 | 694 | 1075 |
-| ceiling_mv | 226 | 56 | 22 | 416 |
-| iq_ua | 53.9 | 52.8 | 53.4 | 54.8 |
-| ipd_na | 0.33 | 0.015 | 0.46 | 25.2 |
-| ib_*_ua | 9.94 | 9.75 | 9.90 | 10.08 |
-| settle_us | 0.73 | 0.78 | 0.78 | 0.67 |
-| pm_deg | 82.4 | 82.9 | 82.8 | 81.9 |
+| Figure | typical | slow_cold | slow_hot | fast_hot | slow_cold_lowrc |
+|---|---|---|---|---|---|
+| vcm_v | 0.454 | 0.491 | 0.519 | 0.410 | 0.369 |
+| vc1_v | 1.191 | 1.192 | 1.262 | 1.187 | 1.143 |
+| vc_v | 1.339 | 1.356 | 1.433 | 1.318 | 1.265 |
+| vc2_v | 1.438 | 1.466 | 1.547 | 1.405 | 1.346 |
+| vcarcm_v | 0.363 | 0.294 | 0.520 | 0.440 | 0.205 |
+| vth_v | 0.761 | 0.825 | 0.872 | 0.684 | 0.620 |
+| vth_vcm_mv (VTH - VCM) | 306.6 | 334.4 | 352.4 | 274.2 | 251.0 |
+| dvc_mv (VC2 - VC1) | 247.2 | 273.3 | 285.5 | 218.2 | 203.6 |
+| vc1_ov_mv (VC1 - VCM - Vt) | 295.1 | 209.4 | 317.5 | 391.1 | 281.3 |
+| feed_margin_mv | 268 | 148 | 49 | 392 | 268 |
+| vth_feed_margin_mv | 945 | 788 | 725 | 1113 | 994 |
+| ceiling_mv | 162 | 34 | -47 | 295 | 154 |
+| iq_ua | 138.8 | 139.0 | 140.0 | 138.4 | 137.3 |
+| ipd_na | 0.35 | 0.02 | 0.61 | 25.5 | 0.02 |
+| ib_*_ua | 10.18 | 9.90 | 10.19 | 10.43 | 9.82 |
+| settle_us | 0.76 | 0.84 | 0.84 | 0.70 | 0.68 |
+| pm_deg | 81.8 | 82.5 | 82.3 | 81.1 | 82.4 |
+| vcm_pm_deg | 103.5 | 103.4 | 103.8 | 103.7 | 104.1 |
+
+The whole path, from `signoff run signoff/empiq.toml`. Headroom is the least Vgs - Vt - Vds of the six triode devices over the v1 sweep, and the margins are the least Vds - Vdsat of MPL and of the adder's follower sources over the same sweep.
+
+| Figure | typical | slow_cold | slow_hot | fast_hot | slow_cold_lowrc |
+|---|---|---|---|---|---|
+| dc_v1 headroom_mv | 144.6 | 72.6 | 191.8 | 223.0 | 96.7 |
+| dc_v1 nonlin_pct | 0.37 | 0.27 | 0.48 | 1.51 | 0.55 |
+| dc_v1 gain_err_pct | -3.9 | -12.1 | -17.2 | 6.6 | 16.9 |
+| dc_v1 feed_margin_mv | 268 | 148 | 49 | 392 | 268 |
+| dc_v1 source_margin_mv | 267 | 160 | 68 | 378 | 248 |
+| system vcm_ripple_mv | 0.46 | 0.37 | 0.31 | 0.57 | 0.58 |
+| system demod_mv | 74.9 | 67.7 | 61.7 | 82.9 | 91.4 |
+
+Over 30 mismatch samples at typical, the gain testbench gives a sigma/mean of 1.16 % for the multiplier gain. That testbench drives IREF from a plain 10 uA source, because the bench reference's own mirror spreads by about 2 %, which is a tolerance of the chip's reference and not of the macro.
+
+The block draws about 139 uA: 10 uA each in IREF, MNP, MPN, MPT, MPTAIL and MPG, 30 uA in MPL, 40 uA in the VCM follower and 4 uA in the two VCARCM stacks.
 
 ## Open points
 
-- The replica overdrive follows mobility, so VC1 - VCM - Vt reaches 0.28 V at 70 C against the 0.21 to 0.25 V aimed at. This is more triode headroom, but it takes VC2 to 1.478 V at slow_hot, 22 mV under the VDD - 0.2 V ceiling, and leaves the ladder feed 76 mV of margin.
-- VCM is 0.483 V at slow_cold, not 0.50 V, because the nfet copies give 9.75 uA there.
-- Mismatch has not been run. The VCARCM path adds the buffer offset and the MPI and replica stack mismatch (through about 40 kohm at VC) to the follower error.
+- The electrode-off wake-up at slow_hot misses its FLAG samples (flag row, 2 wrong samples). The electrode-off DEMOD settles near VCM + 0.41 V there and the low-pass cannot pass VTH within the mask. A replica overdrive that does not rise with temperature would let the hot corner rail as hard as before without giving up cold headroom.
+- MPL keeps 49 mV of Vds - Vdsat and VC2 is 47 mV above VDD - 0.2 V at slow_hot.
+- demod_mv at slow_hot is 61.7 mV against 60 mV. The ladder current no longer falls at the slow corners through two mirror errors, so the gain there follows the resistors alone.
+- The block draws 139 uA against the 60 uA first planned, mostly the 30 uA ladder feed and the 40 uA VCM follower. The macro draws 404 uA at typical against 650 uA.
+- VCARCM is 0.205 V at slow_cold_lowrc. The fs, -10 C crossing, where the carrier trough must stay 0.1 V above VSS, has not been run with this bias.
+- Headroom under mismatch has not been run. The replica current is the difference of MPL and MSINK, and its spread adds to the 72.6 mV at slow_cold.
