@@ -106,5 +106,5 @@ The block draws about 139 uA: 10 uA each in IREF, MNP, MPN, MPT, MPTAIL and MPG,
 - MPL keeps 49 mV of Vds - Vdsat and VC2 is 47 mV above VDD - 0.2 V at slow_hot.
 - demod_mv at slow_hot is 61.7 mV against 60 mV. The ladder current no longer falls at the slow corners through two mirror errors, so the gain there follows the resistors alone.
 - The block draws 139 uA against the 60 uA first planned, mostly the 30 uA ladder feed and the 40 uA VCM follower. The macro draws 404 uA at typical against 650 uA.
-- VCARCM is 0.205 V at slow_cold_lowrc. The fs, -10 C crossing, where the carrier trough must stay 0.1 V above VSS, has not been run with this bias.
-- Headroom under mismatch has not been run. The replica current is the difference of MPL and MSINK, and its spread adds to the 72.6 mV at slow_cold.
+- VCARCM is 0.205 V at slow_cold_lowrc. At the -10 C crossings (`signoff sim crossings/crossings.toml dc_v1 --corner CORNER`) dc_v1 gives 0.325 V at fs and 0.174 V at sf (0.144 V on the previous bias), so at sf the carrier trough keeps 74 mV above VSS against the 0.1 V budget. The headroom there is 81 mV at both.
+- The replica current is the difference of MPL and MSINK, so the headroom spreads under mismatch. Over 30 samples at slow_cold (`signoff sim signoff/empiq.toml dc_v1 --corner slow_cold --samples 30`) it runs from 55.1 to 88.0 mV with a sigma of 8.2 mV.
