@@ -2,7 +2,7 @@
 # Run from build/layout/adder with the kit's magicrc; writes the .mag files there and adder.gds one level up.
 
 # SIZES
-set source_w 16          ;# MBIAS, MSP1, MSP2, MSN1, MSN2
+set source_w 40          ;# MBIAS, MSP1, MSP2, MSN1, MSN2
 set source_l 1
 set follower_w 10        ;# MFP, MFN, per finger
 set follower_l 0.5
@@ -97,7 +97,19 @@ foreach {name left right} $sources {
     v1 [expr {$x + $strip}] [dict get $slot $right]
     incr index
 }
-set row_edge [expr {2 * $pitch + $source_l / 2.0 + 0.69}]
+set row_edge [expr {2 * $pitch + $source_l / 2.0 + 1.49}]
+
+# A W = 40 source is taller than the latch-up reach of the tap rows above and below it,
+# so an n-tap column stands at each end of the row.
+foreach side {-1 1} {
+    set x [expr {$side * ($row_edge - 0.6)}]
+    box [expr {$x - 0.085}]um -${pad_lo}um [expr {$x + 0.085}]um ${pad_lo}um
+    paint nsc
+    box [expr {$x - 0.085}]um [expr {-$pad_lo - 0.08}]um [expr {$x + 0.085}]um [expr {$pad_lo + 0.08}]um
+    paint li
+    box [expr {$x - 0.185}]um [expr {-$pad_lo - 0.12}]um [expr {$x + 0.185}]um [expr {$pad_lo + 0.12}]um
+    paint nsd
+}
 
 # Gate bars on both pad rows; the lower one takes the MBIAS drain and the MPUB pull-up.
 set bar_x [expr {2 * $pitch + $source_l / 2.0 - 0.02}]
