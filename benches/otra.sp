@@ -40,7 +40,10 @@ lfb out outdc 1e9
 cfb outdc 0 1
 vprp inp inpc 0
 vprn inn innc 0
-xcore v1p v1n gp gn vc1 vc2 inpc innc outdc cmref vddb vss core
+* The body pin takes 10 ohm from the quiet reference: with the drawn core's shorted
+* end dummies sitting on an ideal source node, the transient stops at its first step.
+rcmcore cmref cmcore 10
+xcore v1p v1n gp gn vc1 vc2 inpc innc outdc cmcore vddb vss core
 xlpf out demod vss lpf
 
 * INJECTION
