@@ -3,7 +3,10 @@ Design review
 
 Before design work the plan was checked against the requirements, the locked limits and the kit's model
 files by hand calculation, with no simulation. A second reading of the plan added cases 11 to 13, and the
-design moved on to fix each of them.
+design moved on to fix each of them. Cases 14 to 18 come from a review of the bias change (the ladder hung
+from VC2) by a reviewer who had no part in it, made by hand calculation and short simulations of single
+devices and of a reduced bias cell, before the change was built. Cases 19 to 26 are faults of the first cut
+that the fifth corner (slow_cold_lowrc) and a review of its results showed.
 Each row names the failing case, its severity, the fix and the bench or run that covers it. A row whose test
 comes with a later part of the work says so.
 
@@ -106,3 +109,95 @@ comes with a later part of the work says so.
      - Both pins allow up to 5 pF, which every macro bench fits. power also prints wake_vo_us, the settling of
        VO itself.
      - power (rows wakeup and wakeup_vo at slow_cold), bias prints settle_us with 5 pF on both pins.
+   * - 14
+     - The planned change put the replica's 20 uA and the VTH leg's 10 uA into the 22.5 kohm VCM leg, so VCM
+       rose to 0.675 V at typical and 0.733 V at slow_cold, and VC2 would have needed 1.745 V at 1.7 V.
+     - high
+     - VCM is driven by a source follower (MVF) whose gate sits on a replica (MVR) fed with 10 uA into
+       45 kohm, so the currents of the ladder and the VTH leg no longer set it.
+     - bias prints vcm_v at every corner, dc_v1 headroom_mv (row headroom at slow_cold and slow_cold_lowrc).
+   * - 15
+     - Capacitors from VC1 and VC2 to VCM do not lower the VCM ripple, because the charge that VO injects
+       through M5 and M6 returns through VCM (5.12 mV p-p with none, 5.08 mV with 3 pF). A passive 32 pF on
+       VCM settles in 2.4 us.
+     - medium
+     - The VCM follower gives a low source impedance at 2 MHz. Its local loop has a stability row.
+     - system prints vcm_ripple_mv (project row vcm_ripple, every corner), bias prints vcm_pm_deg (project row
+       vcm_driver_stability) and settle_us.
+   * - 16
+     - A ladder sink copied from the IREF diode runs at its 0.15 V overdrive, and as a W=5 L=2 pair it spreads
+       the gain by 1.8 % (sigma), so 30 samples read above 2 % for about 19 % of seeds. A larger sink at
+       another length carries 13.1 uA.
+     - medium
+     - MREF and the sink MSINK are one matched pair (W=20 L=8) with a cascode on the sink. The other nfet
+       copies come from their own diode.
+     - gain prints gain_mv (project row gain_mismatch, 30 samples at typical).
+   * - 17
+     - MPT (VTH leg) and MPTAIL (VCARCM buffer tail) also hang on PB. With the master widened alone they
+       carry 4.2 uA at slow_hot, and VTH - VCM falls to about 115 mV at fast_hot.
+     - medium
+     - Every PB copy is scaled with its master (W=40 L=1 per 10 uA, MPL W=120).
+     - bias prints vth_vcm_mv and pm_deg, system flag_errors (row flag, every corner).
+   * - 18
+     - The bias block draws more than its 60 uA share once MPL feeds 30 uA.
+     - low
+     - None in the circuit. The bias block now draws about 139 uA with the VCM follower, and the macro
+       445 uA against the 650 uA limit.
+     - power prints iact_ua at typical (row active_current).
+   * - 19
+     - slow_cold_lowrc: VC2 - VC1 falls with the resistors to 0.20 V, so full-scale VO rises to 0.20 V, while
+       the replica's overdrive does not scale. M5 keeps 10.8 mV of headroom and linearity reaches 3.87 %.
+     - high
+     - The ladder hangs from VC2 through the replica, so M5's headroom is Vov - (VC2 - VC1) - 0.04 V^2 /
+       (VC2 - VC1), nearly flat in R.
+     - dc_v1 (rows headroom at slow_cold and slow_cold_lowrc, linearity at every corner).
+   * - 20
+     - slow_cold_lowrc: the OTRA's nfet error amplifiers are biased by VCM - Vt and starve at VCM = 0.37 V.
+       The input resistance reaches 3058 ohm and wake-up 7.29 us.
+     - high
+     - The error amplifiers are one pfet_01v8_lvt stage on a tail mirrored from IBIAS, with cascoded drains
+       and level-shifting followers.
+     - otra (project rows otra_rin and otra_inner_stability), power (rows wakeup and wakeup_vo at slow_cold
+       and slow_cold_lowrc), crossings at ff and fs, -10 C.
+   * - 21
+     - The gain spreads with a sigma of 3.6 % over mismatch (16 samples), mostly from the two mirror pairs that
+       set the ladder current.
+     - medium
+     - One matched pair sets the ladder current (case 16). The bench reference's own mirror spreads by about
+       2 %, which is the chip reference's tolerance, so the gain bench feeds an exact 10 uA.
+     - gain (project row gain_mismatch, 30 samples at typical).
+   * - 22
+     - Under d_cosim the sequencer's registers start unknown and a PD high from t = 0 clears nothing, so with
+       the electrode already off FLAG rose 21 us after PD at fast_hot, inside the mask.
+     - medium
+     - Every testbench that runs the sequencer starts with a PD edge, as a power-on reset gives. The system
+       testbench adds a wake-up with the electrode off, and a mid level at the sequencer's output counts as
+       wrong.
+     - system prints flag_errors (row flag, every corner).
+   * - 23
+     - The comparator testbench drove the comparator from an ideal 10 uA and a fixed VTH, while VTH moves from
+       0.61 to 0.86 V over the corners.
+     - medium
+     - The testbench holds the whole analog path, so the bias cell gives VTH and the current and the OTRA
+       drives the low-pass.
+     - comparator (row hysteresis at every corner, project row hysteresis_mismatch over 30 samples).
+   * - 24
+     - With 5 pF on VCM, VCM carried 5.8 mV p-p at 2 MHz with the electrode on.
+     - medium
+     - The VCM follower (case 15).
+     - system (project row vcm_ripple, every corner).
+   * - 25
+     - FLAG must hold while CLK stops with the macro active, as the port table says.
+     - low
+     - FLAG is a register clocked by the gated CLK, so it holds. The port table says so.
+     - tests/rtl/sequencer_short_tb.sv (make test) stops CLK while active in both FLAG states. The
+       self-checking sequencer bench comes with the logic sign-off work.
+   * - 26
+     - slow_hot: the replica's overdrive grows with temperature, so M5 and M6 hold the loop with the electrode
+       off and DEMOD settles near VCM + 0.41 V, about 60 mV above VTH. After a wake-up with the electrode off,
+       FLAG rises 53 us after PD, once DEMOD crosses VTH.
+     - medium
+     - The replica is W=3.3, which trades some cold headroom (72.6 mV at slow_cold) for the electrode-off level.
+       No further fix.
+     - system (row flag at slow_hot, sampled 98 us after each electrode-off event), the system crossing
+       with 8 mismatch samples at slow_hot.
