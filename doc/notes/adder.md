@@ -30,6 +30,6 @@ Taken with `signoff sim signoff/empiq.toml adder --corner CORNER`, bias and adde
 | iq_ua | 50.1 | 48.4 | 49.7 | 51.7 | 48.2 |
 | ipd_na | 0.33 | 0.013 | 0.46 | 25.1 | 0.013 |
 
-The sources were widened from W=16 because the bias block's new ladder puts VC, and so GP and GN, about 70 mV higher at slow_hot. The power-down current at fast_hot is 25.1 nA against the 25 nA share that the budget gives the adder. It is the off-state current of the four source devices into GP and GN, which are held at VSS.
+The sources were widened from W=16 because the bias block's new ladder puts VC, and so GP and GN, about 70 mV higher at slow_hot. The power-down current at fast_hot is 25.1 nA against the 25 nA share that the budget gives the adder. It does not come from the four source devices, because widening them from W=16 to W=40 left it at 25.1 nA. The likely path is the PD inverter's minimum-length pfet (MINVP, off with PD high), since a minimum-length pfet_01v8 leaks about that much at fast_hot, but no run has isolated it.
 
 The bandwidth leaves no room for well capacitance. The source follower n-wells load GP and GN once the layout exists, and the extracted netlist has to be checked against the 40 MHz floor.
