@@ -18,6 +18,13 @@ The core's four triode nfet_01v8_lvt feed the OTRA's virtual grounds, which sit 
 gated by VC1 and VC2 closes the loop, so that vo = VO - VCM = 4 v1 v2 / (VC2 - VC1). With VC2 - VC1 = 0.25 V
 the full scale is 160 mV at v1 = v2 = 100 mV, and the filtered output is 80 mV for in-phase sines.
 
+The bias block hangs its res_high_po ladder from VC2, which a diode-connected replica of the triode devices
+holds one Vgs above VCM. One matched nfet pair with the IREF diode sinks the ladder current, so VC2 - VC1 is IREF
+times 25 kohm, and the triode headroom stays nearly flat from low to high resistors. VCM is driven by a source
+follower, which keeps the 2 MHz ripple that VO couples into the core small. The OTRA holds its virtual grounds
+at VCM with pfet-input error amplifiers on a mirrored tail, so they keep their gain when VCM falls to 0.37 V
+with the resistors low.
+
 ## Results
 
 All figures are from `signoff run signoff/empiq.toml` on the schematics (junction areas from the kit's symbols,
@@ -62,7 +69,9 @@ On a fresh machine with the tools below:
 | Command | What it does |
 |---|---|
 | `make typ` | builds the netlists and the sequencer, then runs the whole circuit with a 1 MHz carrier at typical and prints demod_mv and flag_errors |
-| `make test` | builds everything, runs the project's tests (pytest, a short RTL run) and `signoff run signoff/empiq.toml` |
+| `make layout` | draws the drawn cells (core, adder, otra) with Magic and signs each off alone: DRC, LVS, extraction and its own row |
+| `make test` | builds everything and the layout, runs the project's tests (pytest, a short RTL run) and `signoff run signoff/empiq.toml` |
+| `make crossings` | runs each block's testbench at the crossings outside CI, and the long system and offset runs, and writes doc/crossings.rst |
 
 `signoff sim signoff/empiq.toml BENCH --corner typical` runs one testbench at one corner while designing.
 `.ci/run` installs the packages, checks for the tools and runs `make test`, then prints signoff/pending.
@@ -74,6 +83,7 @@ The project needs, on the PATH:
 - `signoff`, the project's sign-off command, which runs the testbenches at the corners and holds each figure to
   the locked limits in signoff/empiq.limits.toml;
 - ngspice 45 with XSPICE d_cosim and the Icarus shim (ivlng), xschem, Yosys with read_slang, Icarus Verilog;
+- Magic, Netgen and KLayout for the layout and its sign-off;
 - the SKY130 kit (sky130A) at $PDK_ROOT, including sky130_fd_sc_hd;
 - Python 3 with numpy and pytest.
 
@@ -99,10 +109,13 @@ The project needs, on the PATH:
 | xschem/ | leaf cells: otra, core, adder, bias (written by xschem/generate.py from its device tables), lpf and comparator (hand-written) |
 | netlist/ | hand-written SPICE above the leaf cells: demod (all analog blocks), empiq (demod, sequencer and boundary cells), the sequencer's d_cosim wrapper |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| scripts/ | sequencer synthesis, netlist conversion to SPICE, and the testbench measurements |
+| layout/ | one Magic Tcl script for each drawn cell (core, adder, otra) and the script that renders the views in doc/ |
+| scripts/ | sequencer synthesis, netlist conversion to SPICE, the testbench measurements and the crossings recorder |
+| crossings/ | the scratch corners of the crossings, used only by `make crossings` |
 | benches/ | ngspice testbenches |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest cases for the measurements, a short RTL testbench, inputs in tests/cases/ |
-| doc/ | design review table and engineering notes, one for each design failure |
+| signoff/ | sign-off configurations (empiq, and one for each drawn cell), the locked limits and the pending list |
+| tests/ | pytest cases for the measurements, a short RTL testbench, inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design review table, crossings record, layout views and engineering notes, one for each design failure |
 
-The core has an extra VCM port, the body of its isolated p-well, which the architecture's port list leaves out.
+The core has two ports that the architecture's port list leaves out: VCM, the body of its isolated p-well, and
+VDD, which ties the deep n-well under it.
