@@ -170,9 +170,16 @@ let h = v(vcm) / v(xdut.vg)
 let loop = h / (1 - h)
 let loop_mag = mag(loop)
 let loop_deg = 180 / pi * cph(loop)
-meas ac ugf_vcm_bare when loop_mag=1 fall=1
-meas ac phase_vcm_bare find loop_deg at=ugf_vcm_bare
-let vcm_pm_bare = 180 + phase_vcm_bare
+* With no user capacitor the gate-source capacitance carries VG to VCM, so the loop
+* gain can stay above unity to 10 GHz with no crossover at all. The margin is then
+* taken from the least distance of the loop gain to -1 over the sweep, which bounds
+* the phase margin from below wherever a crossover exists, since |1 + T| there is
+* 2 sin(PM / 2).
+let distance = vecmin(mag(1 + loop)) / 2
+if distance > 1
+  let distance = 1
+end
+let vcm_pm_bare = 2 * atan(distance / sqrt(1 - distance * distance + 1e-12)) * 180 / pi
 let vcm_pm_deg = $vcm_pm_loaded
 if vcm_pm_bare < vcm_pm_deg
   let vcm_pm_deg = vcm_pm_bare
