@@ -40,7 +40,7 @@ XLA iba_s iba_s vibs vibs sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 mult=1
 XLC ibc_s ibc_s vibs vibs sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 mult=1
 
 .control
-save v(vdd) @m.xdut.xmrep.msky130_fd_pr__nfet_01v8_lvt[vth] v(vcm) v(vc) v(vc1) v(vc2) v(vcarcm) v(vth) i(vdd) i(viref) i(vibo) i(viba) i(vibc) @m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmpt.msky130_fd_pr__pfet_01v8[vdsat]
+save v(vdd) @m.xdut.xmrep.msky130_fd_pr__nfet_01v8_lvt[vth] v(vcm) v(vc) v(vc1) v(vc2) v(vcarcm) v(vth) i(vdd) i(viref) i(vibo) i(viba) i(vibc) @m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vdsat]
 tran 2n 6u
 
 * TAPS
@@ -62,9 +62,6 @@ meas tran vdd_v find v(vdd) at=5.9u
 meas tran feed_vdsat find @m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vdsat] at=5.9u
 let feed_margin_mv = 1000 * (vdd_v - vc2_v - abs(feed_vdsat))
 print feed_margin_mv
-meas tran vth_feed_vdsat find @m.xdut.xmpt.msky130_fd_pr__pfet_01v8[vdsat] at=5.9u
-let vth_feed_margin_mv = 1000 * (vdd_v - vth_v - abs(vth_feed_vdsat))
-print vth_feed_margin_mv
 
 * TAP CEILING
 let taps = vector(6)

@@ -10,6 +10,7 @@ BLOCK_BENCHES = ["otra", "bias", "adder", "lpf", "comparator", "dc_v1", "loop", 
 SYSTEM_RUNS = [
     ["system", "--corner", "fast_hot", "--at", "fcar=1e4"],
     ["system", "--corner", "fast_hot", "--samples", "8"],
+    ["system", "--corner", "fast_hot", "--at", "square=1", "--samples", "8"],
     ["system", "--corner", "slow_hot", "--samples", "8"],
     ["system", "--corner", "slow_cold_lowrc", "--samples", "8"],
     ["offset", "--corner", "typical", "--samples", "200"],

@@ -178,10 +178,18 @@ BIAS_PORTS = ["IREF", "PD", "VCM", "VC", "VC1", "VC2", "VCARCM", "VTH", "IB_OTRA
 RES_3K = (1, 8.07)
 RES_5K = (1, 14.22)
 RES_7K5 = (1, 21.92)
+RES_35K = (1, 106.47)
 
 
 def high_po(name, size, top, bottom, note=""):
     return (name, "res_high_po", size, {"P": top, "M": bottom, "B": "VSS"}, note)
+
+
+def chain(prefix, first, size, top, bottom, count, note):
+    """count equal resistors in series from top to bottom, numbered from first."""
+    nets = [top] + [f"{prefix}{first + index}" for index in range(1, count)] + [bottom]
+    return [high_po(f"R{prefix}{first + index}", size, nets[index], nets[index + 1], note if index == 0 else "unit")
+            for index in range(count)]
 
 
 BIAS = [
@@ -217,8 +225,7 @@ BIAS = [
     fet("MPB", "pfet_01v8", 40, 1, "PBD", "PB", "VDD", "VDD", "pfet master, 10 uA, Vdsat 0.1 V"),
     high_po("RPB", (1, 183.6), "PBD", "PB", "drops master Vds to the feeds' level"),
     fet("MPUPB", "pfet_01v8", 1, 0.15, "PB", "PDB", "VDD", "VDD", "PD pull-up"),
-    fet("MPL", "pfet_01v8", 120, 1, "VC2", "PB", "VDD", "VDD", "30 uA, replica and ladder"),
-    fet("MPT", "pfet_01v8", 40, 1, "VTH", "PB", "VDD", "VDD", "VTH leg feed, 10 uA"),
+    fet("MPL", "pfet_01v8", 128, 1, "VC2", "PB", "VDD", "VDD", "32 uA, replica, ladder and VTH divider"),
 
     # REPLICA CURRENT RETURN
     fet("MNI1", "nfet_01v8", 5, 2, "PIR", "NC", "NI1", "VSS", "copy of replica sink"),
@@ -239,17 +246,12 @@ BIAS = [
     high_po("RB2", RES_5K, "RB12", "RB23", "5k unit"),
     high_po("RB3", RES_5K, "RB23", "VC1", "VC - VC1 15k"),
 
-    # VTH LEG
-    high_po("RT10", RES_3K, "VTH", "RT9", "VCM + 0.30 V at the top"),
-    high_po("RT9", RES_3K, "RT9", "RT8", "3k unit"),
-    high_po("RT8", RES_3K, "RT8", "RT7", "3k unit"),
-    high_po("RT7", RES_3K, "RT7", "RT6", "3k unit"),
-    high_po("RT6", RES_3K, "RT6", "RT5", "3k unit"),
-    high_po("RT5", RES_3K, "RT5", "RT4", "3k unit"),
-    high_po("RT4", RES_3K, "RT4", "RT3", "3k unit"),
-    high_po("RT3", RES_3K, "RT3", "RT2", "3k unit"),
-    high_po("RT2", RES_3K, "RT2", "RT1", "3k unit"),
-    high_po("RT1", RES_3K, "RT1", "VCM", "3k unit"),
+    # VTH DIVIDER
+    # VTH - VCM is 4/15 of VC2 - VCM, a threshold and a replica overdrive that do not
+    # follow the resistors. A leg fed with a fixed current put VTH lowest where the
+    # in-range DEMOD is highest (res low) and highest where the electrode-off DEMOD is lowest.
+    *chain("T", 1, RES_35K, "VC2", "VTH", 11, "385k, about 1.9 uA"),
+    *chain("T", 12, RES_35K, "VTH", "VCM", 4, "140k, VTH - VCM 0.27 V at typical"),
 
     # VCM DRIVER
     # A source follower holds VCM, because the triode gates and wells inject VO's
@@ -264,7 +266,7 @@ BIAS = [
     high_po("RV6", RES_7K5, "RV56", "VSS", "7.5k unit"),
     ("CVG", "cap_mim_m3_1", (22, 22), {"c0": "VG", "c1": "VSS"}, "1 pF, holds the follower gate"),
     fet("MVF", "nfet_01v8", 120, 0.5, "VDD", "VG", "VCM", "VSS", "40 uA, about 1 kohm out"),
-    fet("MSF", "nfet_01v8", 35, 2, "VCM", "NC", "VSS", "VSS", "70 uA, follower and both legs"),
+    fet("MSF", "nfet_01v8", 31, 2, "VCM", "NC", "VSS", "VSS", "62 uA, follower, replica and divider"),
 
     # VCARCM REPLICA AND BUFFER
     fet("MFR", "pfet_01v8", 8.5, 0.5, "VCARREP", "VCARREP", "VC", "VC", "follower density, 1/8 W"),
