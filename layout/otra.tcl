@@ -1,68 +1,65 @@
-# OTRA: devices and wells placed by group, without wiring, so this cell is not yet in make layout.
+# OTRA: rows of unit devices under horizontal met2 tracks, joined by met3 spines in two side channels.
 # Run from build/layout/otra with the kit's magicrc; writes the .mag files there and otra.gds one level up.
 
-# SIZES
-# Each entry: name, generator, total W, L, fingers. The error amplifiers are being resized, so
-# their entries follow the OTRA table and nothing below depends on their values.
-set bias {
-    XMPB  pfet_01v8     20 2    2
-    XMPR  pfet_01v8     20 2    2
-    XMNB  nfet_01v8     8  12   2
-}
-set error_amps {
-    XMNAR nfet_01v8_lvt 60 3    6
-    XMNAP nfet_01v8_lvt 60 3    6
-    XMNAN nfet_01v8_lvt 60 3    6
-    XMNER nfet_01v8     10 0.15 2
-    XMNEP nfet_01v8     10 0.15 2
-    XMNEN nfet_01v8     10 0.15 2
-    XMPLR pfet_01v8_lvt 32 8    4
-    XMPLP pfet_01v8_lvt 32 8    4
-    XMPLN pfet_01v8_lvt 32 8    4
-}
-set grounds {
-    XMNSP nfet_01v8     16 12   2
-    XMNSN nfet_01v8     16 12   2
-}
-set mirror {
-    XMPMP1 pfet_01v8_lvt 50 1.2 5
-    XMPMP2 pfet_01v8_lvt 50 1.2 5
-}
-set output {
-    XMPO  pfet_01v8_lvt 64 2    8
-    XMNO  nfet_01v8     60 8    6
-}
-set switches {
-    XMPI   pfet_01v8    1   1    1
-    XMNI   nfet_01v8    0.5 0.15 1
-    XMPSB  pfet_01v8    1   0.15 1
-    XMPSD  pfet_01v8    1   0.15 1
-    XMPSZ  pfet_01v8    1   0.15 1
-    XMPSR  pfet_01v8    1   0.15 1
-    XMNSB  nfet_01v8    1   0.15 1
-    XMNSGP nfet_01v8    1   0.15 1
-    XMNSGN nfet_01v8    1   0.15 1
-    XMNSO  nfet_01v8    2   0.15 1
-}
-set cascodes {
-    XMNCP nfet_01v8_lvt 20 0.5  4
-    XMNCN nfet_01v8_lvt 20 0.5  4
-}
-set loop_cap 18          ;# CGP, CGN side
-set miller_cap 15        ;# CC side
-set degeneration {2 50}  ;# RMP1, RMP2 W and L
-set nulling {1 6}        ;# RZ W and L
-set gap 1.5              ;# between guard rings of different nets
-
 # HELPERS
-proc bounds {name} {
+proc r {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+proc v1 {cx cy} {
+    box [expr {$cx - 0.13}]um [expr {$cy - 0.13}]um [expr {$cx + 0.13}]um [expr {$cy + 0.13}]um
+    sky130::via1_draw
+}
+
+proc v2 {cx cy} {
+    box [expr {$cx - 0.14}]um [expr {$cy - 0.14}]um [expr {$cx + 0.14}]um [expr {$cy + 0.14}]um
+    sky130::via2_draw
+}
+
+proc v3 {cx cy} {
+    box [expr {$cx - 0.16}]um [expr {$cy - 0.16}]um [expr {$cx + 0.16}]um [expr {$cy + 0.16}]um
+    sky130::via3_draw
+}
+
+proc lab {name layer x y {port 1}} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    if {$port} { port make }
+}
+
+proc ptap {x1 x2 y} {
+    box ${x1}um [expr {$y - 0.135}]um ${x2}um [expr {$y + 0.135}]um
+    sky130::subconn_draw
+    sky130::mcon_draw
+}
+
+proc ntap {x1 x2 y} {
+    box ${x1}um [expr {$y - 0.085}]um ${x2}um [expr {$y + 0.085}]um
+    paint nsc
+    box [expr {$x1 - 0.08}]um [expr {$y - 0.085}]um [expr {$x2 + 0.08}]um [expr {$y + 0.085}]um
+    paint li
+    box [expr {$x1 - 0.12}]um [expr {$y - 0.185}]um [expr {$x2 + 0.12}]um [expr {$y + 0.185}]um
+    paint nsd
+    box ${x1}um [expr {$y - 0.085}]um ${x2}um [expr {$y + 0.085}]um
+    sky130::mcon_draw
+}
+
+# Generates a kit cell far from the layout and returns its size. Two equal cells generated on
+# the same spot would be refused, so each one gets its own spot until it is moved.
+set spare 0
+proc make {name type args} {
+    global spare
+    set spare [expr {$spare + 100}]
+    box ${spare}um -3000um ${spare}um -3000um
+    magic::gencell sky130::$type $name {*}$args
     select cell $name
     set b [box values]
     select clear
     return [list [expr {([lindex $b 2] - [lindex $b 0]) / 200.0}] [expr {([lindex $b 3] - [lindex $b 1]) / 200.0}]]
 }
 
-proc move_to {name x y} {
+proc place {name x y} {
     select cell $name
     set b [box values]
     move e [expr {round($x * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]i
@@ -70,68 +67,379 @@ proc move_to {name x y} {
     select clear
 }
 
-# Generates one row of cells off to the side, then lays them out left to right with their
-# tops on y_top; returns the row's lowest edge. Two equal cells generated on the same spot
-# would be refused, so each is generated at its own place.
-set spare 0
-proc place_row {cells y_top} {
-    global gap spare
-    set sizes {}
-    set height 0
-    foreach {name type args} $cells {
-        box [incr spare 200]um -2000um [expr {$spare}]um -2000um
-        magic::gencell sky130::$type $name {*}$args
-        set size [bounds $name]
-        lappend sizes $size
-        set height [expr {max($height, [lindex $size 1])}]
-    }
-    set x 0
-    foreach {name type args} $cells size $sizes {
-        lassign $size w h
-        move_to $name [expr {$x + $w / 2.0}] [expr {$y_top - $h / 2.0}]
-        set x [expr {$x + $w + $gap}]
-    }
-    return [expr {$y_top - $height - $gap}]
+# Every track is drawn across the whole cell at the end and tied to its net's spine.
+set tracks {}
+proc track {net layer y} {
+    global tracks
+    lappend tracks [list $net $layer $y]
 }
 
-proc mos {table} {
-    set cells {}
-    foreach {name type width length fingers} $table {
-        lappend cells $name sky130_fd_pr__$type \
-            [list w [expr {$width / double($fingers)}] l $length nf $fingers guard 1 topc 1 botc 1]
-    }
-    return $cells
-}
-
+# A cell left by an earlier run would be painted over, so start from an empty one
 foreach old [glob -nocomplain *.mag] { file delete $old }
 load otra
 
-# PLACEMENT
-set y 0
-set y [place_row [mos $bias] $y]
-set y [place_row [mos $error_amps] $y]
-set y [place_row [concat [mos $mirror] [mos $output]] $y]
-set y [place_row [concat [mos $grounds] [mos $switches]] $y]
-set y [place_row [list \
-    XCGP sky130_fd_pr__cap_mim_m3_1 [list w $loop_cap l $loop_cap] \
-    XCGN sky130_fd_pr__cap_mim_m3_1 [list w $loop_cap l $loop_cap] \
-    XCC sky130_fd_pr__cap_mim_m3_1 [list w $miller_cap l $miller_cap] \
-    XRMP1 sky130_fd_pr__res_high_po_0p35 [list w [lindex $degeneration 0] l [lindex $degeneration 1] wmax 0 guard 1] \
-    XRMP2 sky130_fd_pr__res_high_po_0p35 [list w [lindex $degeneration 0] l [lindex $degeneration 1] wmax 0 guard 1] \
-    XRZ sky130_fd_pr__res_high_po_0p35 [list w [lindex $nulling 0] l [lindex $nulling 1] wmax 0 guard 1]] $y]
+# ROWS
+# A unit is {name type fingers width length strip-nets gate well}. The well is empty, {tie NET SIDE}
+# for a guard ring tied to NET on side l or r, or {dnw NET SIDE} for an isolated p-well whose
+# ring is the body. Gate tracks sit above the row, source and drain tracks over the strips,
+# and the tap below. A unit with one short finger brings its strips out sideways on met1.
+proc row {units gate_nets sd_nets tap y_top {gap 0.5}} {
+    set sizes {}
+    set total 0
+    set height 0
+    foreach unit $units {
+        lassign $unit name type nf w l strips gate well
+        set args [list w $w l $l nf $nf topc 1 botc 1]
+        set kind [lindex $well 0]
+        if {$kind eq ""} {
+            lappend args guard 0
+        } else {
+            lappend args guard 1 viag[lindex $well 2] 100
+        }
+        lassign [make $name sky130_fd_pr__$type {*}$args] bw bh
+        if {$nf == 1 && $w <= 2} { set bw [expr {max($bw, 2.4)}] }
+        if {$kind eq "dnw"} {
+            set bw [expr {$bw + 4.6}]
+            set bh [expr {$bh + 4.6}]
+        }
+        lappend sizes [list $bw $bh]
+        set total [expr {$total + $bw + $gap}]
+        set height [expr {max($height, $bh)}]
+    }
+    set total [expr {$total - $gap}]
 
-# Each common-gate device gets its own p-well over a deep n-well, with the body at its source.
-set x 0
-foreach {name type width length fingers} $cascodes {
-    box [incr spare 200]um -2000um [expr {$spare}]um -2000um
-    magic::gencell sky130::sky130_fd_pr__$type $name w [expr {$width / double($fingers)}] l $length nf $fingers guard 1 topc 1 botc 1
-    lassign [bounds $name] w h
-    set cx [expr {$x + $w / 2.0 + 2.5}]
-    set cy [expr {$y - $h / 2.0 - 2.5}]
-    move_to $name $cx $cy
-    box [expr {$cx - $w / 2.0 - 1.5}]um [expr {$cy - $h / 2.0 - 1.5}]um [expr {$cx + $w / 2.0 + 1.5}]um [expr {$cy + $h / 2.0 + 1.5}]um
-    sky130::deep_nwell_draw
-    set x [expr {$x + $w + 8.0}]
+    set ng [llength $gate_nets]
+    set ns [llength $sd_nets]
+    set yc [expr {$y_top - $ng * 0.5 - 0.3 - $height / 2.0}]
+    set i 0
+    foreach net $gate_nets {
+        set gy($net) [expr {$y_top - 0.25 - $i * 0.5}]
+        track $net metal2 $gy($net)
+        incr i
+    }
+    set i 0
+    foreach net $sd_nets {
+        set sy($net) [expr {$yc + ($i - ($ns - 1) / 2.0) * 0.5}]
+        track $net metal2 $sy($net)
+        incr i
+    }
+    set ty [expr {$yc - $height / 2.0 - 0.6}]
+    lassign $tap tap_net tap_kind
+    if {$tap_kind eq "n"} {
+        ntap [expr {-$total / 2.0}] [expr {$total / 2.0}] $ty
+    } else {
+        ptap [expr {-$total / 2.0}] [expr {$total / 2.0}] $ty
+    }
+    track $tap_net metal1 $ty
+    global widest
+    set widest [expr {max($widest, $total)}]
+
+    set x [expr {-$total / 2.0}]
+    foreach unit $units size $sizes {
+        lassign $unit name type nf w l strips gate well
+        lassign $size bw bh
+        set cx [expr {$x + $bw / 2.0}]
+        set x [expr {$x + $bw + $gap}]
+        place $name $cx $yc
+        set pitch [expr {$l + 0.29}]
+        if {[string match p* $type]} {
+            set plo 0.205
+            set phi 0.435
+        } else {
+            set plo 0.16
+            set phi 0.39
+        }
+
+        # strips
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [lindex $strips $k]
+            set xs [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+            if {$nf == 1 && $w <= 2} {
+                set dir [expr {$k == 0 ? -1 : 1}]
+                set col [expr {$cx + $dir * 0.8}]
+                r metal1 [expr {$cx + $dir * ($l / 2.0 + 0.03)}] [expr {$yc - 0.15}] [expr {$cx + $dir * 0.95}] [expr {$yc + 0.15}]
+                if {$net eq $tap_net} {
+                    r metal1 [expr {$col - 0.15}] $yc [expr {$col + 0.15}] $ty
+                } else {
+                    set y $sy($net)
+                    set edge [expr {$y > $yc ? $y + 0.13 : $y - 0.13}]
+                    r metal1 [expr {$col - 0.15}] $yc [expr {$col + 0.15}] $edge
+                    v1 $col $y
+                }
+            } else {
+                v1 $xs $sy($net)
+            }
+        }
+
+        # gate
+        set half [expr {max($nf * $pitch / 2.0 - 0.165, 0.145)}]
+        set pad [expr {$yc + $w / 2.0 + $plo}]
+        r metal1 [expr {$cx - $half}] $pad [expr {$cx + $half}] [expr {$yc + $w / 2.0 + $phi}]
+        r metal1 [expr {$cx - 0.15}] $pad [expr {$cx + 0.15}] [expr {$gy($gate) + 0.13}]
+        v1 $cx $gy($gate)
+        if {$l < 0.5} {
+            # The generator's pads on a short gate are under the met1 minimum area
+            r metal1 [expr {$cx - 0.145}] [expr {$yc - $w / 2.0 - $phi - 0.08}] [expr {$cx + 0.145}] [expr {$yc - $w / 2.0 - $plo}]
+        }
+
+        # well
+        lassign $well kind net side
+        if {$kind eq ""} continue
+        set ring [expr {$nf / 2.0 * $pitch + 0.57}]
+        v1 [expr {$cx + ($side eq "l" ? -$ring : $ring)}] $sy($net)
+        if {$kind eq "dnw"} {
+            set hx [expr {$bw / 2.0 - 0.4}]
+            set hy [expr {$bh / 2.0 - 0.4}]
+            r pwell [expr {$cx - $hx + 1.03}] [expr {$yc - $hy + 1.03}] [expr {$cx + $hx - 1.03}] [expr {$yc + $hy - 1.03}]
+            box [expr {$cx - $hx}]um [expr {$yc - $hy}]um [expr {$cx + $hx}]um [expr {$yc + $hy}]um
+            sky130::deep_nwell_draw
+            box [expr {$cx - $hx + 0.6}]um [expr {$yc - $hy - 0.115}]um [expr {$cx + $hx - 0.6}]um [expr {$yc - $hy + 0.055}]um
+            sky130::mcon_draw
+            global dnw_tie
+            set dnw_tie [expr {$yc - $hy - 0.03}]
+        }
+    }
+    return [expr {$ty - 0.5}]
+}
+
+# Resistors stand side by side with their lower ends level. Each is {name width length top bottom}.
+proc resistors {units y_top top_nets bottom_nets {gap 1.4}} {
+    set total [expr {-$gap}]
+    set tallest 0
+    foreach unit $units {
+        lassign $unit name w l
+        set total [expr {$total + $w + $gap}]
+        set tallest [expr {max($tallest, $l + 4.1)}]
+    }
+    set i 0
+    foreach net $top_nets {
+        set top($net) [expr {$y_top - 0.25 - $i * 0.5}]
+        track $net metal2 $top($net)
+        incr i
+    }
+    set low [expr {$y_top - [llength $top_nets] * 0.5 - 0.4 - $tallest}]
+    set i 0
+    foreach net $bottom_nets {
+        set bottom($net) [expr {$low - 0.55 - $i * 0.5}]
+        track $net metal2 $bottom($net)
+        incr i
+    }
+
+    set x [expr {-$total / 2.0}]
+    foreach unit $units {
+        lassign $unit name w l up down
+        make $name sky130_fd_pr__res_high_po_0p35 w $w l $l wmax 0 guard 0
+        set cx [expr {$x + $w / 2.0}]
+        set x [expr {$x + $w + $gap}]
+        set cy [expr {$low + $l / 2.0 + 2.05}]
+        place $name $cx $cy
+        set end [expr {$l / 2.0 + 1.9}]
+        r metal1 [expr {$cx - 0.15}] [expr {$cy + $end}] [expr {$cx + 0.15}] [expr {$top($up) + 0.13}]
+        v1 $cx $top($up)
+        r metal1 [expr {$cx - 0.15}] [expr {$cy - $end}] [expr {$cx + 0.15}] [expr {$bottom($down) - 0.13}]
+        v1 $cx $bottom($down)
+    }
+    return [expr {$low - [llength $bottom_nets] * 0.5 - 0.6}]
+}
+
+# MIM capacitors hang below the resistor band, both plates brought up on met4 to its tracks.
+# Each is {name side top-net bottom-net}; the top plate is the contact over the body and the
+# bottom plate is reached through the met4 strip on the right edge.
+proc capacitors {units y_top band {gap 2.0}} {
+    set total [expr {-$gap}]
+    foreach unit $units {
+        set total [expr {$total + [lindex $unit 1] + 1.86 + $gap}]
+    }
+    set x [expr {-$total / 2.0}]
+    foreach unit $units {
+        lassign $unit name s up down
+        make $name sky130_fd_pr__cap_mim_m3_1 w $s l $s
+        set cx [expr {$x + $s / 2.0 + 0.93}]
+        set x [expr {$x + $s + 1.86 + $gap}]
+        set cy [expr {$y_top - $s / 2.0 - 0.2}]
+        place $name $cx $cy
+        set xt [expr {$cx - $s / 2.0 + 1.5}]
+        set yt [dict get $band $up]
+        r metal4 [expr {$xt - 0.3}] [expr {$cy + $s / 2.0 - 1.0}] [expr {$xt + 0.3}] [expr {$yt + 0.2}]
+        v3 $xt $yt
+        v2 $xt $yt
+        r metal3 [expr {$xt - 0.35}] [expr {$yt - 0.2}] [expr {$xt + 0.35}] [expr {$yt + 0.2}]
+        set xb [expr {$cx + $s / 2.0 + 0.67}]
+        set yb [dict get $band $down]
+        r metal4 [expr {$xb - 0.24}] [expr {$cy + $s / 2.0}] [expr {$xb + 0.24}] [expr {$yb + 0.2}]
+        v3 $xb $yb
+        v2 $xb $yb
+        r metal3 [expr {$xb - 0.35}] [expr {$yb - 0.2}] [expr {$xb + 0.35}] [expr {$yb + 0.2}]
+    }
+    return [expr {$y_top - [lindex [lsort -real -decreasing [lmap unit $units {lindex $unit 1}]] 0] - 0.4}]
+}
+
+proc u {name type nf w l strips gate {well {}}} {
+    return [list $name $type $nf $w $l $strips $gate $well]
+}
+
+set widest 0
+set dnw_tie 0
+
+# BIAS AND TAIL SOURCES
+# pfet_01v8 2 um long in units of two 5 um fingers, all gated by IBIAS: MPSP, MPSN 2 units,
+# MPT 9, MPB 2, MPR 2, with the followers' sources at the ends.
+set y 0
+set units {}
+foreach {name drain} {SP GP SP GP T SE T SE B IBIAS T SE R NB T SE T SE T SE R NB T SE B IBIAS T SE T SE SN GN SN GN} {
+    lappend units [u XMP${name}_[llength $units] pfet_01v8 2 5 2 [list VDD $drain VDD] IBIAS]
+}
+set y_nwell [expr {$y + 0.3}]
+set y [row $units {IBIAS} {VDD GP SE IBIAS NB GN} {VDD n} $y]
+
+# ERROR AMPLIFIER INPUTS
+# MPAR, MPAP and MPAN in ten 20 um units each over two rows. The second row is the first one
+# reversed, so all three share the centroid, and INP and INN swap sides from row to row.
+set order {P N R P N R P R N R P N R P N}
+set input {P {CP INP} N {CN INN} R {CR VCM}}
+foreach sequence [list $order [lreverse $order]] {
+    set units {}
+    foreach side $sequence {
+        lassign [dict get $input $side] drain gate
+        lappend units [u XMPA${side}_[incr count($side)] pfet_01v8_lvt 2 10 4 [list SE $drain SE] $gate]
+    }
+    set y [row $units {INP VCM INN} {CP SE CR CN} {VDD n} $y]
+}
+
+# CASCODES, OUTPUT DEVICE AND PFET SWITCHES
+set units [list \
+    [u XMPI pfet_01v8 1 1 1 {VDD PDB} PD] \
+    [u XMPSB pfet_01v8 1 1 0.15 {VDD IBIAS} PDB] \
+    [u XMPO_1 pfet_01v8_lvt 4 8 2 {VDD OUT VDD OUT VDD} Z] \
+    [u XMPCP pfet_01v8_lvt 2 10 1 {CP EP CP} VSS] \
+    [u XMPCR pfet_01v8_lvt 2 10 1 {CR AR CR} VSS] \
+    [u XMPCN pfet_01v8_lvt 2 10 1 {CN EN CN} VSS] \
+    [u XMPO_2 pfet_01v8_lvt 4 8 2 {VDD OUT VDD OUT VDD} Z] \
+    [u XMPSD pfet_01v8 1 1 0.15 {DP VDD} PDB] \
+    [u XMPSZ pfet_01v8 1 1 0.15 {Z VDD} PDB]]
+set y [row $units {VSS Z PD PDB} {VDD OUT IBIAS AR CP EP EN CN CR PDB DP Z} {VDD n} $y]
+set y_nwell_low [expr {$y + 0.05}]
+
+# FOLLOWERS AND INP MIRROR
+# Each device in its own n-well, tied to its source by the guard ring. MPMP1 is split in two
+# around MPMP2, so the pair shares a centroid.
+set y [expr {$y - 1.6}]
+set units [list \
+    [u XMPFP pfet_01v8_lvt 8 10 1 {GP VSS GP VSS GP VSS GP VSS GP} EP {tie GP l}] \
+    [u XMPMP1_1 pfet_01v8_lvt 2 12.5 1.2 {SP1 DP SP1} DP {tie SP1 l}] \
+    [u XMPMP2 pfet_01v8_lvt 4 12.5 1.2 {SP2 Z SP2 Z SP2} DP {tie SP2 r}] \
+    [u XMPMP1_2 pfet_01v8_lvt 2 12.5 1.2 {SP1 DP SP1} DP {tie SP1 r}] \
+    [u XMPFN pfet_01v8_lvt 8 10 1 {GN VSS GN VSS GN VSS GN VSS GN} EN {tie GN r}]]
+set y [row $units {EP DP EN} {GP SP1 DP VSS Z SP2 GN} {VSS p} $y 1.6]
+
+# LOADS AND OUTPUT SINK
+# MNLP, MNLN and MNLR in two units each, mirrored about the centre.
+set units [list [u XMNO_1 nfet_01v8 2 10 8 {VSS OUT VSS} NB]]
+foreach side {P N R R N P} drain {EP EN AR AR EN EP} {
+    lappend units [u XMNL${side}_[incr count(L$side)] nfet_01v8 2 6 6 [list VSS $drain VSS] AR]
+}
+lappend units [u XMNO_2 nfet_01v8 2 10 8 {VSS OUT VSS} NB] [u XMNO_3 nfet_01v8 2 10 8 {VSS OUT VSS} NB]
+set y [row $units {AR NB} {EP AR VSS OUT EN} {VSS p} $y]
+
+# SINKS AND NFET SWITCHES
+set units [list \
+    [u XMNSGP nfet_01v8 1 1 0.15 {GP VSS} PD] \
+    [u XMNI nfet_01v8 1 0.5 0.15 {PDB VSS} PD] \
+    [u XMNSB nfet_01v8 1 1 0.15 {NB VSS} PD] \
+    [u XMNSP_1 nfet_01v8 1 8 12 {INP VSS} NB] \
+    [u XMNSN_1 nfet_01v8 1 8 12 {INN VSS} NB] \
+    [u XMNB nfet_01v8 1 8 12 {NB VSS} NB] \
+    [u XMNSN_2 nfet_01v8 1 8 12 {VSS INN} NB] \
+    [u XMNSP_2 nfet_01v8 1 8 12 {VSS INP} NB] \
+    [u XMNSR nfet_01v8 1 1 0.15 {VSS AR} PD] \
+    [u XMNSO nfet_01v8 1 2 0.15 {VSS OUT} PD] \
+    [u XMNSGN nfet_01v8 1 1 0.15 {VSS GN} PD]]
+set y [row $units {NB PD} {GP INP NB PDB VSS AR OUT INN GN} {VSS p} $y]
+
+# VIRTUAL GROUNDS
+# MNCP and MNCN each in an isolated p-well whose guard ring is the body, at the input. The deep
+# n-well ring is tied to VDD along its lower side.
+set y [expr {$y - 1.0}]
+set units [list \
+    [u XMNCP nfet_01v8_lvt 4 5 0.5 {INP DP INP DP INP} GP {dnw INP l}] \
+    [u XMNCN nfet_01v8_lvt 4 5 0.5 {INN Z INN Z INN} GN {dnw INN r}]]
+set y [row $units {GP GN} {INP DP Z INN} {VSS p} $y 7.0]
+track VDD metal1 $dnw_tie
+
+# RESISTORS
+# RMP1 and RMP2 are each two 2/25 halves in series, in the order 1 2 2 1.
+set y [expr {$y - 0.5}]
+set units {
+    {XREP 1 15 EP EPZ}
+    {XRMP1_1 2 25 M1 VDD}
+    {XRMP2_1 2 25 M2 VDD}
+    {XRMP2_2 2 25 M2 SP2}
+    {XRMP1_2 2 25 M1 SP1}
+    {XRZ 1 6 Z ZC}
+    {XREN 1 15 EN ENZ}
+}
+set band_nets {EPZ VDD SP1 SP2 ZC OUT VSS ENZ}
+set band_top [expr {$y - 5 * 0.5 - 0.4 - 29.1 - 0.55}]
+set y [resistors $units $y {EP M1 M2 Z EN} $band_nets]
+
+# CAPACITORS
+set band {}
+set i 0
+foreach net $band_nets {
+    dict set band $net [expr {$band_top - $i * 0.5}]
+    incr i
+}
+set y [capacitors {{XCEP 20 EPZ VSS} {XCC 15 ZC OUT} {XCEN 20 ENZ VSS}} [expr {$y - 2.0}] $band]
+
+# TRACKS AND SPINES
+# Spines run on met3 in a channel at each side, the INP side on the left and the INN side on
+# the right at mirrored places.
+set left {INP GP EP CP DP SP1 CR AR SE VCM IBIAS NB PD PDB VSS VDD}
+set right {INN GN EN CN Z SP2 OUT VSS VDD}
+set x_left [expr {-$widest / 2.0 - 1.5}]
+set x_right [expr {$widest / 2.0 + 1.5}]
+set x_min [expr {$x_left - ([llength $left] - 1) * 0.8 - 0.6}]
+set x_max [expr {$x_right + ([llength $right] - 1) * 0.8 + 0.6}]
+set local {M1 M2 EPZ ENZ ZC}
+
+foreach item $tracks {
+    lassign $item net layer y
+    if {$net in $local} {
+        r $layer -40 [expr {$y - 0.15}] 40 [expr {$y + 0.15}]
+    } else {
+        r $layer $x_min [expr {$y - 0.15}] $x_max [expr {$y + 0.15}]
+    }
+}
+
+foreach names [list $left $right] x0 [list $x_left $x_right] dir {-1 1} {
+    set i 0
+    foreach net $names {
+        set x [expr {$x0 + $dir * $i * 0.8}]
+        set ys {}
+        foreach item $tracks {
+            lassign $item name layer y
+            if {$name ne $net} continue
+            lappend ys $y
+            if {$layer eq "metal1"} { v1 $x $y }
+            v2 $x $y
+        }
+        set ys [lsort -real $ys]
+        r metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
+        incr i
+    }
+}
+
+# WELLS
+r nwell [expr {$x_min - 0.5}] $y_nwell [expr {$x_max + 0.5}] $y_nwell_low
+
+# PORTS
+foreach {name side port} {INP l 1 INN r 1 OUT r 1 VCM l 1 IBIAS l 1 PD l 1 VDD l 1 VSS l 1 GP l 0 GN r 0} {
+    foreach item $tracks {
+        lassign $item net layer y
+        if {$net eq $name} break
+    }
+    set x [expr {$side eq "l" ? $x_left + 0.6 : $x_right - 0.6}]
+    lab $name $layer $x $y $port
 }
 
 # OUTPUT

@@ -129,23 +129,6 @@ OTRA = [
     fet("MNSGP", "nfet_01v8", 1, 0.15, "GP", "PD", "VSS", "VSS"),
     fet("MNSGN", "nfet_01v8", 1, 0.15, "GN", "PD", "VSS", "VSS"),
     fet("MNSO", "nfet_01v8", 2, 0.15, "OUT", "PD", "VSS", "VSS", "OUT to VSS in power-down"),
-
-    # WIRE LOADS
-    wire("CW1", "DP"),
-    wire("CW2", "Z"),
-    wire("CW3", "GP"),
-    wire("CW4", "GN"),
-    wire("CW5", "NB", "10f"),
-    wire("CW6", "IBIAS", "10f"),
-    wire("CW7", "INP", "10f"),
-    wire("CW8", "INN", "10f"),
-    wire("CW9", "OUT", "10f"),
-    wire("CW10", "SP1"),
-    wire("CW11", "SP2"),
-    wire("CW12", "SE", "10f"),
-    wire("CW13", "EP"),
-    wire("CW14", "EN"),
-    wire("CW15", "AR"),
 ]
 
 # CORE
