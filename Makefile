@@ -71,7 +71,7 @@ crossings: build layout
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := core adder
+LAYOUT_CELLS := core adder otra
 
 # Each drawn cell is signed off alone: DRC, LVS, extraction and its own row
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)

@@ -7,12 +7,17 @@ proc r {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Every via records its place, so that each track can end at its last via.
 proc v1 {cx cy} {
+    global hits
+    lappend hits([format %.3f $cy]) $cx
     box [expr {$cx - 0.13}]um [expr {$cy - 0.13}]um [expr {$cx + 0.13}]um [expr {$cy + 0.13}]um
     sky130::via1_draw
 }
 
 proc v2 {cx cy} {
+    global hits
+    lappend hits([format %.3f $cy]) $cx
     box [expr {$cx - 0.14}]um [expr {$cy - 0.14}]um [expr {$cx + 0.14}]um [expr {$cy + 0.14}]um
     sky130::via2_draw
 }
@@ -67,7 +72,7 @@ proc place {name x y} {
     select clear
 }
 
-# Every track is drawn across the whole cell at the end and tied to its net's spine.
+# Tracks are drawn at the end, from their net's spine to their last via.
 set tracks {}
 proc track {net layer y} {
     global tracks
@@ -131,6 +136,8 @@ proc row {units gate_nets sd_nets tap y_top {gap 0.5}} {
         ptap [expr {-$total / 2.0}] [expr {$total / 2.0}] $ty
     }
     track $tap_net metal1 $ty
+    global hits
+    lappend hits([format %.3f $ty]) [expr {-$total / 2.0}] [expr {$total / 2.0}]
     global widest
     set widest [expr {max($widest, $total)}]
 
@@ -195,8 +202,9 @@ proc row {units gate_nets sd_nets tap y_top {gap 0.5}} {
             sky130::deep_nwell_draw
             box [expr {$cx - $hx + 0.6}]um [expr {$yc - $hy - 0.115}]um [expr {$cx + $hx - 0.6}]um [expr {$yc - $hy + 0.055}]um
             sky130::mcon_draw
-            global dnw_tie
+            global dnw_tie hits
             set dnw_tie [expr {$yc - $hy - 0.03}]
+            lappend hits([format %.3f $dnw_tie]) [expr {$cx - $hx}] [expr {$cx + $hx}]
         }
     }
     return [expr {$ty - 0.5}]
@@ -297,25 +305,25 @@ set y [row $units {IBIAS} {VDD GP SE IBIAS NB GN} {VDD n} $y]
 # reversed, so all three share the centroid, and INP and INN swap sides from row to row.
 set order {P N R P N R P R N R P N R P N}
 set input {P {CP INP} N {CN INN} R {CR VCM}}
-foreach sequence [list $order [lreverse $order]] {
+foreach sequence [list $order [lreverse $order]] gates {{INP VCM INN} {INN VCM INP}} {
     set units {}
     foreach side $sequence {
         lassign [dict get $input $side] drain gate
         lappend units [u XMPA${side}_[incr count($side)] pfet_01v8_lvt 2 10 4 [list SE $drain SE] $gate]
     }
-    set y [row $units {INP VCM INN} {CP SE CR CN} {VDD n} $y]
+    set y [row $units $gates {CP SE CR CN} {VDD n} $y]
 }
 
 # CASCODES, OUTPUT DEVICE AND PFET SWITCHES
 set units [list \
-    [u XMPI pfet_01v8 1 1 1 {VDD PDB} PD] \
+    [u XMPSD pfet_01v8 1 1 0.15 {VDD DP} PDB] \
     [u XMPSB pfet_01v8 1 1 0.15 {VDD IBIAS} PDB] \
     [u XMPO_1 pfet_01v8_lvt 4 8 2 {VDD OUT VDD OUT VDD} Z] \
     [u XMPCP pfet_01v8_lvt 2 10 1 {CP EP CP} VSS] \
     [u XMPCR pfet_01v8_lvt 2 10 1 {CR AR CR} VSS] \
     [u XMPCN pfet_01v8_lvt 2 10 1 {CN EN CN} VSS] \
     [u XMPO_2 pfet_01v8_lvt 4 8 2 {VDD OUT VDD OUT VDD} Z] \
-    [u XMPSD pfet_01v8 1 1 0.15 {DP VDD} PDB] \
+    [u XMPI pfet_01v8 1 1 1 {PDB VDD} PD] \
     [u XMPSZ pfet_01v8 1 1 0.15 {Z VDD} PDB]]
 set y [row $units {VSS Z PD PDB} {VDD OUT IBIAS AR CP EP EN CN CR PDB DP Z} {VDD n} $y]
 set y_nwell_low [expr {$y + 0.05}]
@@ -334,11 +342,13 @@ set y [row $units {EP DP EN} {GP SP1 DP VSS Z SP2 GN} {VSS p} $y 1.6]
 
 # LOADS AND OUTPUT SINK
 # MNLP, MNLN and MNLR in two units each, mirrored about the centre.
-set units [list [u XMNO_1 nfet_01v8 2 10 8 {VSS OUT VSS} NB]]
+set units {}
 foreach side {P N R R N P} drain {EP EN AR AR EN EP} {
     lappend units [u XMNL${side}_[incr count(L$side)] nfet_01v8 2 6 6 [list VSS $drain VSS] AR]
 }
-lappend units [u XMNO_2 nfet_01v8 2 10 8 {VSS OUT VSS} NB] [u XMNO_3 nfet_01v8 2 10 8 {VSS OUT VSS} NB]
+foreach index {1 2 3} {
+    lappend units [u XMNO_$index nfet_01v8 2 10 8 {VSS OUT VSS} NB]
+}
 set y [row $units {AR NB} {EP AR VSS OUT EN} {VSS p} $y]
 
 # SINKS AND NFET SWITCHES
@@ -354,7 +364,7 @@ set units [list \
     [u XMNSR nfet_01v8 1 1 0.15 {VSS AR} PD] \
     [u XMNSO nfet_01v8 1 2 0.15 {VSS OUT} PD] \
     [u XMNSGN nfet_01v8 1 1 0.15 {VSS GN} PD]]
-set y [row $units {NB PD} {GP INP NB PDB VSS AR OUT INN GN} {VSS p} $y]
+set y [row $units {NB PD} {GP NB PDB INP INN AR OUT VSS GN} {VSS p} $y]
 
 # VIRTUAL GROUNDS
 # MNCP and MNCN each in an isolated p-well whose guard ring is the body, at the input. The deep
@@ -363,7 +373,7 @@ set y [expr {$y - 1.0}]
 set units [list \
     [u XMNCP nfet_01v8_lvt 4 5 0.5 {INP DP INP DP INP} GP {dnw INP l}] \
     [u XMNCN nfet_01v8_lvt 4 5 0.5 {INN Z INN Z INN} GN {dnw INN r}]]
-set y [row $units {GP GN} {INP DP Z INN} {VSS p} $y 7.0]
+set y [row $units {GP GN} {DP INP INN Z} {VSS p} $y 7.0]
 track VDD metal1 $dnw_tie
 
 # RESISTORS
@@ -394,23 +404,13 @@ set y [capacitors {{XCEP 20 EPZ VSS} {XCC 15 ZC OUT} {XCEN 20 ENZ VSS}} [expr {$
 # TRACKS AND SPINES
 # Spines run on met3 in a channel at each side, the INP side on the left and the INN side on
 # the right at mirrored places.
-set left {INP GP EP CP DP SP1 CR AR SE VCM IBIAS NB PD PDB VSS VDD}
-set right {INN GN EN CN Z SP2 OUT VSS VDD}
+set left {INP GP EP CP DP SP1 CR SE VCM IBIAS NB PD PDB VSS VDD}
+set right {INN GN EN CN Z SP2 OUT AR VSS VDD}
 set x_left [expr {-$widest / 2.0 - 1.5}]
 set x_right [expr {$widest / 2.0 + 1.5}]
 set x_min [expr {$x_left - ([llength $left] - 1) * 0.8 - 0.6}]
 set x_max [expr {$x_right + ([llength $right] - 1) * 0.8 + 0.6}]
-set local {M1 M2 EPZ ENZ ZC}
-
-foreach item $tracks {
-    lassign $item net layer y
-    if {$net in $local} {
-        r $layer -40 [expr {$y - 0.15}] 40 [expr {$y + 0.15}]
-    } else {
-        r $layer $x_min [expr {$y - 0.15}] $x_max [expr {$y + 0.15}]
-    }
-}
-
+set ends {}
 foreach names [list $left $right] x0 [list $x_left $x_right] dir {-1 1} {
     set i 0
     foreach net $names {
@@ -420,6 +420,10 @@ foreach names [list $left $right] x0 [list $x_left $x_right] dir {-1 1} {
             lassign $item name layer y
             if {$name ne $net} continue
             lappend ys $y
+            set key [format %.3f $y]
+            set xs [concat $hits($key) $x]
+            if {[dict exists $ends $key]} { set xs [concat $xs [dict get $ends $key]] }
+            dict set ends $key $xs
             if {$layer eq "metal1"} { v1 $x $y }
             v2 $x $y
         }
@@ -427,6 +431,15 @@ foreach names [list $left $right] x0 [list $x_left $x_right] dir {-1 1} {
         r metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
         incr i
     }
+}
+
+foreach item $tracks {
+    lassign $item net layer y
+    set key [format %.3f $y]
+    set xs $hits($key)
+    if {[dict exists $ends $key]} { set xs [dict get $ends $key] }
+    set xs [lsort -real $xs]
+    r $layer [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
 }
 
 # WELLS
