@@ -84,6 +84,7 @@ foreach old [glob -nocomplain *.mag] { file delete $old }
 load otra
 
 # ROWS
+# A net named - leaves its track free, to keep a quiet net away from a busy one.
 # A unit is {name type fingers width length strip-nets gate well}. The well is empty, {tie NET SIDE}
 # for a guard ring tied to NET on side l or r, or {dnw NET SIDE} for an isolated p-well whose
 # ring is the body. Gate tracks sit above the row, source and drain tracks over the strips,
@@ -116,17 +117,19 @@ proc row {units gate_nets sd_nets tap y_top {gap 0.5}} {
     set ng [llength $gate_nets]
     set ns [llength $sd_nets]
     set yc [expr {$y_top - $ng * 0.5 - 0.3 - $height / 2.0}]
-    set i 0
+    set i -1
     foreach net $gate_nets {
+        incr i
+        if {$net eq "-"} continue
         set gy($net) [expr {$y_top - 0.25 - $i * 0.5}]
         track $net metal2 $gy($net)
-        incr i
     }
-    set i 0
+    set i -1
     foreach net $sd_nets {
+        incr i
+        if {$net eq "-"} continue
         set sy($net) [expr {$yc + ($i - ($ns - 1) / 2.0) * 0.5}]
         track $net metal2 $sy($net)
-        incr i
     }
     set ty [expr {$yc - $height / 2.0 - 0.6}]
     lassign $tap tap_net tap_kind
@@ -219,11 +222,12 @@ proc resistors {units y_top top_nets bottom_nets {gap 1.4}} {
         set total [expr {$total + $w + $gap}]
         set tallest [expr {max($tallest, $l + 4.1)}]
     }
-    set i 0
+    set i -1
     foreach net $top_nets {
+        incr i
+        if {$net eq "-"} continue
         set top($net) [expr {$y_top - 0.25 - $i * 0.5}]
         track $net metal2 $top($net)
-        incr i
     }
     set low [expr {$y_top - [llength $top_nets] * 0.5 - 0.4 - $tallest}]
     set i 0
@@ -298,7 +302,7 @@ foreach {name drain} {SP GP SP GP T SE T SE B IBIAS T SE R NB T SE T SE T SE R N
     lappend units [u XMP${name}_[llength $units] pfet_01v8 2 5 2 [list VDD $drain VDD] IBIAS]
 }
 set y_nwell [expr {$y + 0.3}]
-set y [row $units {IBIAS} {VDD GP SE IBIAS NB GN} {VDD n} $y]
+set y [row $units {IBIAS} {GP VDD SE IBIAS - NB GN} {VDD n} $y]
 
 # ERROR AMPLIFIER INPUTS
 # MPAR, MPAP and MPAN in ten 20 um units each over two rows. The second row is the first one
@@ -318,14 +322,14 @@ foreach sequence [list $order [lreverse $order]] gates {{INP VCM INN} {INN VCM I
 set units [list \
     [u XMPSD pfet_01v8 1 1 0.15 {VDD DP} PDB] \
     [u XMPSB pfet_01v8 1 1 0.15 {VDD IBIAS} PDB] \
-    [u XMPO_1 pfet_01v8_lvt 4 8 2 {VDD OUT VDD OUT VDD} Z] \
     [u XMPCP pfet_01v8_lvt 2 10 1 {CP EP CP} VSS] \
     [u XMPCR pfet_01v8_lvt 2 10 1 {CR AR CR} VSS] \
     [u XMPCN pfet_01v8_lvt 2 10 1 {CN EN CN} VSS] \
+    [u XMPO_1 pfet_01v8_lvt 4 8 2 {VDD OUT VDD OUT VDD} Z] \
     [u XMPO_2 pfet_01v8_lvt 4 8 2 {VDD OUT VDD OUT VDD} Z] \
     [u XMPI pfet_01v8 1 1 1 {PDB VDD} PD] \
     [u XMPSZ pfet_01v8 1 1 0.15 {Z VDD} PDB]]
-set y [row $units {VSS Z PD PDB} {VDD OUT IBIAS AR CP EP EN CN CR PDB DP Z} {VDD n} $y]
+set y [row $units {VSS Z PD PDB} {PDB OUT VDD IBIAS CR CP EP - EN CN - AR - DP Z} {VDD n} $y]
 set y_nwell_low [expr {$y + 0.05}]
 
 # FOLLOWERS AND INP MIRROR
@@ -338,7 +342,7 @@ set units [list \
     [u XMPMP2 pfet_01v8_lvt 4 12.5 1.2 {SP2 Z SP2 Z SP2} DP {tie SP2 r}] \
     [u XMPMP1_2 pfet_01v8_lvt 2 12.5 1.2 {SP1 DP SP1} DP {tie SP1 r}] \
     [u XMPFN pfet_01v8_lvt 8 10 1 {GN VSS GN VSS GN VSS GN VSS GN} EN {tie GN r}]]
-set y [row $units {EP DP EN} {GP SP1 DP VSS Z SP2 GN} {VSS p} $y 1.6]
+set y [row $units {EP - DP - EN} {GP - SP1 DP VSS Z SP2 - GN} {VSS p} $y 1.6]
 
 # LOADS AND OUTPUT SINK
 # MNLP, MNLN and MNLR in two units each, mirrored about the centre.
@@ -349,7 +353,7 @@ foreach side {P N R R N P} drain {EP EN AR AR EN EP} {
 foreach index {1 2 3} {
     lappend units [u XMNO_$index nfet_01v8 2 10 8 {VSS OUT VSS} NB]
 }
-set y [row $units {AR NB} {EP AR VSS OUT EN} {VSS p} $y]
+set y [row $units {AR - - NB} {OUT VSS EP - EN - AR} {VSS p} $y]
 
 # SINKS AND NFET SWITCHES
 set units [list \
@@ -364,7 +368,7 @@ set units [list \
     [u XMNSR nfet_01v8 1 1 0.15 {VSS AR} PD] \
     [u XMNSO nfet_01v8 1 2 0.15 {VSS OUT} PD] \
     [u XMNSGN nfet_01v8 1 1 0.15 {VSS GN} PD]]
-set y [row $units {NB PD} {GP NB PDB INP INN AR OUT VSS GN} {VSS p} $y]
+set y [row $units {NB - PD} {GP - INP INN - AR PDB NB VSS OUT - GN} {VSS p} $y]
 
 # VIRTUAL GROUNDS
 # MNCP and MNCN each in an isolated p-well whose guard ring is the body, at the input. The deep
@@ -373,7 +377,7 @@ set y [expr {$y - 1.0}]
 set units [list \
     [u XMNCP nfet_01v8_lvt 4 5 0.5 {INP DP INP DP INP} GP {dnw INP l}] \
     [u XMNCN nfet_01v8_lvt 4 5 0.5 {INN Z INN Z INN} GN {dnw INN r}]]
-set y [row $units {GP GN} {DP INP INN Z} {VSS p} $y 7.0]
+set y [row $units {GP GN} {DP - INP INN - Z} {VSS p} $y 7.0]
 track VDD metal1 $dnw_tie
 
 # RESISTORS
@@ -389,8 +393,8 @@ set units {
     {XREN 1 15 EN ENZ}
 }
 set band_nets {EPZ VDD SP1 SP2 ZC OUT VSS ENZ}
-set band_top [expr {$y - 5 * 0.5 - 0.4 - 29.1 - 0.55}]
-set y [resistors $units $y {EP M1 M2 Z EN} $band_nets]
+set band_top [expr {$y - 7 * 0.5 - 0.4 - 29.1 - 0.55}]
+set y [resistors $units $y {Z - M1 M2 - EP EN} $band_nets]
 
 # CAPACITORS
 set band {}
@@ -404,16 +408,18 @@ set y [capacitors {{XCEP 20 EPZ VSS} {XCC 15 ZC OUT} {XCEN 20 ENZ VSS}} [expr {$
 # TRACKS AND SPINES
 # Spines run on met3 in a channel at each side, the INP side on the left and the INN side on
 # the right at mirrored places.
-set left {INP GP EP CP DP SP1 CR SE VCM IBIAS NB PD PDB VSS VDD}
-set right {INN GN EN CN Z SP2 OUT AR VSS VDD}
+set left {INP GP EP - CP CR SE VCM IBIAS NB PD PDB VSS - DP SP1 - VDD}
+set right {INN GN EN - CN AR - VSS - Z SP2 - OUT VDD}
 set x_left [expr {-$widest / 2.0 - 1.5}]
 set x_right [expr {$widest / 2.0 + 1.5}]
 set x_min [expr {$x_left - ([llength $left] - 1) * 0.8 - 0.6}]
 set x_max [expr {$x_right + ([llength $right] - 1) * 0.8 + 0.6}]
 set ends {}
 foreach names [list $left $right] x0 [list $x_left $x_right] dir {-1 1} {
-    set i 0
+    set i -1
     foreach net $names {
+        incr i
+        if {$net eq "-"} continue
         set x [expr {$x0 + $dir * $i * 0.8}]
         set ys {}
         foreach item $tracks {
@@ -429,7 +435,6 @@ foreach names [list $left $right] x0 [list $x_left $x_right] dir {-1 1} {
         }
         set ys [lsort -real $ys]
         r metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
-        incr i
     }
 }
 
