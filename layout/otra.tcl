@@ -90,6 +90,7 @@ load otra
 # ring is the body. Gate tracks sit above the row, source and drain tracks over the strips,
 # and the tap below. A unit with one short finger brings its strips out sideways on met1.
 proc row {units gate_nets sd_nets tap y_top {gap 0.5}} {
+    global hits widest dnw_tie
     set sizes {}
     set total 0
     set height 0
@@ -104,6 +105,7 @@ proc row {units gate_nets sd_nets tap y_top {gap 0.5}} {
         }
         lassign [make $name sky130_fd_pr__$type {*}$args] bw bh
         if {$nf == 1 && $w <= 2} { set bw [expr {max($bw, 2.4)}] }
+        # The deep n-well reaches 1.9 um past the guard ring, and its n-well ring 0.4 um further
         if {$kind eq "dnw"} {
             set bw [expr {$bw + 4.6}]
             set bh [expr {$bh + 4.6}]
@@ -139,9 +141,7 @@ proc row {units gate_nets sd_nets tap y_top {gap 0.5}} {
         ptap [expr {-$total / 2.0}] [expr {$total / 2.0}] $ty
     }
     track $tap_net metal1 $ty
-    global hits
     lappend hits([format %.3f $ty]) [expr {-$total / 2.0}] [expr {$total / 2.0}]
-    global widest
     set widest [expr {max($widest, $total)}]
 
     set x [expr {-$total / 2.0}]
@@ -160,7 +160,7 @@ proc row {units gate_nets sd_nets tap y_top {gap 0.5}} {
             set phi 0.39
         }
 
-        # strips
+        # source and drain
         for {set k 0} {$k <= $nf} {incr k} {
             set net [lindex $strips $k]
             set xs [expr {$cx + ($k - $nf / 2.0) * $pitch}]
@@ -205,7 +205,6 @@ proc row {units gate_nets sd_nets tap y_top {gap 0.5}} {
             sky130::deep_nwell_draw
             box [expr {$cx - $hx + 0.6}]um [expr {$yc - $hy - 0.115}]um [expr {$cx + $hx - 0.6}]um [expr {$yc - $hy + 0.055}]um
             sky130::mcon_draw
-            global dnw_tie hits
             set dnw_tie [expr {$yc - $hy - 0.03}]
             lappend hits([format %.3f $dnw_tie]) [expr {$cx - $hx}] [expr {$cx + $hx}]
         }
@@ -215,6 +214,7 @@ proc row {units gate_nets sd_nets tap y_top {gap 0.5}} {
 
 # Resistors stand side by side with their lower ends level. Each is {name width length top bottom}.
 proc resistors {units y_top top_nets bottom_nets {gap 1.4}} {
+    global band
     set total [expr {-$gap}]
     set tallest 0
     foreach unit $units {
@@ -233,6 +233,7 @@ proc resistors {units y_top top_nets bottom_nets {gap 1.4}} {
     set i 0
     foreach net $bottom_nets {
         set bottom($net) [expr {$low - 0.55 - $i * 0.5}]
+        dict set band $net $bottom($net)
         track $net metal2 $bottom($net)
         incr i
     }
@@ -255,9 +256,10 @@ proc resistors {units y_top top_nets bottom_nets {gap 1.4}} {
 }
 
 # MIM capacitors hang below the resistor band, both plates brought up on met4 to its tracks.
-# Each is {name side top-net bottom-net}; the top plate is the contact over the body and the
-# bottom plate is reached through the met4 strip on the right edge.
-proc capacitors {units y_top band {gap 2.0}} {
+# Each is {name side top bottom}. The top plate is the contact over the body, and the bottom
+# plate is reached through the met4 strip on its right edge.
+proc capacitors {units y_top {gap 2.0}} {
+    global band
     set total [expr {-$gap}]
     foreach unit $units {
         set total [expr {$total + [lindex $unit 1] + 1.86 + $gap}]
@@ -292,6 +294,7 @@ proc u {name type nf w l strips gate {well {}}} {
 
 set widest 0
 set dnw_tie 0
+set band {}
 
 # BIAS AND TAIL SOURCES
 # pfet_01v8 2 um long in units of two 5 um fingers, all gated by IBIAS: MPSP, MPSN 2 units,
@@ -392,18 +395,10 @@ set units {
     {XRZ 1 6 Z ZC}
     {XREN 1 15 EN ENZ}
 }
-set band_nets {EPZ VDD SP1 SP2 ZC OUT VSS ENZ}
-set band_top [expr {$y - 7 * 0.5 - 0.4 - 29.1 - 0.55}]
-set y [resistors $units $y {Z - M1 M2 - EP EN} $band_nets]
+set y [resistors $units $y {Z - M1 M2 - EP EN} {EPZ VDD SP1 SP2 ZC OUT VSS ENZ}]
 
 # CAPACITORS
-set band {}
-set i 0
-foreach net $band_nets {
-    dict set band $net [expr {$band_top - $i * 0.5}]
-    incr i
-}
-set y [capacitors {{XCEP 20 EPZ VSS} {XCC 15 ZC OUT} {XCEN 20 ENZ VSS}} [expr {$y - 2.0}] $band]
+set y [capacitors {{XCEP 20 EPZ VSS} {XCC 15 ZC OUT} {XCEN 20 ENZ VSS}} [expr {$y - 2.0}]]
 
 # TRACKS AND SPINES
 # Spines run on met3 in a channel at each side, the INP side on the left and the INN side on
