@@ -23,6 +23,7 @@ From top to bottom:
 | 10 | CEP, CC, CEN | MIM, both plates brought up on met4 to the track band above them |
 
 - The two input rows put all three error amplifier inputs on one centroid, and MPAP and MPAN are mirror images of each other in each row. The loads and the sinks are interdigitated about the centre in the same way.
+- MNCP and MNCN are mirror images about the centre, 7 um apart, because each needs its own p-well at its own input. A common centroid would take four deep n-wells.
 - MPMP1 is split in two halves around MPMP2, so that the mirror shares a centroid although each device has its own n-well. RMP1 and RMP2 follow the same order 1 2 2 1.
 - MPO, MNO and MNSO sit on the right, next to the OUT spine.
 - Nothing else runs on met3 or met4 over the MIM capacitors.
@@ -106,3 +107,9 @@ The testbenches were run with `signoff sim signoff/empiq.toml BENCH --corner COR
 | offset.vos_mv, 3 sigma of 30 | typical | -15.5 to 10.0 | -14.7 to 12.1 |
 
 Extraction costs 9 % of bandwidth at typical and 9 % at fast_hot. The input resistance rises by 10 to 13 %, almost all of it from wiring coupling onto the error amplifier nodes (note OTRA layout: input resistance after extraction). The nonlinearity at slow_cold_lowrc is unmet on the schematic already, where the bias block sets the triode headroom.
+
+With the otra extracted, the system testbench gives demod_mv 76.9 and flag_errors 0 at typical, and the power testbench gives wake_vo_us 1.00 at slow_cold and 0.85 at slow_cold_lowrc.
+
+## Simulation time
+
+The extracted otra holds 183 transistor fingers against 43 devices in the schematic, and the transient testbenches slow down accordingly. At typical with `-j 2`, the system testbench takes 251 s (109 s with the otra on its schematic), dc_v1 22 s, offset with 30 samples 26 s, otra 15 s and bw 5 s. The system testbench is within the 5 min budget for one bench at one corner, but with less margin than before.
