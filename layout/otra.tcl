@@ -297,18 +297,19 @@ set dnw_tie 0
 set band {}
 
 # BIAS AND TAIL SOURCES
-# pfet_01v8 2 um long in units of two 5 um fingers, all gated by IBIAS: MPSP, MPSN 2 units,
-# MPT 9, MPB 2, MPR 2, with the followers' sources at the ends.
+# pfet_01v8 10/2 units, all gated by IBIAS: MPSP, MPSN 2 units, MPT 9, MPB 2, MPR 2, with the
+# followers' sources at the ends. The right half is the mirror image of the left one.
 set y 0
 set units {}
 foreach {name drain} {SP GP SP GP T SE T SE B IBIAS T SE R NB T SE T SE T SE R NB T SE B IBIAS T SE T SE SN GN SN GN} {
-    lappend units [u XMP${name}_[llength $units] pfet_01v8 2 5 2 [list VDD $drain VDD] IBIAS]
+    set strips [expr {[llength $units] < 8 ? [list VDD $drain] : [list $drain VDD]}]
+    lappend units [u XMP${name}_[llength $units] pfet_01v8 1 10 2 $strips IBIAS]
 }
 set y_nwell [expr {$y + 0.3}]
 set y [row $units {IBIAS} {GP VDD SE IBIAS - NB GN} {VDD n} $y]
 
 # ERROR AMPLIFIER INPUTS
-# MPAR, MPAP and MPAN in ten 20 um units each over two rows. The second row is the first one
+# MPAR, MPAP and MPAN in ten 20/4 units each over two rows. The second row is the first one
 # reversed, so all three share the centroid, and INP and INN swap sides from row to row.
 set order {P N R P N R P R N R P N R P N}
 set input {P {CP INP} N {CN INN} R {CR VCM}}
@@ -316,7 +317,8 @@ foreach sequence [list $order [lreverse $order]] gates {{INP VCM INN} {INN VCM I
     set units {}
     foreach side $sequence {
         lassign [dict get $input $side] drain gate
-        lappend units [u XMPA${side}_[incr count($side)] pfet_01v8_lvt 2 10 4 [list SE $drain SE] $gate]
+        set strips [expr {[llength $units] < 8 ? [list SE $drain] : [list $drain SE]}]
+        lappend units [u XMPA${side}_[incr count($side)] pfet_01v8_lvt 1 20 4 $strips $gate]
     }
     set y [row $units $gates {CP SE CR CN} {VDD n} $y]
 }
@@ -340,18 +342,19 @@ set y_nwell_low [expr {$y + 0.05}]
 # around MPMP2, so the pair shares a centroid.
 set y [expr {$y - 1.6}]
 set units [list \
-    [u XMPFP pfet_01v8_lvt 8 10 1 {GP VSS GP VSS GP VSS GP VSS GP} EP {tie GP l}] \
+    [u XMPFP pfet_01v8_lvt 4 20 1 {GP VSS GP VSS GP} EP {tie GP l}] \
     [u XMPMP1_1 pfet_01v8_lvt 2 12.5 1.2 {SP1 DP SP1} DP {tie SP1 l}] \
     [u XMPMP2 pfet_01v8_lvt 4 12.5 1.2 {SP2 Z SP2 Z SP2} DP {tie SP2 r}] \
     [u XMPMP1_2 pfet_01v8_lvt 2 12.5 1.2 {SP1 DP SP1} DP {tie SP1 r}] \
-    [u XMPFN pfet_01v8_lvt 8 10 1 {GN VSS GN VSS GN VSS GN VSS GN} EN {tie GN r}]]
+    [u XMPFN pfet_01v8_lvt 4 20 1 {GN VSS GN VSS GN} EN {tie GN r}]]
 set y [row $units {EP - DP - EN} {GP - SP1 DP VSS Z SP2 - GN} {VSS p} $y 1.6]
 
 # LOADS AND OUTPUT SINK
 # MNLP, MNLN and MNLR in two units each, mirrored about the centre.
 set units {}
 foreach side {P N R R N P} drain {EP EN AR AR EN EP} {
-    lappend units [u XMNL${side}_[incr count(L$side)] nfet_01v8 2 6 6 [list VSS $drain VSS] AR]
+    set strips [expr {[llength $units] < 3 ? [list VSS $drain] : [list $drain VSS]}]
+    lappend units [u XMNL${side}_[incr count(L$side)] nfet_01v8 1 12 6 $strips AR]
 }
 foreach index {1 2 3} {
     lappend units [u XMNO_$index nfet_01v8 2 10 8 {VSS OUT VSS} NB]
