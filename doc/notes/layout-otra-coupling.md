@@ -24,4 +24,4 @@ The fingers therefore change nothing, and the loss comes from wiring. The testbe
 - In each row the tracks were reordered and empty slots added, so that EP, EN, AR and NB no longer run next to OUT, Z or DP. On the resistor row Z is now 2.5 um from EP.
 - The switches for DP and Z moved to the side of their spines, and MPO and MNO to the OUT side.
 
-rin_ohm is now 269.1 at fast_hot and 203.1 at typical (183.5 on the schematic).
+rin_ohm is now 269.9 at fast_hot and 202.5 at typical (183.5 on the schematic).

@@ -4,7 +4,7 @@ The otra is drawn by layout/otra.tcl with the kit's generators. Every device is 
 
 ![otra](../layout-otra.png)
 
-The view is rendered from build/layout/otra.gds with `$PYTHON_EXE layout/render.py GDS PNG 900`.
+The view is rendered from build/layout/otra.gds with `$PYTHON_EXE layout/render.py GDS PNG 700`.
 
 ## Floor plan
 
@@ -12,16 +12,17 @@ From top to bottom:
 
 | Row | Devices | Units |
 |---|---|---|
-| 1 | MPSP, MPT, MPB, MPR, MPSN | pfet_01v8 2 x 5/2, in the order SP SP T T B T R T T T R T B T T SN SN, all gated by IBIAS |
-| 2, 3 | MPAR, MPAP, MPAN | pfet_01v8_lvt 2 x 10/4, ten units each, P N R P N R P R N R P N R P N and the same reversed |
+| 1 | MPSP, MPT, MPB, MPR, MPSN | pfet_01v8 10/2, in the order SP SP T T B T R T T T R T B T T SN SN, all gated by IBIAS |
+| 2, 3 | MPAR, MPAP, MPAN | pfet_01v8_lvt 20/4, ten units each, P N R P N R P R N R P N R P N and the same reversed |
 | 4 | MPSD, MPSB, MPCP, MPCR, MPCN, MPO, MPI, MPSZ | cascodes 2 x 10/1 in the centre, MPO as two 4 x 8/2 units on the OUT side |
-| 5 | MPFP, MPMP1, MPMP2, MPMP1, MPFN | own n-wells, MPF 8 x 10/1, MPMP1 in two 2 x 12.5/1.2 halves around MPMP2 (4 x 12.5/1.2) |
-| 6 | MNLP, MNLN, MNLR, MNLR, MNLN, MNLP, MNO | nfet_01v8 2 x 6/6 loads, MNO as three 2 x 10/8 units on the OUT side |
+| 5 | MPFP, MPMP1, MPMP2, MPMP1, MPFN | own n-wells, MPF 4 x 20/1, MPMP1 in two 2 x 12.5/1.2 halves around MPMP2 (4 x 12.5/1.2) |
+| 6 | MNLP, MNLN, MNLR, MNLR, MNLN, MNLP, MNO | nfet_01v8 12/6 loads, MNO as three 2 x 10/8 units on the OUT side |
 | 7 | MNSGP, MNI, MNSB, MNSP, MNSN, MNB, MNSN, MNSP, MNSR, MNSO, MNSGN | sinks 8/12, switches brought out sideways on met1 |
 | 8 | MNCP, MNCN | nfet_01v8_lvt 4 x 5/0.5, each in an isolated p-well |
 | 9 | REP, RMP1, RMP2, RMP2, RMP1, RZ, REN | res_high_po, RMP1 and RMP2 each as two 2/25 halves in series |
 | 10 | CEP, CC, CEN | MIM, both plates brought up on met4 to the track band above them |
 
+- Wide single-finger units keep the extracted device count low (see Simulation time). In rows 1 to 3 and 6 the right half of a row is the mirror image of the left one, strips included.
 - The two input rows put all three error amplifier inputs on one centroid, and MPAP and MPAN are mirror images of each other in each row. The loads and the sinks are interdigitated about the centre in the same way.
 - MNCP and MNCN are mirror images about the centre, 7 um apart, because each needs its own p-well at its own input. A common centroid would take four deep n-wells.
 - MPMP1 is split in two halves around MPMP2, so that the mirror shares a centroid although each device has its own n-well. RMP1 and RMP2 follow the same order 1 2 2 1.
@@ -37,10 +38,10 @@ The well capacitances land on driven nets, and no floating node is extracted. Ea
 
 | Well | Net | fF |
 |---|---|---|
-| MNCP, MNCN p-well to deep n-well | INP, INN to VDD | 56.3, 55.4 |
-| MPFP, MPFN n-well | GP, GN to VSS | 31.3, 32.3 |
-| MPMP1, MPMP2 n-wells | SP1, SP2 to VSS | 26.5, 19.6 |
-| VDD n-well and deep n-wells | VDD to VSS | 1112 |
+| MNCP, MNCN p-well to deep n-well | INP, INN to VDD | 35.9, 36.1 |
+| MPFP, MPFN n-well | GP, GN to VSS | 29.9, 30.4 |
+| MPMP1, MPMP2 n-wells | SP1, SP2 to VSS | 25.0, 18.9 |
+| VDD n-well and deep n-wells | VDD to VSS | 1181 |
 
 ## Ports
 
@@ -60,9 +61,9 @@ The well capacitances land on driven nets, and no floating node is extracted. Ea
 |---|---|
 | drc | no violation (KLayout deck and Magic full rules) |
 | lvs | 43 devices and 8 ports match |
-| pex | 2734 fF of capacitance, 1112 fF of it between VDD and VSS |
-| area | 30083 um² (174.7 x 172.3 um) |
-| input_resistance (otra_rin.rin_ohm) | 159 to 194 ohm, limit 300 ohm |
+| pex | 2575 fF of capacitance, 1181 fF of it between VDD and VSS |
+| area | 25490 um² (123.3 x 206.8 um) |
+| input_resistance (otra_rin.rin_ohm) | 156 to 192 ohm, limit 300 ohm |
 
 Its testbench (benches/otra_rin.sp) holds VCM at 0.45 V, sinks 10 uA from IBIAS and closes the outer loop with 22 kohm from OUT to INN, in place of the feedback pair. It injects an AC current into INP and also prints the supply current (232 uA at typical).
 
@@ -70,15 +71,15 @@ Extracted wiring capacitance on the signal nets, each net's sum over all its cou
 
 | Net | fF | Net | fF |
 |---|---|---|---|
-| INP | 180.1 | INN | 176.0 |
-| GP | 75.9 | GN | 74.4 |
-| EP | 67.2 | EN | 70.6 |
-| DP | 75.8 | Z | 93.8 |
-| SP1 | 70.5 | SP2 | 61.2 |
-| OUT | 104.0 | AR | 96.5 |
-| SE | 210.5 | NB | 147.5 |
+| INP | 137.7 | INN | 134.2 |
+| GP | 74.6 | GN | 72.9 |
+| EP | 52.7 | EN | 59.5 |
+| DP | 65.4 | Z | 79.8 |
+| SP1 | 63.0 | SP2 | 54.5 |
+| OUT | 92.4 | AR | 72.8 |
+| SE | 213.5 | NB | 136.7 |
 
-INP and INN couple to each other by 12.8 fF and to VCM by 28.1 and 26.3 fF.
+INP and INN couple to each other by 9.4 fF and to VCM by 17.6 and 15.1 fF.
 
 ## Macro figures
 
@@ -86,30 +87,30 @@ The testbenches were run with `signoff sim signoff/empiq.toml BENCH --corner COR
 
 | Figure | Corner | Schematic | Extracted |
 |---|---|---|---|
-| bw.bw_mhz | typical | 13.23 | 12.07 |
-| bw.bw_mhz | slow_cold | 15.99 | 15.02 |
-| bw.bw_mhz | slow_hot | 10.31 | 9.49 |
-| bw.bw_mhz | fast_hot | 9.41 | 8.58 |
-| bw.bw_mhz | slow_cold_lowrc | 14.66 | 13.16 |
-| loop.pm_deg | typical | 72.0 | 70.2 |
+| bw.bw_mhz | typical | 13.23 | 12.31 |
+| bw.bw_mhz | slow_cold | 15.99 | 15.28 |
+| bw.bw_mhz | slow_hot | 10.31 | 9.63 |
+| bw.bw_mhz | fast_hot | 9.41 | 8.72 |
+| bw.bw_mhz | slow_cold_lowrc | 14.66 | 13.42 |
+| loop.pm_deg | typical | 72.0 | 70.3 |
 | loop.ugf_mhz | typical | 11.84 | 11.42 |
-| loop.ugf_mhz | slow_hot | 9.07 | 8.71 |
-| otra.rin_ohm | typical | 183.5 | 203.1 |
-| otra.rin_ohm | slow_cold | 166.7 | 183.8 |
-| otra.rin_ohm | slow_hot | 233.0 | 258.7 |
-| otra.rin_ohm | fast_hot | 238.5 | 269.1 |
-| otra.rin_ohm | slow_cold_lowrc | 173.8 | 190.9 |
-| otra.inner_pm_deg | typical | 61.8 | 64.0 |
-| otra.inner_pm_deg | fast_hot | 54.1 | 61.4 |
+| loop.ugf_mhz | slow_hot | 9.07 | 8.72 |
+| otra.rin_ohm | typical | 183.5 | 202.5 |
+| otra.rin_ohm | slow_cold | 166.7 | 182.9 |
+| otra.rin_ohm | slow_hot | 233.0 | 257.6 |
+| otra.rin_ohm | fast_hot | 238.5 | 269.9 |
+| otra.rin_ohm | slow_cold_lowrc | 173.8 | 190.1 |
+| otra.inner_pm_deg | typical | 61.8 | 63.6 |
+| otra.inner_pm_deg | fast_hot | 54.1 | 60.8 |
 | dc_v1.nonlin_pct | typical | 0.70 | 0.79 |
 | dc_v1.nonlin_pct | fast_hot | 1.28 | 1.39 |
 | dc_v1.nonlin_pct | slow_cold_lowrc | 4.37 | 4.58 |
-| offset.vos_mv, 3 sigma of 30 | typical | -15.5 to 10.0 | -14.7 to 12.1 |
+| offset.vos_mv, 3 sigma of 30 | typical | -15.5 to 10.0 | -15.7 to 14.9 |
 
-Extraction costs 9 % of bandwidth at typical and 9 % at fast_hot. The input resistance rises by 10 to 13 %, almost all of it from wiring coupling onto the error amplifier nodes (note OTRA layout: input resistance after extraction). The nonlinearity at slow_cold_lowrc is unmet on the schematic already, where the bias block sets the triode headroom.
+Extraction costs 7 % of bandwidth at typical and at fast_hot. The input resistance rises by 9 to 13 %, almost all of it from wiring coupling onto the error amplifier nodes (note OTRA layout: input resistance after extraction). The nonlinearity at slow_cold_lowrc is unmet on the schematic already, where the bias block sets the triode headroom. The offset is mean plus and minus 3 sigma. The extracted draw puts a mismatch on every finger, so its samples differ from the schematic's, and its worst side (15.7 mV) sits just past the 15 mV design target, inside the 20 mV limit.
 
-With the otra extracted, the system testbench gives demod_mv 76.9 and flag_errors 0 at typical, and the power testbench gives wake_vo_us 1.00 at slow_cold and 0.85 at slow_cold_lowrc.
+With the otra extracted, the system testbench gives demod_mv 76.9 and flag_errors 0 at typical, and the power testbench gives wake_vo_us 0.99 at slow_cold.
 
 ## Simulation time
 
-The extracted otra holds 183 transistor fingers against 43 devices in the schematic, and the transient testbenches slow down accordingly. At typical with `-j 2`, the system testbench takes 251 s (109 s with the otra on its schematic), dc_v1 22 s, offset with 30 samples 26 s, otra 15 s and bw 5 s. The system testbench is within the 5 min budget for one bench at one corner, but with less margin than before.
+The extracted otra holds one device for each transistor finger, and the transient testbenches slow down with their number. A first cut with two fingers to a unit gave 183 devices, and the system testbench took 251 s at typical. With the wider single-finger units there are 122, and it takes 181 s (109 s with the otra on its schematic). A plain ngspice run of the first cut's system deck with and without the otra's wiring capacitors took 198 and 183 s, so the device count and not the capacitors sets this time. At typical with `-j 2`, dc_v1 takes 17 s, offset with 30 samples 20 s, otra 8 s and bw 5 s, and `make layout` takes 24 s for the three drawn cells.
