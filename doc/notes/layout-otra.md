@@ -109,7 +109,7 @@ The testbenches were run with `signoff sim signoff/empiq.toml BENCH --corner COR
 
 Extraction costs 7 % of bandwidth at typical and at fast_hot. The input resistance rises by 9 to 13 %, almost all of it from wiring coupling onto the error amplifier nodes (note OTRA layout: input resistance after extraction). The nonlinearity at slow_cold_lowrc is unmet on the schematic already, where the bias block sets the triode headroom. The offset is mean plus and minus 3 sigma. The extracted draw puts a mismatch on every finger, so its samples differ from the schematic's, and its worst side (15.7 mV) sits just past the 15 mV design target, inside the 20 mV limit.
 
-With the otra extracted, the system testbench gives demod_mv 76.9 and flag_errors 0 at typical, and the power testbench gives wake_vo_us 0.99 at slow_cold.
+With the otra extracted, the system testbench gives demod_mv 76.9 and flag_errors 0 at typical, and the power testbench gives wake_vo_us 0.99 at slow_cold and 0.85 at slow_cold_lowrc.
 
 ## Simulation time
 
