@@ -27,36 +27,45 @@ with the resistors low.
 
 ## Results
 
-All figures are from `signoff run signoff/empiq.toml` on the schematics (junction areas from the kit's symbols,
-estimated wire loads). No block is drawn yet, so no figure is from an extracted layout. Worst case over the
-corners that each row names (typical, slow_cold, slow_hot, fast_hot).
+All figures are from one `signoff run signoff/empiq.toml -j 8` on this circuit, taken from the table that
+signoff writes (spec/table.md in its run folder). In every macro
+testbench the drawn cells (core, adder, otra) are simulated from their extracted layouts (Magic, capacitance
+only), and bias, lpf and comparator from their schematics with junction areas and estimated wire loads, so
+signoff labels the rows "on the schematic". Worst case over the corners that each row names (typical,
+slow_cold, slow_hot, fast_hot, slow_cold_lowrc).
 
-| Row | Limit | Worst | Corner | Status |
-|---|---|---|---|---|
-| bandwidth (bw_mhz) | >= 4 MHz, extracted | 8.46 MHz (8.46 to 15.4) | slow_hot | met on the schematic |
-| linearity (nonlin_pct) | <= 3 %, extracted | 1.35 % | fast_hot | met on the schematic |
-| offset (vos_mv, 3 sigma of 30) | -20 to 20 mV | -10.2 mV (-10.2 to 9.8) | typical | met |
-| headroom (headroom_mv) | >= 50 mV | 62.6 mV | slow_cold | met |
-| stability (pm_deg) | >= 45 deg | 66.0 deg | slow_cold | met |
-| function_typical (demod_mv) | 72 to 88 mV | 76.4 mV | typical | met |
-| function (demod_mv) | 60 to 100 mV | 64.0 mV (64.0 to 83.4) | slow_hot | met |
-| flag (flag_errors) | 0 | 0 | every corner | met |
-| wakeup (wake_us) | <= 2 us | 1.39 us | slow_cold | met |
-| pd_current (ipd_na) | <= 200 nA | 76.9 nA | fast_hot | met |
-| active_current (iact_ua) | <= 650 uA | 312 uA | typical | met |
-| hysteresis (hyst_mv) | 15 to 35 mV | 23.5 to 27.4 mV | every corner | met |
-| model_agreement, logic rows | | | | not built yet |
-| bandwidth_stretch | >= 8 MHz at typical, extracted | 12.0 MHz | typical | met on the schematic (stretch) |
-| thd_stretch | <= 0.5 % | | | not built yet (stretch) |
-| flag_square (project row) | 0 | 0 | fast_hot, square waves | met |
-| otra_rin (project row) | <= 300 ohm | 228 ohm | slow_cold | met |
-| otra_inner_stability (project row) | >= 45 deg | 51.8 deg | slow_hot | met |
-| wakeup_vo (project row) | <= 2 us | 1.48 us | slow_cold | met |
+| Row | Limit | Worst | Corner | Margin | Range over corners | Status |
+|---|---|---|---|---|---|---|
+| bandwidth (bw_mhz) | >= 4 MHz | 6.44 MHz | fast_hot | 2.44 MHz | 6.44 to 16.9 | met, core, adder and otra extracted |
+| linearity (nonlin_pct) | <= 3 % | 1.66 % | fast_hot | 1.34 % | 0.18 to 1.66 | met, core, adder and otra extracted |
+| offset (vos_mv, 3 sigma of 30) | -20 to 20 mV | -15.8 mV | typical | 4.2 mV | -15.8 to 11.9 | met |
+| headroom (headroom_mv) | >= 50 mV | 69.6 mV | slow_cold | 19.6 mV | 69.6 to 88.6 | met |
+| stability (pm_deg) | >= 45 deg | 60.1 deg | slow_cold_lowrc | 15.1 deg | 60.1 to 72.8 | met |
+| function_typical (demod_mv) | 72 to 88 mV | 75.5 mV | typical | 3.5 mV | | met |
+| function (demod_mv) | 60 to 100 mV | 64.6 mV | slow_hot | 4.6 mV | 64.6 to 92.7 | met |
+| flag (flag_errors) | 0 | 0 | every corner | | | met |
+| wakeup (wake_us) | <= 2 us | 1.06 us | slow_cold_lowrc | 0.94 us | 0.97 to 1.06 | met |
+| pd_current (ipd_na) | <= 200 nA | 79.5 nA | fast_hot | 120 nA | | met |
+| active_current (iact_ua) | <= 650 uA | 436 uA | typical | 214 uA | | met |
+| hysteresis (hyst_mv) | 15 to 35 mV | 27.8 mV | slow_hot | 7.2 mV | 24.1 to 27.8 | met |
+| model_agreement, six logic rows | | | | | | not built yet, pending |
+| bandwidth_stretch | >= 8 MHz at typical | 10.2 MHz | typical | 2.2 MHz | | met (stretch), core, adder and otra extracted |
+| thd_stretch | <= 0.5 % | | | | | not built yet (stretch) |
+| flag_square (project) | 0 | 0 | fast_hot, square waves | | | met |
+| otra_rin (project) | <= 300 ohm | 247 ohm | fast_hot | 53 ohm | 172 to 247 | met |
+| otra_inner_stability (project) | >= 45 deg | 62.3 deg | slow_hot | 17.3 deg | 62.3 to 65.4 | met |
+| wakeup_vo (project) | <= 2 us | 1.06 us | slow_cold_lowrc | 0.94 us | 0.97 to 1.06 | met |
+| hysteresis_mismatch (project, 30 samples) | 15 to 35 mV | 28.6 mV | typical | 6.4 mV | 22.1 to 28.6 | met |
+| gain_mismatch (project, sigma/mean of 30) | <= 0.02 | 0.0129 | typical | 0.0071 | | met |
+| vcm_ripple (project) | <= 1 mV | 0.56 mV | fast_hot | 0.44 mV | 0.30 to 0.56 | met |
+| vcm_driver_stability (project) | >= 45 deg | 103.7 deg | slow_cold | 58.7 deg | 103.7 to 104.5 | met |
 
-The whole run takes about 100 s on 8 cores. The longest single testbench is system, about 60 s at one corner.
-The filtered output at slow_hot (64.0 mV) sits 4 mV above its limit, because the multiplier gain falls by about
-14 % there (dc_v1 prints gain_err_pct). No figure has been taken from an extracted layout yet, so the 30 %
-bandwidth allowance for extraction is still to be shown.
+Each drawn cell is also signed off alone by `make layout` (signoff/core.toml, signoff/adder.toml and
+signoff/otra.toml, each SIGNOFF PASS with zero DRC errors, an LVS match and one row of its own). The whole run
+takes about 5 minutes on 8 cores, and the longest single testbench is system, about 3 minutes at one corner
+with two threads. The filtered output at slow_hot (64.6 mV) sits 4.6 mV above its limit, because the gain
+follows res_high_po and the resistors are high there. The crossings outside CI are recorded in
+doc/crossings.rst and summarised in doc/notes/crossings.md.
 
 Every row that is not met, and every part of the specification that is not built yet, is listed in
 signoff/pending with its reason. Only a final line of SIGNOFF PASS from `signoff run` is a sign-off. Until the
