@@ -10,7 +10,7 @@ xcomp DEMOD VTH FLAG_RAW IB_COMP PD VDD VSS comparator
 
 * WIRE LOADS
 * Rough estimates for a placement with the adder and core beside the OTRA and the
-* bias ladder and comparator further off; no layout exists yet.
+* bias ladder and comparator further off. The cells are drawn, but no macro floorplan exists yet.
 cw_gp GP VSS 15f
 cw_gn GN VSS 15f
 cw_inp INP VSS 10f
