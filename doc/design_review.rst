@@ -136,13 +136,14 @@ comes with a later part of the work says so.
      - MPT (VTH leg) and MPTAIL (VCARCM buffer tail) also hang on PB. With the master widened alone they
        carry 4.2 uA at slow_hot, and VTH - VCM falls to about 115 mV at fast_hot.
      - medium
-     - Every PB copy is scaled with its master (W=40 L=1 per 10 uA, MPL W=120).
+     - Every PB copy is scaled with its master (W=40 L=1 per 10 uA). MPT later left with the VTH divider
+       (case 26).
      - bias prints vth_vcm_mv and pm_deg, system flag_errors (row flag, every corner).
    * - 18
      - The bias block draws more than its 60 uA share once MPL feeds 30 uA.
      - low
-     - None in the circuit. The bias block now draws about 139 uA with the VCM follower, and the macro
-       445 uA against the 650 uA limit.
+     - None in the circuit. The bias block now draws about 130 uA with the VCM follower, and the macro
+       436 uA against the 650 uA limit.
      - power prints iact_ua at typical (row active_current).
    * - 19
      - slow_cold_lowrc: VC2 - VC1 falls with the resistors to 0.20 V, so full-scale VO rises to 0.20 V, while
@@ -197,7 +198,8 @@ comes with a later part of the work says so.
        off and DEMOD settles near VCM + 0.41 V, about 60 mV above VTH. After a wake-up with the electrode off,
        FLAG rises 53 us after PD, once DEMOD crosses VTH.
      - medium
-     - The replica is W=3.3, which trades some cold headroom (72.6 mV at slow_cold) for the electrode-off level.
-       No further fix.
+     - The replica is W=3.3, which trades some cold headroom (69.6 mV at slow_cold) for the electrode-off level.
+       The 8-sample crossing at slow_hot still gave up to 3 wrong samples, so VTH now comes from a divider of
+       VC2 - VCM (259 to 275 mV over the corners) instead of a leg that followed the resistors.
      - system (row flag at slow_hot, sampled 98 us after each electrode-off event), the system crossing
        with 8 mismatch samples at slow_hot.

@@ -50,13 +50,13 @@ Schematic, comparator testbench (benches/comparator.sp), run with `signoff sim s
 
 | Corner | VTH (V) | hyst_mv | trip_up_mv | trip_dn_mv |
 |---|---|---|---|---|
-| typical | 0.754 | 25.9 | 13.0 | -12.6 |
-| slow_cold | 0.812 | 24.6 | 12.4 | -12.0 |
-| slow_hot | 0.860 | 28.0 | 13.9 | -13.8 |
-| fast_hot | 0.680 | 24.3 | 12.1 | -12.0 |
-| slow_cold_lowrc | 0.613 | 25.0 | 12.3 | -12.4 |
+| typical | 0.717 | 25.7 | 12.5 | -12.8 |
+| slow_cold | 0.752 | 24.4 | 11.7 | -12.2 |
+| slow_hot | 0.794 | 27.7 | 13.7 | -13.5 |
+| fast_hot | 0.675 | 24.2 | 12.0 | -11.9 |
+| slow_cold_lowrc | 0.629 | 24.6 | 12.0 | -12.1 |
 
-With 30 mismatch samples at typical (`--samples 30`, project row hysteresis_mismatch) the hysteresis lies between 22.2 and 29.9 mV. The spread comes from the load ratios, since the pair offset moves both trips alike.
+With 30 mismatch samples at typical (`--samples 30`, project row hysteresis_mismatch) the hysteresis lies between 22.1 and 28.6 mV in the full run. The spread comes from the load ratios, since the pair offset moves both trips alike.
 
 The supply and power-down currents of the comparator alone are no longer printed, because it shares its supply with the other blocks in this testbench. The power testbench holds the power-down current of the whole macro. Before this testbench was changed, the comparator alone drew 17.2 to 17.8 uA with OUT high and at most 2.5 nA in power-down (fast_hot).
 
