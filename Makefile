@@ -77,7 +77,7 @@ LAYOUT_CELLS := core adder otra
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 	for cell in $(LAYOUT_CELLS); do signoff run -j 2 signoff/$$cell.toml || exit 1; done
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/wiring.tcl
 	@mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > magic.log 2>&1 < /dev/null
 	@test -s $@

@@ -8,45 +8,7 @@ set row1 0.0        ;# quad
 set row2 5.2        ;# feedback pair and input dummy
 
 # HELPERS
-proc r {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc v1 {cx cy} {
-    box [expr {$cx - 0.13}]um [expr {$cy - 0.13}]um [expr {$cx + 0.13}]um [expr {$cy + 0.13}]um
-    sky130::via1_draw
-}
-
-proc v2 {cx cy} {
-    box [expr {$cx - 0.14}]um [expr {$cy - 0.14}]um [expr {$cx + 0.14}]um [expr {$cy + 0.14}]um
-    sky130::via2_draw
-}
-
-proc lab {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
-}
-
-# Places a kit device centred on (x, y); the generator centres its cell on the origin.
-proc device {name type x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::$type $name {*}$args
-    select cell $name
-    set b [box values]
-    set dx [expr {round($x * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]
-    set dy [expr {round($y * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]
-    move e ${dx}i
-    move n ${dy}i
-    select clear
-}
-
-proc tap {x1 x2 y} {
-    box ${x1}um [expr {$y - 0.135}]um ${x2}um [expr {$y + 0.135}]um
-    sky130::subconn_draw
-    sky130::mcon_draw
-}
+source [file join [file dirname [info script]] wiring.tcl]
 
 # A cell left by an earlier run would be painted over, so start from an empty one
 foreach old [glob -nocomplain *.mag] { file delete $old }
@@ -139,7 +101,7 @@ foreach {x ylo yhi} [list -36.0 0.25 5.8  37.0 0.25 5.8  -37.0 -0.25 4.6  36.0 -
 
 # BODY TAPS
 foreach y {-2.6 2.6 7.8} {
-    tap -34.5 34.5 $y
+    ptap -34.5 34.5 $y
 }
 
 # ISOLATED P-WELL
@@ -154,7 +116,7 @@ box -30um [expr {$well_lo - 0.115}]um 30um [expr {$well_lo + 0.055}]um
 sky130::mcon_draw
 
 # SUBSTRATE TAP
-tap -8 8 $vss_y
+ptap -8 8 $vss_y
 
 # PORTS
 r metal1 -31.2 [expr {$well_lo - 0.115}] -30.06 [expr {$well_lo + 0.055}]

@@ -2,12 +2,9 @@
 # Run from build/layout/otra with the kit's magicrc; writes the .mag files there and otra.gds one level up.
 
 # HELPERS
-proc r {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
+source [file join [file dirname [info script]] wiring.tcl]
 
-# Every via records its place, so that each track can end at its last via.
+# These vias replace the shared ones and record their places, so that each track can end at its last via.
 proc v1 {cx cy} {
     global hits
     lappend hits([format %.3f $cy]) $cx
@@ -20,34 +17,6 @@ proc v2 {cx cy} {
     lappend hits([format %.3f $cy]) $cx
     box [expr {$cx - 0.14}]um [expr {$cy - 0.14}]um [expr {$cx + 0.14}]um [expr {$cy + 0.14}]um
     sky130::via2_draw
-}
-
-proc v3 {cx cy} {
-    box [expr {$cx - 0.16}]um [expr {$cy - 0.16}]um [expr {$cx + 0.16}]um [expr {$cy + 0.16}]um
-    sky130::via3_draw
-}
-
-proc lab {name layer x y {port 1}} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    if {$port} { port make }
-}
-
-proc ptap {x1 x2 y} {
-    box ${x1}um [expr {$y - 0.135}]um ${x2}um [expr {$y + 0.135}]um
-    sky130::subconn_draw
-    sky130::mcon_draw
-}
-
-proc ntap {x1 x2 y} {
-    box ${x1}um [expr {$y - 0.085}]um ${x2}um [expr {$y + 0.085}]um
-    paint nsc
-    box [expr {$x1 - 0.08}]um [expr {$y - 0.085}]um [expr {$x2 + 0.08}]um [expr {$y + 0.085}]um
-    paint li
-    box [expr {$x1 - 0.12}]um [expr {$y - 0.185}]um [expr {$x2 + 0.12}]um [expr {$y + 0.185}]um
-    paint nsd
-    box ${x1}um [expr {$y - 0.085}]um ${x2}um [expr {$y + 0.085}]um
-    sky130::mcon_draw
 }
 
 # Generates a kit cell far from the layout and returns its size. Two equal cells generated on
