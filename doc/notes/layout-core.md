@@ -65,6 +65,8 @@ INP and INN couple to each other by 10.8 fF. INP carries 0.9 fF more to VSS than
 
 ## Macro figures
 
+The figures below were taken before the bias block was rebuilt (ladder hung from VC2, VCM follower, VTH divider). The figures of the final circuit, with core, adder and otra extracted, are in the README's results.
+
 The macro testbenches were run with `signoff sim signoff/empiq.toml BENCH --corner CORNER -j 2`, which simulates the extracted core and adder with the other blocks on their schematics, and with `--schematic` added for the schematic column.
 
 | Figure | Corner | Schematic | Core and adder extracted |

@@ -83,6 +83,8 @@ INP and INN couple to each other by 9.4 fF and to VCM by 17.6 and 15.1 fF.
 
 ## Macro figures
 
+The figures below were taken before the bias block was rebuilt (ladder hung from VC2, VCM follower, VTH divider). The figures of the final circuit, with core, adder and otra extracted, are in the README's results.
+
 The testbenches were run with `signoff sim signoff/empiq.toml BENCH --corner CORNER -j 2`, which simulates the extracted core, adder and otra with the other blocks on their schematics, and with `--schematic` added for the schematic column. The offset row used `--samples 30`. The schematics no longer carry the otra's wire loads, so the schematic figures differ a little from the earlier notes.
 
 | Figure | Corner | Schematic | Extracted |
