@@ -5,420 +5,429 @@ Written by scripts/crossings.py (`make crossings`) from what each `signoff sim` 
 schematics unless a cell's layout is given in signoff/empiq.toml. Rows restricted to other corners still
 print at a crossing and are information there. Failures are kept as printed.
 
-``signoff sim crossings/crossings.toml otra --corner ff_1v7_hot -j 5`` (6 s)
+``signoff sim crossings/crossings.toml otra --corner ff_1v7_hot -j 8`` (10 s)
 
 ::
 
-    otra ff_1v7_hot: rinp=143.05, rinn=242.5, tp2m=11.141, tn2m=8.9422, fup=1.0967e+07, fun=1.0441e+07, php=-124.37, phn=-117.09, iq=-0.00023559, ipd=-2.1754e-08, voutpd=0.00047094, vgp=0.40404, vgn=0.40403, vcmpin=0.40275, rin_ohm=242.5, inner_pm_deg=55.633, inner_ugf_mhz=10.441, inner_gain_2mhz=8.9422, iq_ua=235.59, ipd_na=21.754, vout_pd_mv=0.47094, vg_err_mv=1.2932
-    row otra_rin, met on the schematic: 242.4978 ohm (at most 300) at ff_1v7_hot
-    row otra_inner_stability, met on the schematic: 55.6332 deg (at least 45) at ff_1v7_hot
+    otra ff_1v7_hot: rinp=169.08, rinn=273.92, tp2m=9.6437, tn2m=7.845, fup=1.0004e+07, fun=9.6255e+06, php=234.46, phn=-116.43, iq=-0.00023659, ipd=-2.4188e-08, voutpd=0.00038562, vgp=0.40408, vgn=0.40406, vcmpin=0.40277, rin_ohm=273.92, inner_pm_deg=63.573, inner_ugf_mhz=9.6255, inner_gain_2mhz=7.845, iq_ua=236.59, ipd_na=24.188, vout_pd_mv=0.38562, vg_err_mv=1.3069
+    row otra_rin, met on the schematic: 273.9216 ohm (at most 300) at ff_1v7_hot
+    row otra_inner_stability, met on the schematic: 63.5727 deg (at least 45) at ff_1v7_hot
 
-``signoff sim crossings/crossings.toml bias --corner ff_1v7_hot -j 5`` (3 s)
-
-::
-
-    bias ff_1v7_hot: vcm_v=0.40275, vc_v=1.3011, vc1_v=1.1706, vc2_v=1.3885, vcarcm_v=0.42456, vth_v=0.67336, dvc_mv=217.89, vth_vcm_mv=270.61, vt_rep=0.38578, vc1_ov_mv=382.06, vdd_v=1.7, feed_vdsat=0.10204, feed_margin_mv=209.48, vth_feed_vdsat=0.10255, vth_feed_margin_mv=924.09, ceiling_mv=111.52, iq=0.00013669, ipd=1.7272e-08, ibo=1.0174e-05, iba=1.0174e-05, ibc=1.0174e-05, iq_ua=136.69, ipd_na=17.272, ib_otra_ua=10.174, ib_adder_ua=10.174, ib_comp_ua=10.174, t_vcm=2.476e-06, t_vc=2.4187e-06, t_vc1=2.4254e-06, t_vc2=2.4145e-06 and 19 more
-    row vcm_driver_stability, met on the schematic: 103.852 deg (at least 45) at ff_1v7_hot
-
-``signoff sim crossings/crossings.toml adder --corner ff_1v7_hot -j 5`` (5 s)
+``signoff sim crossings/crossings.toml bias --corner ff_1v7_hot -j 8`` (2 s)
 
 ::
 
-    adder ff_1v7_hot: iadd=-5.0037e-05, iaddpd=-1.6963e-08, iq_ua=50.037, ipd_na=16.963, gp_lo=1.2022, gp_hi=1.4001, gn_lo=1.4001, gn_hi=1.2022, gp_mid=1.3012, gn_mid=1.3012, vc_v=1.3011, vcarcm_v=0.42456, gain_p=0.98923, gain_n=0.98923, gain=0.98923, gp_err_mv=0.112, src_margin_mv=196.29, vt_follower=0.90317, carp_v=0.42456, follower_ov_mv=-26.531, h0=0.98937, bw=9.2412e+07, bw_mhz=92.412
+    bias ff_1v7_hot: vcm_v=0.40277, vc_v=1.2982, vc1_v=1.1677, vc2_v=1.3856, vcarcm_v=0.42171, vth_v=0.66485, dvc_mv=217.88, vth_vcm_mv=262.09, vt_rep=0.38578, vc1_ov_mv=379.16, vdd_v=1.7, feed_vdsat=0.10202, feed_margin_mv=212.38, ceiling_mv=114.41, iq=0.00012841, ipd=1.7268e-08, ibo=1.0174e-05, iba=1.0174e-05, ibc=1.0174e-05, iq_ua=128.41, ipd_na=17.268, ib_otra_ua=10.174, ib_adder_ua=10.174, ib_comp_ua=10.174, t_vcm=2.4659e-06, t_vc=2.4098e-06, t_vc1=2.4167e-06, t_vc2=2.4056e-06, t_vcarcm=2.6972e-06, t_vth=2.4512e-06 and 15 more
+    row vcm_driver_stability, met on the schematic: 104.221 deg (at least 45) at ff_1v7_hot
 
-``signoff sim crossings/crossings.toml lpf --corner ff_1v7_hot -j 5`` (1 s)
+``signoff sim crossings/crossings.toml adder --corner ff_1v7_hot -j 8`` (3 s)
+
+::
+
+    adder ff_1v7_hot: iadd=-5.0045e-05, iaddpd=-1.6963e-08, iq_ua=50.045, ipd_na=16.963, gp_lo=1.1994, gp_hi=1.3973, gn_lo=1.3973, gn_hi=1.1994, gp_mid=1.2984, gn_mid=1.2984, vc_v=1.2982, vcarcm_v=0.42171, gain_p=0.98925, gain_n=0.98925, gain=0.98925, gp_err_mv=0.17, src_margin_mv=199.11, vt_follower=0.90318, carp_v=0.42171, follower_ov_mv=-26.512, h0=0.98939, bw=9.2458e+07, bw_mhz=92.458
+
+``signoff sim crossings/crossings.toml lpf --corner ff_1v7_hot -j 8`` (1 s)
 
 ::
 
     lpf ff_1v7_hot: t_tau=3.5034e-05, tau_us=25.024
 
-``signoff sim crossings/crossings.toml comparator --corner ff_1v7_hot -j 5`` (40 s)
+``signoff sim crossings/crossings.toml comparator --corner ff_1v7_hot -j 8`` (31 s)
 
 ::
 
-    comparator ff_1v7_hot: inp_up=0.68543, inn_up=0.67339, inp_dn=0.66124, inn_dn=0.6733, hyst_mv=24.194, trip_up_mv=12.036, trip_dn_mv=-12.06
-    comparator ff_1v7_hot mismatch: inp_up=0.6399..0.72694(sigma 0.0192), inn_up=0.62995..0.71214(sigma 0.0191), inp_dn=0.61535..0.70339(sigma 0.0195), inn_dn=0.62985..0.71207(sigma 0.0191), hyst_mv=20.919..27.855(sigma 1.74), trip_up_mv=8.2249..15.901(sigma 2.08), trip_dn_mv=-16.245..-7.719(sigma 2.3)
-    row hysteresis, met on the schematic: 24.1935 mV (at least 15, at most 35) at ff_1v7_hot
-    row hysteresis_mismatch, met on the schematic: 20.9192 mV (at least 15, at most 35) at ff_1v7_hot sample 1; 30 values from 20.919 to 27.855
+    comparator ff_1v7_hot: inp_up=0.67693, inn_up=0.66496, inp_dn=0.65294, inn_dn=0.66478, hyst_mv=23.998, trip_up_mv=11.972, trip_dn_mv=-11.847
+    comparator ff_1v7_hot mismatch: inp_up=0.65141..0.71074(sigma 0.014), inn_up=0.64116..0.696(sigma 0.0133), inp_dn=0.62835..0.68425(sigma 0.0134), inn_dn=0.64094..0.69581(sigma 0.0132), hyst_mv=20.773..26.733(sigma 1.56), trip_up_mv=6.6452..17.973(sigma 2.43), trip_dn_mv=-15.448..-7.258(sigma 2.02)
+    row hysteresis, met on the schematic: 23.9979 mV (at least 15, at most 35) at ff_1v7_hot
+    row hysteresis_mismatch, met on the schematic: 20.7729 mV (at least 15, at most 35) at ff_1v7_hot sample 22; 30 values from 20.773 to 26.733
 
-``signoff sim crossings/crossings.toml dc_v1 --corner ff_1v7_hot -j 5`` (9 s)
-
-::
-
-    dc_v1 ff_1v7_hot: feed_margin_mv=209.48, source_margin_mv=196.29, vcarcm_mv=424.56, nonlin_pct=1.6561, gain_err_pct=6.9926, headroom_mv=213.85
-    row linearity, met on the schematic: 1.65614 % (at most 3) at ff_1v7_hot
-    row headroom, met on the schematic: 213.853 mV (at least 50) at ff_1v7_hot
-
-``signoff sim crossings/crossings.toml loop --corner ff_1v7_hot -j 5`` (4 s)
+``signoff sim crossings/crossings.toml dc_v1 --corner ff_1v7_hot -j 8`` (15 s)
 
 ::
 
-    loop ff_1v7_hot: f_unity=9.1026e+06, phase_unity=-108.96, loop_dc=216.52, pm_deg=71.042, ugf_mhz=9.1026, loop_dc_db=46.71
-    row stability, met on the schematic: 71.042 deg (at least 45) at ff_1v7_hot
+    dc_v1 ff_1v7_hot: feed_margin_mv=212.38, source_margin_mv=199.11, vcarcm_mv=421.71, nonlin_pct=1.7185, gain_err_pct=7.0131, headroom_mv=210.61
+    row linearity, met on the schematic: 1.71846 % (at most 3) at ff_1v7_hot
+    row headroom, met on the schematic: 210.608 mV (at least 50) at ff_1v7_hot
 
-``signoff sim crossings/crossings.toml bw --corner ff_1v7_hot -j 5`` (3 s)
-
-::
-
-    bw ff_1v7_hot: gain_lf=1.6909, f3db=7.1821e+06, bw_mhz=7.1821, gain_lf_db=4.5625
-    row bandwidth, met on the schematic: 7.182086 MHz (at least 4) at ff_1v7_hot
-    row bandwidth_stretch, missed on the schematic: 7.182086 MHz (at least 8) at ff_1v7_hot
-
-``signoff sim crossings/crossings.toml otra --corner ff_1v7_cold_lowrc -j 5`` (8 s)
+``signoff sim crossings/crossings.toml loop --corner ff_1v7_hot -j 8`` (6 s)
 
 ::
 
-    otra ff_1v7_cold_lowrc: rinp=95.885, rinn=158.28, tp2m=13.712, tn2m=11.354, fup=1.4188e+07, fun=1.3504e+07, php=-121.21, phn=-115.77, iq=-0.00022976, ipd=-1.8313e-09, voutpd=0.00025676, vgp=0.3822, vgn=0.3822, vcmpin=0.38127, rin_ohm=158.28, inner_pm_deg=58.794, inner_ugf_mhz=13.504, inner_gain_2mhz=11.354, iq_ua=229.76, ipd_na=1.8313, vout_pd_mv=0.25676, vg_err_mv=0.9315
-    row otra_rin, met on the schematic: 158.2782 ohm (at most 300) at ff_1v7_cold_lowrc
-    row otra_inner_stability, met on the schematic: 58.7935 deg (at least 45) at ff_1v7_cold_lowrc
+    loop ff_1v7_hot: f_unity=8.7638e+06, phase_unity=-109.61, loop_dc=220.5, pm_deg=70.386, ugf_mhz=8.7638, loop_dc_db=46.868
+    row stability, met on the schematic: 70.3865 deg (at least 45) at ff_1v7_hot
 
-``signoff sim crossings/crossings.toml bias --corner ff_1v7_cold_lowrc -j 5`` (3 s)
-
-::
-
-    bias ff_1v7_cold_lowrc: the measure ugf_vcm_bare, phase_vcm_bare found nothing, and other figures rest on it; see build/signoff/crossings.sim.bias/spec/bias/ff_1v7_cold_lowrc/run.log
-    row vcm_driver_stability, not measured: 1 of 1 runs gave no value: at ff_1v7_cold_lowrc, the measure ugf_vcm_bare, phase_vcm_bare found nothing, and other figures rest on it; see build/signoff/crossings.sim.bias/spec/bias/ff_1v7_cold_lowrc/run.log
-    exit 1: 
-
-``signoff sim crossings/crossings.toml adder --corner ff_1v7_cold_lowrc -j 5`` (5 s)
+``signoff sim crossings/crossings.toml bw --corner ff_1v7_hot -j 8`` (5 s)
 
 ::
 
-    adder ff_1v7_cold_lowrc: iadd=-4.8796e-05, iaddpd=-2.8036e-10, iq_ua=48.796, ipd_na=0.28036, gp_lo=1.1301, gp_hi=1.3283, gn_lo=1.3283, gn_hi=1.1301, gp_mid=1.2292, gn_mid=1.2292, vc_v=1.2262, vcarcm_v=0.19919, gain_p=0.99096, gain_n=0.99096, gain=0.99096, gp_err_mv=2.981, src_margin_mv=285.48, vt_follower=1.038, carp_v=0.19919, follower_ov_mv=-8.0134, h0=0.991, bw=1.1309e+08, bw_mhz=113.09
+    bw ff_1v7_hot: gain_lf=1.6911, f3db=6.5736e+06, bw_mhz=6.5736, gain_lf_db=4.5635
+    row bandwidth, met on the schematic: 6.57355 MHz (at least 4) at ff_1v7_hot
+    row bandwidth_stretch, missed on the schematic: 6.57355 MHz (at least 8) at ff_1v7_hot
 
-``signoff sim crossings/crossings.toml lpf --corner ff_1v7_cold_lowrc -j 5`` (2 s)
+``signoff sim crossings/crossings.toml otra --corner ff_1v7_cold_lowrc -j 8`` (10 s)
+
+::
+
+    otra ff_1v7_cold_lowrc: rinp=110.62, rinn=172.93, tp2m=12.153, tn2m=10.358, fup=1.3195e+07, fun=1.2759e+07, php=236.32, phn=-116.66, iq=-0.00023086, ipd=-3.3884e-09, voutpd=0.00020345, vgp=0.38225, vgn=0.38224, vcmpin=0.38132, rin_ohm=172.93, inner_pm_deg=63.341, inner_ugf_mhz=12.759, inner_gain_2mhz=10.358, iq_ua=230.86, ipd_na=3.3884, vout_pd_mv=0.20345, vg_err_mv=0.9317
+    row otra_rin, met on the schematic: 172.9308 ohm (at most 300) at ff_1v7_cold_lowrc
+    row otra_inner_stability, met on the schematic: 63.341 deg (at least 45) at ff_1v7_cold_lowrc
+
+``signoff sim crossings/crossings.toml bias --corner ff_1v7_cold_lowrc -j 8`` (2 s)
+
+::
+
+    bias ff_1v7_cold_lowrc: vcm_v=0.38132, vc_v=1.2241, vc1_v=1.099, vc2_v=1.3076, vcarcm_v=0.19719, vth_v=0.62832, dvc_mv=208.56, vth_vcm_mv=247.01, vt_rep=0.45315, vc1_ov_mv=264.56, vdd_v=1.7, feed_vdsat=0.085021, feed_margin_mv=307.38, ceiling_mv=192.41, iq=0.00012749, ipd=2.7201e-10, ibo=9.9193e-06, iba=9.9193e-06, ibc=9.9193e-06, iq_ua=127.49, ipd_na=0.27201, ib_otra_ua=9.9193, ib_adder_ua=9.9193, ib_comp_ua=9.9193, t_vcm=2.4847e-06, t_vc=2.4315e-06, t_vc1=2.4377e-06, t_vc2=2.4274e-06, t_vcarcm=2.6659e-06, t_vth=2.4694e-06 and 15 more
+    row vcm_driver_stability, met on the schematic: 104.409 deg (at least 45) at ff_1v7_cold_lowrc
+
+``signoff sim crossings/crossings.toml adder --corner ff_1v7_cold_lowrc -j 8`` (3 s)
+
+::
+
+    adder ff_1v7_cold_lowrc: iadd=-4.88e-05, iaddpd=-2.8036e-10, iq_ua=48.8, ipd_na=0.28036, gp_lo=1.1281, gp_hi=1.3263, gn_lo=1.3263, gn_hi=1.1281, gp_mid=1.2272, gn_mid=1.2272, vc_v=1.2241, vcarcm_v=0.19719, gain_p=0.99096, gain_n=0.99096, gain=0.99096, gp_err_mv=3.101, src_margin_mv=287.46, vt_follower=1.038, carp_v=0.19719, follower_ov_mv=-8.0026, h0=0.99101, bw=1.1313e+08, bw_mhz=113.13
+
+``signoff sim crossings/crossings.toml lpf --corner ff_1v7_cold_lowrc -j 8`` (1 s)
 
 ::
 
     lpf ff_1v7_cold_lowrc: t_tau=3.4038e-05, tau_us=24.028
 
-``signoff sim crossings/crossings.toml comparator --corner ff_1v7_cold_lowrc -j 5`` (37 s)
+``signoff sim crossings/crossings.toml comparator --corner ff_1v7_cold_lowrc -j 8`` (29 s)
 
 ::
 
-    comparator ff_1v7_cold_lowrc: inp_up=0.65076, inn_up=0.63902, inp_dn=0.62699, inn_dn=0.63892, hyst_mv=23.767, trip_up_mv=11.737, trip_dn_mv=-11.929
-    comparator ff_1v7_cold_lowrc mismatch: inp_up=0.60081..0.69762(sigma 0.0215), inn_up=0.59098..0.68301(sigma 0.0214), inp_dn=0.57651..0.67434(sigma 0.0218), inn_dn=0.59085..0.68294(sigma 0.0214), hyst_mv=20.44..27.909(sigma 1.9), trip_up_mv=7.8027..15.928(sigma 2.1), trip_dn_mv=-16.207..-7.684(sigma 2.31)
-    row hysteresis, met on the schematic: 23.7665 mV (at least 15, at most 35) at ff_1v7_cold_lowrc
-    row hysteresis_mismatch, met on the schematic: 20.4399 mV (at least 15, at most 35) at ff_1v7_cold_lowrc sample 1; 30 values from 20.44 to 27.909
+    comparator ff_1v7_cold_lowrc: inp_up=0.63997, inn_up=0.62848, inp_dn=0.61637, inn_dn=0.62826, hyst_mv=23.596, trip_up_mv=11.482, trip_dn_mv=-11.884
+    comparator ff_1v7_cold_lowrc mismatch: inp_up=0.61171..0.67793(sigma 0.0153), inn_up=0.6017..0.66348(sigma 0.0146), inp_dn=0.589..0.65127(sigma 0.0147), inn_dn=0.60146..0.66295(sigma 0.0146), hyst_mv=20.276..26.678(sigma 1.74), trip_up_mv=6.4234..17.462(sigma 2.41), trip_dn_mv=-15.399..-6.8151(sigma 2.01)
+    row hysteresis, met on the schematic: 23.5955 mV (at least 15, at most 35) at ff_1v7_cold_lowrc
+    row hysteresis_mismatch, met on the schematic: 20.2763 mV (at least 15, at most 35) at ff_1v7_cold_lowrc sample 22; 30 values from 20.276 to 26.678
 
-``signoff sim crossings/crossings.toml dc_v1 --corner ff_1v7_cold_lowrc -j 5`` (14 s)
-
-::
-
-    dc_v1 ff_1v7_cold_lowrc: feed_margin_mv=305.25, source_margin_mv=285.48, vcarcm_mv=199.19, nonlin_pct=1.3029, gain_err_pct=14.201, headroom_mv=82.904
-    row linearity, met on the schematic: 1.30285 % (at most 3) at ff_1v7_cold_lowrc
-    row headroom, met on the schematic: 82.9038 mV (at least 50) at ff_1v7_cold_lowrc
-
-``signoff sim crossings/crossings.toml loop --corner ff_1v7_cold_lowrc -j 5`` (3 s)
+``signoff sim crossings/crossings.toml dc_v1 --corner ff_1v7_cold_lowrc -j 8`` (20 s)
 
 ::
 
-    loop ff_1v7_cold_lowrc: f_unity=1.396e+07, phase_unity=-122.86, loop_dc=405.19, pm_deg=57.142, ugf_mhz=13.96, loop_dc_db=52.153
-    row stability, met on the schematic: 57.1422 deg (at least 45) at ff_1v7_cold_lowrc
+    dc_v1 ff_1v7_cold_lowrc: feed_margin_mv=307.38, source_margin_mv=287.46, vcarcm_mv=197.19, nonlin_pct=1.3644, gain_err_pct=14.255, headroom_mv=80.413
+    row linearity, met on the schematic: 1.36442 % (at most 3) at ff_1v7_cold_lowrc
+    row headroom, met on the schematic: 80.4127 mV (at least 50) at ff_1v7_cold_lowrc
 
-``signoff sim crossings/crossings.toml bw --corner ff_1v7_cold_lowrc -j 5`` (3 s)
-
-::
-
-    bw ff_1v7_cold_lowrc: gain_lf=1.7857, f3db=1.3191e+07, bw_mhz=13.191, gain_lf_db=5.0363
-    row bandwidth, met on the schematic: 13.19147 MHz (at least 4) at ff_1v7_cold_lowrc
-    row bandwidth_stretch, met on the schematic: 13.19147 MHz (at least 8) at ff_1v7_cold_lowrc
-
-``signoff sim crossings/crossings.toml otra --corner ff_1v9_cold_lowrc -j 5`` (5 s)
+``signoff sim crossings/crossings.toml loop --corner ff_1v7_cold_lowrc -j 8`` (6 s)
 
 ::
 
-    otra ff_1v9_cold_lowrc: rinp=88.085, rinn=144.05, tp2m=14.526, tn2m=12.113, fup=1.4899e+07, fun=1.42e+07, php=-120.15, phn=-115.1, iq=-0.00023751, ipd=-1.7048e-09, voutpd=0.00024043, vgp=0.3899, vgn=0.38989, vcmpin=0.3891, rin_ohm=144.05, inner_pm_deg=59.85, inner_ugf_mhz=14.2, inner_gain_2mhz=12.113, iq_ua=237.51, ipd_na=1.7048, vout_pd_mv=0.24043, vg_err_mv=0.7971
-    row otra_rin, met on the schematic: 144.0548 ohm (at most 300) at ff_1v9_cold_lowrc
-    row otra_inner_stability, met on the schematic: 59.8499 deg (at least 45) at ff_1v9_cold_lowrc
+    loop ff_1v7_cold_lowrc: f_unity=1.3609e+07, phase_unity=-125.21, loop_dc=411.58, pm_deg=54.788, ugf_mhz=13.609, loop_dc_db=52.289
+    row stability, met on the schematic: 54.7877 deg (at least 45) at ff_1v7_cold_lowrc
 
-``signoff sim crossings/crossings.toml bias --corner ff_1v9_cold_lowrc -j 5`` (3 s)
-
-::
-
-    bias ff_1v9_cold_lowrc: the measure ugf_vcm_bare, phase_vcm_bare found nothing, and other figures rest on it; see build/signoff/crossings.sim.bias/spec/bias/ff_1v9_cold_lowrc/run.log
-    row vcm_driver_stability, not measured: 1 of 1 runs gave no value: at ff_1v9_cold_lowrc, the measure ugf_vcm_bare, phase_vcm_bare found nothing, and other figures rest on it; see build/signoff/crossings.sim.bias/spec/bias/ff_1v9_cold_lowrc/run.log
-    exit 1: 
-
-``signoff sim crossings/crossings.toml adder --corner ff_1v9_cold_lowrc -j 5`` (5 s)
+``signoff sim crossings/crossings.toml bw --corner ff_1v7_cold_lowrc -j 8`` (6 s)
 
 ::
 
-    adder ff_1v9_cold_lowrc: iadd=-5.0607e-05, iaddpd=-4.6821e-10, iq_ua=50.607, ipd_na=0.46821, gp_lo=1.1457, gp_hi=1.344, gn_lo=1.344, gn_hi=1.1457, gp_mid=1.2449, gn_mid=1.2449, vc_v=1.2413, vcarcm_v=0.21287, gain_p=0.99165, gain_n=0.99165, gain=0.99165, gp_err_mv=3.603, src_margin_mv=468.82, vt_follower=1.038, carp_v=0.21287, follower_ov_mv=-5.9895, h0=0.99167, bw=1.1792e+08, bw_mhz=117.92
+    bw ff_1v7_cold_lowrc: gain_lf=1.7862, f3db=1.1755e+07, bw_mhz=11.755, gain_lf_db=5.0385
+    row bandwidth, met on the schematic: 11.75522 MHz (at least 4) at ff_1v7_cold_lowrc
+    row bandwidth_stretch, met on the schematic: 11.75522 MHz (at least 8) at ff_1v7_cold_lowrc
 
-``signoff sim crossings/crossings.toml lpf --corner ff_1v9_cold_lowrc -j 5`` (1 s)
+``signoff sim crossings/crossings.toml otra --corner ff_1v9_cold_lowrc -j 8`` (14 s)
+
+::
+
+    otra ff_1v9_cold_lowrc: rinp=101.66, rinn=157.52, tp2m=12.866, tn2m=11.051, fup=1.3852e+07, fun=1.3412e+07, php=237.19, phn=-116.15, iq=-0.00023863, ipd=-2.6416e-09, voutpd=0.00018587, vgp=0.38995, vgn=0.38995, vcmpin=0.38916, rin_ohm=157.52, inner_pm_deg=63.846, inner_ugf_mhz=13.412, inner_gain_2mhz=11.051, iq_ua=238.63, ipd_na=2.6416, vout_pd_mv=0.18587, vg_err_mv=0.793
+    row otra_rin, met on the schematic: 157.5207 ohm (at most 300) at ff_1v9_cold_lowrc
+    row otra_inner_stability, met on the schematic: 63.8461 deg (at least 45) at ff_1v9_cold_lowrc
+
+``signoff sim crossings/crossings.toml bias --corner ff_1v9_cold_lowrc -j 8`` (3 s)
+
+::
+
+    bias ff_1v9_cold_lowrc: vcm_v=0.38916, vc_v=1.2394, vc1_v=1.114, vc2_v=1.3229, vcarcm_v=0.21111, vth_v=0.63817, dvc_mv=208.95, vth_vcm_mv=249.01, vt_rep=0.45316, vc1_ov_mv=271.67, vdd_v=1.9, feed_vdsat=0.085313, feed_margin_mv=491.75, ceiling_mv=377.06, iq=0.00012925, ipd=4.6188e-10, ibo=1.0218e-05, iba=1.0218e-05, ibc=1.0218e-05, iq_ua=129.25, ipd_na=0.46188, ib_otra_ua=10.218, ib_adder_ua=10.218, ib_comp_ua=10.218, t_vcm=2.4832e-06, t_vc=2.4301e-06, t_vc1=2.4361e-06, t_vc2=2.4261e-06, t_vcarcm=2.6616e-06, t_vth=2.4679e-06 and 15 more
+    row vcm_driver_stability, met on the schematic: 104.256 deg (at least 45) at ff_1v9_cold_lowrc
+
+``signoff sim crossings/crossings.toml adder --corner ff_1v9_cold_lowrc -j 8`` (4 s)
+
+::
+
+    adder ff_1v9_cold_lowrc: iadd=-5.061e-05, iaddpd=-4.6821e-10, iq_ua=50.61, ipd_na=0.46821, gp_lo=1.1439, gp_hi=1.3423, gn_lo=1.3423, gn_hi=1.1439, gp_mid=1.2431, gn_mid=1.2431, vc_v=1.2394, vcarcm_v=0.21111, gain_p=0.99165, gain_n=0.99165, gain=0.99165, gp_err_mv=3.684, src_margin_mv=470.56, vt_follower=1.038, carp_v=0.21111, follower_ov_mv=-5.9806, h0=0.99167, bw=1.1795e+08, bw_mhz=117.95
+
+``signoff sim crossings/crossings.toml lpf --corner ff_1v9_cold_lowrc -j 8`` (1 s)
 
 ::
 
     lpf ff_1v9_cold_lowrc: t_tau=3.4037e-05, tau_us=24.027
 
-``signoff sim crossings/crossings.toml comparator --corner ff_1v9_cold_lowrc -j 5`` (33 s)
+``signoff sim crossings/crossings.toml comparator --corner ff_1v9_cold_lowrc -j 8`` (37 s)
 
 ::
 
-    comparator ff_1v9_cold_lowrc: inp_up=0.66276, inn_up=0.65077, inp_dn=0.6386, inn_dn=0.65059, hyst_mv=24.168, trip_up_mv=11.994, trip_dn_mv=-11.992
-    comparator ff_1v9_cold_lowrc mismatch: inp_up=0.61176..0.71035(sigma 0.0219), inn_up=0.60189..0.69546(sigma 0.0218), inp_dn=0.58745..0.68666(sigma 0.0221), inn_dn=0.60177..0.69534(sigma 0.0218), hyst_mv=20.716..28.272(sigma 1.87), trip_up_mv=7.9281..15.987(sigma 2.1), trip_dn_mv=-16.27..-7.6918(sigma 2.29)
-    row hysteresis, met on the schematic: 24.1675 mV (at least 15, at most 35) at ff_1v9_cold_lowrc
-    row hysteresis_mismatch, met on the schematic: 20.7164 mV (at least 15, at most 35) at ff_1v9_cold_lowrc sample 1; 30 values from 20.716 to 28.272
+    comparator ff_1v9_cold_lowrc: inp_up=0.65025, inn_up=0.63853, inp_dn=0.62645, inn_dn=0.63808, hyst_mv=23.805, trip_up_mv=11.72, trip_dn_mv=-11.634
+    comparator ff_1v9_cold_lowrc mismatch: inp_up=0.6213..0.68857(sigma 0.0156), inn_up=0.61117..0.67405(sigma 0.0149), inp_dn=0.59826..0.66189(sigma 0.0149), inn_dn=0.61075..0.67332(sigma 0.0148), hyst_mv=20.318..27.138(sigma 1.75), trip_up_mv=6.54..17.723(sigma 2.41), trip_dn_mv=-15.572..-7.2948(sigma 2.01)
+    row hysteresis, met on the schematic: 23.8051 mV (at least 15, at most 35) at ff_1v9_cold_lowrc
+    row hysteresis_mismatch, met on the schematic: 20.3184 mV (at least 15, at most 35) at ff_1v9_cold_lowrc sample 22; 30 values from 20.318 to 27.138
 
-``signoff sim crossings/crossings.toml dc_v1 --corner ff_1v9_cold_lowrc -j 5`` (10 s)
-
-::
-
-    dc_v1 ff_1v9_cold_lowrc: feed_margin_mv=489.9, source_margin_mv=468.82, vcarcm_mv=212.87, nonlin_pct=1.1072, gain_err_pct=13.894, headroom_mv=90.778
-    row linearity, met on the schematic: 1.10719 % (at most 3) at ff_1v9_cold_lowrc
-    row headroom, met on the schematic: 90.7778 mV (at least 50) at ff_1v9_cold_lowrc
-
-``signoff sim crossings/crossings.toml loop --corner ff_1v9_cold_lowrc -j 5`` (4 s)
+``signoff sim crossings/crossings.toml dc_v1 --corner ff_1v9_cold_lowrc -j 8`` (22 s)
 
 ::
 
-    loop ff_1v9_cold_lowrc: f_unity=1.3816e+07, phase_unity=-119.85, loop_dc=399.52, pm_deg=60.146, ugf_mhz=13.816, loop_dc_db=52.031
-    row stability, met on the schematic: 60.1463 deg (at least 45) at ff_1v9_cold_lowrc
+    dc_v1 ff_1v9_cold_lowrc: feed_margin_mv=491.75, source_margin_mv=470.56, vcarcm_mv=211.11, nonlin_pct=1.1567, gain_err_pct=13.936, headroom_mv=88.597
+    row linearity, met on the schematic: 1.15674 % (at most 3) at ff_1v9_cold_lowrc
+    row headroom, met on the schematic: 88.5972 mV (at least 50) at ff_1v9_cold_lowrc
 
-``signoff sim crossings/crossings.toml bw --corner ff_1v9_cold_lowrc -j 5`` (4 s)
-
-::
-
-    bw ff_1v9_cold_lowrc: gain_lf=1.7818, f3db=1.2567e+07, bw_mhz=12.567, gain_lf_db=5.017
-    row bandwidth, met on the schematic: 12.56715 MHz (at least 4) at ff_1v9_cold_lowrc
-    row bandwidth_stretch, met on the schematic: 12.56715 MHz (at least 8) at ff_1v9_cold_lowrc
-
-``signoff sim crossings/crossings.toml otra --corner ss_1v9_cold -j 5`` (6 s)
+``signoff sim crossings/crossings.toml loop --corner ff_1v9_cold_lowrc -j 8`` (6 s)
 
 ::
 
-    otra ss_1v9_cold: rinp=128.68, rinn=143.41, tp2m=11.865, tn2m=10.728, fup=1.4891e+07, fun=1.4014e+07, php=-109.58, phn=-107.16, iq=-0.00023963, ipd=-4.7332e-09, voutpd=0.00015212, vgp=0.50214, vgn=0.50214, vcmpin=0.50145, rin_ohm=143.41, inner_pm_deg=70.421, inner_ugf_mhz=14.014, inner_gain_2mhz=10.728, iq_ua=239.63, ipd_na=4.7332, vout_pd_mv=0.15212, vg_err_mv=0.6925
-    row otra_rin, met on the schematic: 143.4101 ohm (at most 300) at ss_1v9_cold
-    row otra_inner_stability, met on the schematic: 70.4211 deg (at least 45) at ss_1v9_cold
+    loop ff_1v9_cold_lowrc: f_unity=1.3411e+07, phase_unity=-121.51, loop_dc=405.69, pm_deg=58.492, ugf_mhz=13.411, loop_dc_db=52.164
+    row stability, met on the schematic: 58.4923 deg (at least 45) at ff_1v9_cold_lowrc
 
-``signoff sim crossings/crossings.toml bias --corner ss_1v9_cold -j 5`` (2 s)
-
-::
-
-    bias ss_1v9_cold: vcm_v=0.50145, vc_v=1.3762, vc1_v=1.2121, vc2_v=1.4858, vcarcm_v=0.31268, vth_v=0.84114, dvc_mv=273.79, vth_vcm_mv=339.69, vt_rep=0.49234, vc1_ov_mv=218.28, vdd_v=1.9, feed_vdsat=0.086254, feed_margin_mv=327.9, vth_feed_vdsat=0.086756, vth_feed_margin_mv=972.1, ceiling_mv=214.15, iq=0.000141, ipd=2.9614e-11, ibo=1.0201e-05, iba=1.0201e-05, ibc=1.0201e-05, iq_ua=141, ipd_na=0.029614, ib_otra_ua=10.201, ib_adder_ua=10.201, ib_comp_ua=10.201, t_vcm=2.6738e-06, t_vc=2.5923e-06, t_vc1=2.6025e-06, t_vc2=2.587e-06 and 19 more
-    row vcm_driver_stability, met on the schematic: 103.211 deg (at least 45) at ss_1v9_cold
-
-``signoff sim crossings/crossings.toml adder --corner ss_1v9_cold -j 5`` (3 s)
+``signoff sim crossings/crossings.toml bw --corner ff_1v9_cold_lowrc -j 8`` (6 s)
 
 ::
 
-    adder ss_1v9_cold: iadd=-5.027e-05, iaddpd=-3.4743e-11, iq_ua=50.27, ipd_na=0.034743, gp_lo=1.2777, gp_hi=1.476, gn_lo=1.476, gn_hi=1.2777, gp_mid=1.3769, gn_mid=1.3769, vc_v=1.3762, vcarcm_v=0.31268, gain_p=0.99137, gain_n=0.99137, gain=0.99137, gp_err_mv=0.67, src_margin_mv=336.23, vt_follower=1.0678, carp_v=0.31268, follower_ov_mv=-3.5929, h0=0.99141, bw=1.1504e+08, bw_mhz=115.04
+    bw ff_1v9_cold_lowrc: gain_lf=1.7821, f3db=1.1251e+07, bw_mhz=11.251, gain_lf_db=5.0187
+    row bandwidth, met on the schematic: 11.25085 MHz (at least 4) at ff_1v9_cold_lowrc
+    row bandwidth_stretch, met on the schematic: 11.25085 MHz (at least 8) at ff_1v9_cold_lowrc
 
-``signoff sim crossings/crossings.toml lpf --corner ss_1v9_cold -j 5`` (1 s)
+``signoff sim crossings/crossings.toml otra --corner ss_1v9_cold -j 8`` (15 s)
+
+::
+
+    otra ss_1v9_cold: rinp=141.87, rinn=156.9, tp2m=10.832, tn2m=9.9392, fup=1.387e+07, fun=1.3193e+07, php=-113.42, phn=-109.46, iq=-0.00023884, ipd=-6.603e-09, voutpd=0.0001262, vgp=0.50252, vgn=0.50252, vcmpin=0.50184, rin_ohm=156.9, inner_pm_deg=66.582, inner_ugf_mhz=13.193, inner_gain_2mhz=9.9392, iq_ua=238.84, ipd_na=6.603, vout_pd_mv=0.1262, vg_err_mv=0.6804
+    row otra_rin, met on the schematic: 156.8967 ohm (at most 300) at ss_1v9_cold
+    row otra_inner_stability, met on the schematic: 66.5815 deg (at least 45) at ss_1v9_cold
+
+``signoff sim crossings/crossings.toml bias --corner ss_1v9_cold -j 8`` (3 s)
+
+::
+
+    bias ss_1v9_cold: vcm_v=0.50184, vc_v=1.3798, vc1_v=1.2156, vc2_v=1.4894, vcarcm_v=0.31619, vth_v=0.76519, dvc_mv=273.79, vth_vcm_mv=263.35, vt_rep=0.49234, vc1_ov_mv=221.43, vdd_v=1.9, feed_vdsat=0.086239, feed_margin_mv=324.36, ceiling_mv=210.59, iq=0.0001322, ipd=2.6977e-11, ibo=1.0201e-05, iba=1.0201e-05, ibc=1.0201e-05, iq_ua=132.2, ipd_na=0.026977, ib_otra_ua=10.201, ib_adder_ua=10.201, ib_comp_ua=10.201, t_vcm=2.6634e-06, t_vc=2.5835e-06, t_vc1=2.5937e-06, t_vc2=2.5782e-06, t_vcarcm=2.8267e-06, t_vth=2.6449e-06 and 15 more
+    row vcm_driver_stability, met on the schematic: 103.526 deg (at least 45) at ss_1v9_cold
+
+``signoff sim crossings/crossings.toml adder --corner ss_1v9_cold -j 8`` (5 s)
+
+::
+
+    adder ss_1v9_cold: iadd=-5.0263e-05, iaddpd=-3.4743e-11, iq_ua=50.263, ipd_na=0.034743, gp_lo=1.2812, gp_hi=1.4795, gn_lo=1.4795, gn_hi=1.2812, gp_mid=1.3804, gn_mid=1.3804, vc_v=1.3798, vcarcm_v=0.31619, gain_p=0.99134, gain_n=0.99134, gain=0.99134, gp_err_mv=0.601, src_margin_mv=332.75, vt_follower=1.0678, carp_v=0.31619, follower_ov_mv=-3.6129, h0=0.99139, bw=1.1498e+08, bw_mhz=114.97
+
+``signoff sim crossings/crossings.toml lpf --corner ss_1v9_cold -j 8`` (2 s)
 
 ::
 
     lpf ss_1v9_cold: t_tau=4.9426e-05, tau_us=39.416
 
-``signoff sim crossings/crossings.toml comparator --corner ss_1v9_cold -j 5`` (28 s)
+``signoff sim crossings/crossings.toml comparator --corner ss_1v9_cold -j 8`` (41 s)
 
 ::
 
-    comparator ss_1v9_cold: inp_up=0.85378, inn_up=0.84131, inp_dn=0.8287, inn_dn=0.84111, hyst_mv=25.084, trip_up_mv=12.475, trip_dn_mv=-12.416
-    comparator ss_1v9_cold mismatch: inp_up=0.78876..0.9145(sigma 0.028), inn_up=0.77847..0.89925(sigma 0.028), inp_dn=0.76353..0.89015(sigma 0.0283), inn_dn=0.77837..0.89905(sigma 0.028), hyst_mv=21.41..29.677(sigma 2.06), trip_up_mv=8.259..16.723(sigma 2.19), trip_dn_mv=-16.966..-8.0564(sigma 2.41)
-    row hysteresis, met on the schematic: 25.0844 mV (at least 15, at most 35) at ss_1v9_cold
-    row hysteresis_mismatch, met on the schematic: 29.6768 mV (at least 15, at most 35) at ss_1v9_cold sample 7; 30 values from 21.41 to 29.677
+    comparator ss_1v9_cold: inp_up=0.77741, inn_up=0.76557, inp_dn=0.75317, inn_dn=0.7651, hyst_mv=24.235, trip_up_mv=11.832, trip_dn_mv=-11.927
+    comparator ss_1v9_cold mismatch: inp_up=0.74148..0.82483(sigma 0.0193), inn_up=0.73119..0.81001(sigma 0.0186), inp_dn=0.71791..0.79755(sigma 0.0186), inn_dn=0.73045..0.80941(sigma 0.0185), hyst_mv=20.631..27.599(sigma 1.83), trip_up_mv=6.6..18.017(sigma 2.48), trip_dn_mv=-15.97..-7.3349(sigma 2.03)
+    row hysteresis, met on the schematic: 24.2354 mV (at least 15, at most 35) at ss_1v9_cold
+    row hysteresis_mismatch, met on the schematic: 20.6305 mV (at least 15, at most 35) at ss_1v9_cold sample 22; 30 values from 20.631 to 27.599
 
-``signoff sim crossings/crossings.toml dc_v1 --corner ss_1v9_cold -j 5`` (10 s)
-
-::
-
-    dc_v1 ss_1v9_cold: feed_margin_mv=327.9, source_margin_mv=336.23, vcarcm_mv=312.68, nonlin_pct=0.42531, gain_err_pct=-12.258, headroom_mv=76.386
-    row linearity, met on the schematic: 0.425308 % (at most 3) at ss_1v9_cold
-    row headroom, met on the schematic: 76.3862 mV (at least 50) at ss_1v9_cold
-
-``signoff sim crossings/crossings.toml loop --corner ss_1v9_cold -j 5`` (3 s)
+``signoff sim crossings/crossings.toml dc_v1 --corner ss_1v9_cold -j 8`` (26 s)
 
 ::
 
-    loop ss_1v9_cold: f_unity=1.2906e+07, phase_unity=-113.44, loop_dc=514.66, pm_deg=66.556, ugf_mhz=12.906, loop_dc_db=54.23
-    row stability, met on the schematic: 66.556 deg (at least 45) at ss_1v9_cold
+    dc_v1 ss_1v9_cold: feed_margin_mv=324.36, source_margin_mv=332.75, vcarcm_mv=316.19, nonlin_pct=0.37829, gain_err_pct=-12.316, headroom_mv=79.69
+    row linearity, met on the schematic: 0.378295 % (at most 3) at ss_1v9_cold
+    row headroom, met on the schematic: 79.6899 mV (at least 50) at ss_1v9_cold
 
-``signoff sim crossings/crossings.toml bw --corner ss_1v9_cold -j 5`` (3 s)
-
-::
-
-    bw ss_1v9_cold: gain_lf=1.3719, f3db=1.6631e+07, bw_mhz=16.631, gain_lf_db=2.7462
-    row bandwidth, met on the schematic: 16.6307 MHz (at least 4) at ss_1v9_cold
-    row bandwidth_stretch, met on the schematic: 16.6307 MHz (at least 8) at ss_1v9_cold
-
-``signoff sim crossings/crossings.toml otra --corner sf_1v7_cold -j 5`` (5 s)
+``signoff sim crossings/crossings.toml loop --corner ss_1v9_cold -j 8`` (7 s)
 
 ::
 
-    otra sf_1v7_cold: rinp=124.54, rinn=156.93, tp2m=11.747, tn2m=10.374, fup=1.4211e+07, fun=1.3491e+07, php=-114.16, phn=-110.62, iq=-0.00022975, ipd=-5.1405e-09, voutpd=0.00017602, vgp=0.44035, vgn=0.44034, vcmpin=0.43911, rin_ohm=156.93, inner_pm_deg=65.837, inner_ugf_mhz=13.491, inner_gain_2mhz=10.374, iq_ua=229.75, ipd_na=5.1405, vout_pd_mv=0.17602, vg_err_mv=1.2447
-    row otra_rin, met on the schematic: 156.9319 ohm (at most 300) at sf_1v7_cold
-    row otra_inner_stability, met on the schematic: 65.8371 deg (at least 45) at sf_1v7_cold
+    loop ss_1v9_cold: f_unity=1.2427e+07, phase_unity=-114.55, loop_dc=511.72, pm_deg=65.451, ugf_mhz=12.427, loop_dc_db=54.181
+    row stability, met on the schematic: 65.4506 deg (at least 45) at ss_1v9_cold
 
-``signoff sim crossings/crossings.toml bias --corner sf_1v7_cold -j 5`` (2 s)
-
-::
-
-    bias sf_1v7_cold: the measure ugf_vcm_bare, phase_vcm_bare found nothing, and other figures rest on it; see build/signoff/crossings.sim.bias/spec/bias/sf_1v7_cold/run.log
-    row vcm_driver_stability, not measured: 1 of 1 runs gave no value: at sf_1v7_cold, the measure ugf_vcm_bare, phase_vcm_bare found nothing, and other figures rest on it; see build/signoff/crossings.sim.bias/spec/bias/sf_1v7_cold/run.log
-    exit 1: 
-
-``signoff sim crossings/crossings.toml adder --corner sf_1v7_cold -j 5`` (5 s)
+``signoff sim crossings/crossings.toml bw --corner ss_1v9_cold -j 8`` (5 s)
 
 ::
 
-    adder sf_1v7_cold: iadd=-4.8469e-05, iaddpd=-2.9315e-11, iq_ua=48.469, ipd_na=0.029315, gp_lo=1.1709, gp_hi=1.3691, gn_lo=1.3691, gn_hi=1.1709, gp_mid=1.27, gn_mid=1.27, vc_v=1.2659, vcarcm_v=0.17432, gain_p=0.99108, gain_n=0.99108, gain=0.99108, gp_err_mv=4.103, src_margin_mv=244.53, vt_follower=1.1016, carp_v=0.17432, follower_ov_mv=-5.9074, h0=0.99115, bw=1.1013e+08, bw_mhz=110.13
+    bw ss_1v9_cold: gain_lf=1.3712, f3db=1.5212e+07, bw_mhz=15.212, gain_lf_db=2.7422
+    row bandwidth, met on the schematic: 15.21234 MHz (at least 4) at ss_1v9_cold
+    row bandwidth_stretch, met on the schematic: 15.21234 MHz (at least 8) at ss_1v9_cold
 
-``signoff sim crossings/crossings.toml lpf --corner sf_1v7_cold -j 5`` (1 s)
+``signoff sim crossings/crossings.toml otra --corner sf_1v7_cold -j 8`` (10 s)
+
+::
+
+    otra sf_1v7_cold: rinp=137.07, rinn=169.3, tp2m=10.748, tn2m=9.6698, fup=1.329e+07, fun=1.2777e+07, php=-117.48, phn=-112.57, iq=-0.00023024, ipd=-6.9846e-09, voutpd=0.00014329, vgp=0.44047, vgn=0.44046, vcmpin=0.43924, rin_ohm=169.3, inner_pm_deg=62.516, inner_ugf_mhz=12.777, inner_gain_2mhz=9.6698, iq_ua=230.24, ipd_na=6.9846, vout_pd_mv=0.14329, vg_err_mv=1.2318
+    row otra_rin, met on the schematic: 169.2984 ohm (at most 300) at sf_1v7_cold
+    row otra_inner_stability, met on the schematic: 62.5159 deg (at least 45) at sf_1v7_cold
+
+``signoff sim crossings/crossings.toml bias --corner sf_1v7_cold -j 8`` (2 s)
+
+::
+
+    bias sf_1v7_cold: vcm_v=0.43924, vc_v=1.2675, vc1_v=1.1221, vc2_v=1.3644, vcarcm_v=0.1758, vth_v=0.68595, dvc_mv=242.28, vth_vcm_mv=246.72, vt_rep=0.44501, vc1_ov_mv=237.9, vdd_v=1.7, feed_vdsat=0.085668, feed_margin_mv=249.9, ceiling_mv=135.57, iq=0.00012795, ipd=2.0937e-11, ibo=9.8773e-06, iba=9.8773e-06, ibc=9.8773e-06, iq_ua=127.95, ipd_na=0.020937, ib_otra_ua=9.8773, ib_adder_ua=9.8773, ib_comp_ua=9.8773, t_vcm=2.5733e-06, t_vc=2.5067e-06, t_vc1=2.5147e-06, t_vc2=2.5022e-06, t_vcarcm=2.7599e-06, t_vth=2.5563e-06 and 15 more
+    row vcm_driver_stability, met on the schematic: 104.364 deg (at least 45) at sf_1v7_cold
+
+``signoff sim crossings/crossings.toml adder --corner sf_1v7_cold -j 8`` (5 s)
+
+::
+
+    adder sf_1v7_cold: iadd=-4.8465e-05, iaddpd=-2.9315e-11, iq_ua=48.465, ipd_na=0.029315, gp_lo=1.1723, gp_hi=1.3705, gn_lo=1.3705, gn_hi=1.1723, gp_mid=1.2715, gn_mid=1.2715, vc_v=1.2675, vcarcm_v=0.1758, gain_p=0.99108, gain_n=0.99108, gain=0.99108, gp_err_mv=3.949, src_margin_mv=243.07, vt_follower=1.1016, carp_v=0.1758, follower_ov_mv=-5.9153, h0=0.99114, bw=1.1011e+08, bw_mhz=110.11
+
+``signoff sim crossings/crossings.toml lpf --corner sf_1v7_cold -j 8`` (1 s)
 
 ::
 
     lpf sf_1v7_cold: t_tau=4.1366e-05, tau_us=31.356
 
-``signoff sim crossings/crossings.toml comparator --corner sf_1v7_cold -j 5`` (31 s)
+``signoff sim crossings/crossings.toml comparator --corner sf_1v7_cold -j 8`` (36 s)
 
 ::
 
-    comparator sf_1v7_cold: inp_up=0.74807, inn_up=0.73623, inp_dn=0.72401, inn_dn=0.73613, hyst_mv=24.059, trip_up_mv=11.837, trip_dn_mv=-12.119
-    comparator sf_1v7_cold mismatch: inp_up=0.69126..0.80174(sigma 0.0246), inn_up=0.68125..0.78684(sigma 0.0245), inp_dn=0.66643..0.77788(sigma 0.0248), inn_dn=0.68115..0.78664(sigma 0.0245), hyst_mv=20.929..28.857(sigma 1.99), trip_up_mv=8.1461..16.108(sigma 2.16), trip_dn_mv=-16.82..-7.8624(sigma 2.39)
-    row hysteresis, met on the schematic: 24.0595 mV (at least 15, at most 35) at sf_1v7_cold
-    row hysteresis_mismatch, met on the schematic: 20.9288 mV (at least 15, at most 35) at sf_1v7_cold sample 1; 30 values from 20.929 to 28.857
+    comparator sf_1v7_cold: inp_up=0.69816, inn_up=0.68631, inp_dn=0.67396, inn_dn=0.68581, hyst_mv=24.197, trip_up_mv=11.851, trip_dn_mv=-11.852
+    comparator sf_1v7_cold mismatch: inp_up=0.66621..0.74013(sigma 0.0171), inn_up=0.65605..0.72545(sigma 0.0163), inp_dn=0.64295..0.71315(sigma 0.0164), inn_dn=0.65559..0.72488(sigma 0.0163), hyst_mv=20.395..27.313(sigma 1.81), trip_up_mv=6.4425..18.151(sigma 2.54), trip_dn_mv=-15.645..-7.1043(sigma 2.05)
+    row hysteresis, met on the schematic: 24.1965 mV (at least 15, at most 35) at sf_1v7_cold
+    row hysteresis_mismatch, met on the schematic: 20.3954 mV (at least 15, at most 35) at sf_1v7_cold sample 22; 30 values from 20.395 to 27.313
 
-``signoff sim crossings/crossings.toml dc_v1 --corner sf_1v7_cold -j 5`` (11 s)
-
-::
-
-    dc_v1 sf_1v7_cold: feed_margin_mv=251.52, source_margin_mv=244.53, vcarcm_mv=174.32, nonlin_pct=0.92689, gain_err_pct=-1.0111, headroom_mv=76.286
-    row linearity, met on the schematic: 0.926889 % (at most 3) at sf_1v7_cold
-    row headroom, met on the schematic: 76.2856 mV (at least 50) at sf_1v7_cold
-
-``signoff sim crossings/crossings.toml loop --corner sf_1v7_cold -j 5`` (4 s)
+``signoff sim crossings/crossings.toml dc_v1 --corner sf_1v7_cold -j 8`` (23 s)
 
 ::
 
-    loop sf_1v7_cold: f_unity=1.3471e+07, phase_unity=-118.79, loop_dc=459.74, pm_deg=61.209, ugf_mhz=13.471, loop_dc_db=53.25
-    row stability, met on the schematic: 61.2092 deg (at least 45) at sf_1v7_cold
+    dc_v1 sf_1v7_cold: feed_margin_mv=249.9, source_margin_mv=243.07, vcarcm_mv=175.8, nonlin_pct=0.89592, gain_err_pct=-1.0389, headroom_mv=77.816
+    row linearity, met on the schematic: 0.895915 % (at most 3) at sf_1v7_cold
+    row headroom, met on the schematic: 77.8155 mV (at least 50) at sf_1v7_cold
 
-``signoff sim crossings/crossings.toml bw --corner sf_1v7_cold -j 5`` (3 s)
-
-::
-
-    bw sf_1v7_cold: gain_lf=1.5478, f3db=1.849e+07, bw_mhz=18.49, gain_lf_db=3.794
-    row bandwidth, met on the schematic: 18.49021 MHz (at least 4) at sf_1v7_cold
-    row bandwidth_stretch, met on the schematic: 18.49021 MHz (at least 8) at sf_1v7_cold
-
-``signoff sim crossings/crossings.toml otra --corner fs_1v7_cold -j 5`` (6 s)
+``signoff sim crossings/crossings.toml loop --corner sf_1v7_cold -j 8`` (7 s)
 
 ::
 
-    otra fs_1v7_cold: rinp=129.12, rinn=166.71, tp2m=11.265, tn2m=9.8164, fup=1.2669e+07, fun=1.194e+07, php=-116.66, phn=-113.44, iq=-0.00023183, ipd=-6.419e-09, voutpd=0.00023955, vgp=0.43891, vgn=0.43891, vcmpin=0.4381, rin_ohm=166.71, inner_pm_deg=63.339, inner_ugf_mhz=11.94, inner_gain_2mhz=9.8164, iq_ua=231.83, ipd_na=6.419, vout_pd_mv=0.23955, vg_err_mv=0.8191
-    row otra_rin, met on the schematic: 166.7094 ohm (at most 300) at fs_1v7_cold
-    row otra_inner_stability, met on the schematic: 63.3385 deg (at least 45) at fs_1v7_cold
+    loop sf_1v7_cold: f_unity=1.301e+07, phase_unity=-120.27, loop_dc=462.85, pm_deg=59.728, ugf_mhz=13.01, loop_dc_db=53.309
+    row stability, met on the schematic: 59.7282 deg (at least 45) at sf_1v7_cold
 
-``signoff sim crossings/crossings.toml bias --corner fs_1v7_cold -j 5`` (2 s)
-
-::
-
-    bias fs_1v7_cold: vcm_v=0.4381, vc_v=1.3213, vc1_v=1.1763, vc2_v=1.4184, vcarcm_v=0.32456, vth_v=0.73649, dvc_mv=242.1, vth_vcm_mv=298.4, vt_rep=0.50047, vc1_ov_mv=237.76, vdd_v=1.7, feed_vdsat=0.085332, feed_margin_mv=196.24, vth_feed_vdsat=0.08594, vth_feed_margin_mv=877.57, ceiling_mv=81.573, iq=0.00013844, ipd=1.6275e-10, ibo=9.9342e-06, iba=9.9342e-06, ibc=9.9342e-06, iq_ua=138.44, ipd_na=0.16275, ib_otra_ua=9.9342, ib_adder_ua=9.9342, ib_comp_ua=9.9342, t_vcm=2.5907e-06, t_vc=2.5177e-06, t_vc1=2.5255e-06, t_vc2=2.5139e-06 and 19 more
-    row vcm_driver_stability, met on the schematic: 103.497 deg (at least 45) at fs_1v7_cold
-
-``signoff sim crossings/crossings.toml adder --corner fs_1v7_cold -j 5`` (5 s)
+``signoff sim crossings/crossings.toml bw --corner sf_1v7_cold -j 8`` (7 s)
 
 ::
 
-    adder fs_1v7_cold: iadd=-4.8688e-05, iaddpd=-1.704e-10, iq_ua=48.688, ipd_na=0.1704, gp_lo=1.2222, gp_hi=1.4203, gn_lo=1.4203, gn_hi=1.2222, gp_mid=1.3213, gn_mid=1.3213, vc_v=1.3213, vcarcm_v=0.32456, gain_p=0.99072, gain_n=0.99072, gain=0.99072, gp_err_mv=0.042, src_margin_mv=192.97, vt_follower=1.0044, carp_v=0.32456, follower_ov_mv=-7.6615, h0=0.99085, bw=1.1279e+08, bw_mhz=112.79
+    bw sf_1v7_cold: gain_lf=1.5474, f3db=1.73e+07, bw_mhz=17.3, gain_lf_db=3.7923
+    row bandwidth, met on the schematic: 17.30027 MHz (at least 4) at sf_1v7_cold
+    row bandwidth_stretch, met on the schematic: 17.30027 MHz (at least 8) at sf_1v7_cold
 
-``signoff sim crossings/crossings.toml lpf --corner fs_1v7_cold -j 5`` (1 s)
+``signoff sim crossings/crossings.toml otra --corner fs_1v7_cold -j 8`` (10 s)
+
+::
+
+    otra fs_1v7_cold: rinp=149, rinn=188.12, tp2m=9.923, tn2m=8.7865, fup=1.1579e+07, fun=1.1017e+07, php=-118.72, phn=-114.06, iq=-0.00023169, ipd=-8.9762e-09, voutpd=0.00019483, vgp=0.43921, vgn=0.4392, vcmpin=0.4384, rin_ohm=188.12, inner_pm_deg=61.284, inner_ugf_mhz=11.017, inner_gain_2mhz=8.7865, iq_ua=231.69, ipd_na=8.9762, vout_pd_mv=0.19483, vg_err_mv=0.8141
+    row otra_rin, met on the schematic: 188.1152 ohm (at most 300) at fs_1v7_cold
+    row otra_inner_stability, met on the schematic: 61.2842 deg (at least 45) at fs_1v7_cold
+
+``signoff sim crossings/crossings.toml bias --corner fs_1v7_cold -j 8`` (2 s)
+
+::
+
+    bias fs_1v7_cold: vcm_v=0.4384, vc_v=1.3216, vc1_v=1.1766, vc2_v=1.4187, vcarcm_v=0.32483, vth_v=0.69981, dvc_mv=242.1, vth_vcm_mv=261.41, vt_rep=0.50047, vc1_ov_mv=237.73, vdd_v=1.7, feed_vdsat=0.085314, feed_margin_mv=195.98, ceiling_mv=81.298, iq=0.00012985, ipd=1.6091e-10, ibo=9.9342e-06, iba=9.9342e-06, ibc=9.9342e-06, iq_ua=129.85, ipd_na=0.16091, ib_otra_ua=9.9342, ib_adder_ua=9.9342, ib_comp_ua=9.9342, t_vcm=2.5808e-06, t_vc=2.5092e-06, t_vc1=2.517e-06, t_vc2=2.5054e-06, t_vcarcm=2.7426e-06, t_vth=2.5616e-06 and 15 more
+    row vcm_driver_stability, met on the schematic: 103.829 deg (at least 45) at fs_1v7_cold
+
+``signoff sim crossings/crossings.toml adder --corner fs_1v7_cold -j 8`` (4 s)
+
+::
+
+    adder fs_1v7_cold: iadd=-4.8688e-05, iaddpd=-1.704e-10, iq_ua=48.688, ipd_na=0.1704, gp_lo=1.2225, gp_hi=1.4206, gn_lo=1.4206, gn_hi=1.2225, gp_mid=1.3216, gn_mid=1.3216, vc_v=1.3216, vcarcm_v=0.32483, gain_p=0.99072, gain_n=0.99072, gain=0.99072, gp_err_mv=0.048, src_margin_mv=192.7, vt_follower=1.0044, carp_v=0.32483, follower_ov_mv=-7.6637, h0=0.99084, bw=1.1279e+08, bw_mhz=112.79
+
+``signoff sim crossings/crossings.toml lpf --corner fs_1v7_cold -j 8`` (1 s)
 
 ::
 
     lpf fs_1v7_cold: t_tau=4.1369e-05, tau_us=31.359
 
-``signoff sim crossings/crossings.toml comparator --corner fs_1v7_cold -j 5`` (30 s)
+``signoff sim crossings/crossings.toml comparator --corner fs_1v7_cold -j 8`` (38 s)
 
 ::
 
-    comparator fs_1v7_cold: inp_up=0.74842, inn_up=0.73654, inp_dn=0.7246, inn_dn=0.73645, hyst_mv=23.819, trip_up_mv=11.877, trip_dn_mv=-11.851
-    comparator fs_1v7_cold mismatch: inp_up=0.69108..0.8017(sigma 0.0247), inn_up=0.68148..0.78733(sigma 0.0246), inp_dn=0.66744..0.77877(sigma 0.0249), inn_dn=0.68136..0.78726(sigma 0.0246), hyst_mv=20.602..27.687(sigma 1.79), trip_up_mv=7.9208..15.539(sigma 2.03), trip_dn_mv=-16.037..-7.4157(sigma 2.31)
-    row hysteresis, met on the schematic: 23.8188 mV (at least 15, at most 35) at fs_1v7_cold
-    row hysteresis_mismatch, met on the schematic: 20.6015 mV (at least 15, at most 35) at fs_1v7_cold sample 1; 30 values from 20.602 to 27.687
+    comparator fs_1v7_cold: inp_up=0.7115, inn_up=0.69997, inp_dn=0.68802, inn_dn=0.69973, hyst_mv=23.485, trip_up_mv=11.535, trip_dn_mv=-11.716
+    comparator fs_1v7_cold mismatch: inp_up=0.67893..0.75338(sigma 0.0171), inn_up=0.6691..0.73903(sigma 0.0164), inp_dn=0.65638..0.72734(sigma 0.0164), inn_dn=0.66866..0.73871(sigma 0.0164), hyst_mv=20.082..26.321(sigma 1.65), trip_up_mv=6.4031..17.564(sigma 2.4), trip_dn_mv=-15.229..-7.1432(sigma 1.95)
+    row hysteresis, met on the schematic: 23.4855 mV (at least 15, at most 35) at fs_1v7_cold
+    row hysteresis_mismatch, met on the schematic: 20.0817 mV (at least 15, at most 35) at fs_1v7_cold sample 22; 30 values from 20.082 to 26.321
 
-``signoff sim crossings/crossings.toml dc_v1 --corner fs_1v7_cold -j 5`` (12 s)
-
-::
-
-    dc_v1 fs_1v7_cold: feed_margin_mv=196.24, source_margin_mv=192.97, vcarcm_mv=324.56, nonlin_pct=0.66685, gain_err_pct=-1.2445, headroom_mv=78.46
-    row linearity, met on the schematic: 0.666855 % (at most 3) at fs_1v7_cold
-    row headroom, met on the schematic: 78.4595 mV (at least 50) at fs_1v7_cold
-
-``signoff sim crossings/crossings.toml loop --corner fs_1v7_cold -j 5`` (3 s)
+``signoff sim crossings/crossings.toml dc_v1 --corner fs_1v7_cold -j 8`` (21 s)
 
 ::
 
-    loop fs_1v7_cold: f_unity=1.3286e+07, phase_unity=-120.74, loop_dc=435.38, pm_deg=59.256, ugf_mhz=13.286, loop_dc_db=52.777
-    row stability, met on the schematic: 59.2559 deg (at least 45) at fs_1v7_cold
+    dc_v1 fs_1v7_cold: feed_margin_mv=195.98, source_margin_mv=192.7, vcarcm_mv=324.83, nonlin_pct=0.67726, gain_err_pct=-1.2552, headroom_mv=78.322
+    row linearity, met on the schematic: 0.677257 % (at most 3) at fs_1v7_cold
+    row headroom, met on the schematic: 78.3219 mV (at least 50) at fs_1v7_cold
 
-``signoff sim crossings/crossings.toml bw --corner fs_1v7_cold -j 5`` (2 s)
-
-::
-
-    bw fs_1v7_cold: gain_lf=1.5435, f3db=1.8934e+07, bw_mhz=18.934, gain_lf_db=3.7699
-    row bandwidth, met on the schematic: 18.93435 MHz (at least 4) at fs_1v7_cold
-    row bandwidth_stretch, met on the schematic: 18.93435 MHz (at least 8) at fs_1v7_cold
-
-``signoff sim crossings/crossings.toml system --corner fast_hot --at fcar=1e4 -j 5`` (64 s)
+``signoff sim crossings/crossings.toml loop --corner fs_1v7_cold -j 8`` (8 s)
 
 ::
 
-    system fast_hot fcar=10000.0: demod_off_max=1.3758, vcm_off=0.41026, demod_off_mv=965.58, demod_mv=83.71, flag_errors=0, vcm_ripple_mv=0.005593
-    system fast_hot fcar=10000.0 square=1: demod_off_max=1.8154, vcm_off=0.41024, demod_off_mv=1405.1, demod_mv=164.22, flag_errors=0, vcm_ripple_mv=2.79e-06
-    row function_typical, met on the schematic: 83.7098 mV (at least 72, at most 88) at fast_hot fcar=10000.0
-    row function, met on the schematic: 83.7098 mV (at least 60, at most 100) at fast_hot fcar=10000.0
+    loop fs_1v7_cold: f_unity=1.2827e+07, phase_unity=-123.29, loop_dc=437.75, pm_deg=56.71, ugf_mhz=12.827, loop_dc_db=52.825
+    row stability, met on the schematic: 56.7096 deg (at least 45) at fs_1v7_cold
+
+``signoff sim crossings/crossings.toml bw --corner fs_1v7_cold -j 8`` (6 s)
+
+::
+
+    bw fs_1v7_cold: gain_lf=1.5433, f3db=2.2197e+07, bw_mhz=22.197, gain_lf_db=3.7692
+    row bandwidth, met on the schematic: 22.1971 MHz (at least 4) at fs_1v7_cold
+    row bandwidth_stretch, met on the schematic: 22.1971 MHz (at least 8) at fs_1v7_cold
+
+``signoff sim crossings/crossings.toml system --corner fast_hot --at fcar=1e4 -j 8`` (101 s)
+
+::
+
+    system fast_hot fcar=10000.0: demod_off_max=1.3807, vcm_off=0.41029, demod_off_mv=970.46, demod_mv=83.986, flag_errors=0, vcm_ripple_mv=0.0055949
+    system fast_hot fcar=10000.0 square=1: demod_off_max=1.8171, vcm_off=0.41027, demod_off_mv=1406.8, demod_mv=164.54, flag_errors=0, vcm_ripple_mv=3.38e-06
+    row function_typical, met on the schematic: 83.9858 mV (at least 72, at most 88) at fast_hot fcar=10000.0
+    row function, met on the schematic: 83.9858 mV (at least 60, at most 100) at fast_hot fcar=10000.0
     row flag, met on the schematic: 0 (at most 0) at fast_hot fcar=10000.0
     row flag_square, met on the schematic: 0 (at most 0) at fast_hot fcar=10000.0 square=1
-    row vcm_ripple, not measured: vcm_ripple_mv is 0.005593 against at most 1 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["vcm_ripple_mv"]
-    exit 1: 
+    row vcm_ripple, met on the schematic: 0.00559494 mV (at most 1) at fast_hot fcar=10000.0
 
-``signoff sim crossings/crossings.toml system --corner fast_hot --samples 8 -j 5`` (261 s)
+``signoff sim crossings/crossings.toml system --corner fast_hot --samples 8 -j 8`` (383 s)
 
 ::
 
-    system fast_hot: demod_off_max=1.1952, vcm_off=0.41027, demod_off_mv=784.95, demod_mv=81.575, flag_errors=0, vcm_ripple_mv=0.56483
-    system fast_hot square=1: demod_off_max=1.8275, vcm_off=0.41024, demod_off_mv=1417.3, demod_mv=162.46, flag_errors=0, vcm_ripple_mv=2.5077
-    system fast_hot mismatch: demod_off_max=1.1233..1.2492(sigma 0.0413), vcm_off=0.40011..0.41878(sigma 0.00719), demod_off_mv=709.57..838.92(sigma 44), demod_mv=71..93.748(sigma 7.54), flag_errors=0, vcm_ripple_mv=0.51571..0.57442(sigma 0.0242)
-    row function_typical, met on the schematic: 81.575 mV (at least 72, at most 88) at fast_hot
-    row function, met on the schematic: 81.575 mV (at least 60, at most 100) at fast_hot
+    system fast_hot: demod_off_max=1.1958, vcm_off=0.41031, demod_off_mv=785.46, demod_mv=81.839, flag_errors=0, vcm_ripple_mv=0.56088
+    system fast_hot square=1: demod_off_max=1.8291, vcm_off=0.41027, demod_off_mv=1418.9, demod_mv=162.74, flag_errors=0, vcm_ripple_mv=2.4808
+    system fast_hot mismatch: demod_off_max=1.1299..1.2738(sigma 0.0456), vcm_off=0.40269..0.43079(sigma 0.00905), demod_off_mv=703.12..871.13(sigma 52.3), demod_mv=66.695..95.241(sigma 8.56), flag_errors=0, vcm_ripple_mv=0.52564..0.58311(sigma 0.0183)
+    row function_typical, met on the schematic: 81.8391 mV (at least 72, at most 88) at fast_hot
+    row function, met on the schematic: 81.8391 mV (at least 60, at most 100) at fast_hot
     row flag, met on the schematic: 0 (at most 0) at fast_hot
     row flag_square, met on the schematic: 0 (at most 0) at fast_hot square=1
-    row vcm_ripple, met on the schematic: 0.564826 mV (at most 1) at fast_hot
+    row vcm_ripple, met on the schematic: 0.560878 mV (at most 1) at fast_hot
 
-``signoff sim crossings/crossings.toml system --corner slow_hot --samples 8 -j 5`` (227 s)
+``signoff sim crossings/crossings.toml system --corner fast_hot --at square=1 --samples 8 -j 8`` (336 s)
 
 ::
 
-    system slow_hot: demod_off_max=0.94385, vcm_off=0.51941, demod_off_mv=424.45, demod_mv=64.534, flag_errors=0, vcm_ripple_mv=0.30933
-    system slow_hot square=1: demod_off_max=1.5484, vcm_off=0.51939, demod_off_mv=1029, demod_mv=126.25, flag_errors=0, vcm_ripple_mv=1.5501
-    system slow_hot mismatch: demod_off_max=0.89616..0.98493(sigma 0.0278), vcm_off=0.5065..0.5294(sigma 0.0089), demod_off_mv=372.96..461.51(sigma 29.5), demod_mv=56.909..73.072(sigma 5.35), flag_errors=0..3(sigma 1.13), vcm_ripple_mv=0.24663..0.3536(sigma 0.038)
-    row function_typical, missed on the schematic: 64.5341 mV (at least 72, at most 88) at slow_hot
-    row function, met on the schematic: 64.5341 mV (at least 60, at most 100) at slow_hot
+    system fast_hot square=1.0: demod_off_max=1.8291, vcm_off=0.41027, demod_off_mv=1418.9, demod_mv=162.74, flag_errors=0, vcm_ripple_mv=2.4808
+    system fast_hot square=1.0 mismatch: demod_off_max=1.8228..1.8336(sigma 0.00315), vcm_off=0.40265..0.43076(sigma 0.00906), demod_off_mv=1392.1..1430.9(sigma 12), demod_mv=147.23..175.47(sigma 8.66), flag_errors=0, vcm_ripple_mv=2.2622..2.4905(sigma 0.0784)
+    row function_typical, missed on the schematic: 162.738 mV (at least 72, at most 88) at fast_hot square=1.0
+    row function, missed on the schematic: 162.738 mV (at least 60, at most 100) at fast_hot square=1.0
+    row flag, met on the schematic: 0 (at most 0) at fast_hot square=1.0
+    row flag_square, met on the schematic: 0 (at most 0) at fast_hot square=1.0
+    row vcm_ripple, missed on the schematic: 2.48075 mV (at most 1) at fast_hot square=1.0
+    exit 1: 
+
+``signoff sim crossings/crossings.toml system --corner slow_hot --samples 8 -j 8`` (279 s)
+
+::
+
+    system slow_hot: demod_off_max=0.93518, vcm_off=0.51972, demod_off_mv=415.46, demod_mv=64.585, flag_errors=0, vcm_ripple_mv=0.301
+    system slow_hot square=1: demod_off_max=1.5492, vcm_off=0.51971, demod_off_mv=1029.5, demod_mv=126.27, flag_errors=0, vcm_ripple_mv=1.4954
+    system slow_hot mismatch: demod_off_max=0.88874..0.98147(sigma 0.0262), vcm_off=0.51037..0.54514(sigma 0.0112), demod_off_mv=366.76..471.1(sigma 32.3), demod_mv=53.493..74.64(sigma 6.34), flag_errors=0, vcm_ripple_mv=0.20792..0.34236(sigma 0.0453)
+    row function_typical, missed on the schematic: 64.5854 mV (at least 72, at most 88) at slow_hot
+    row function, met on the schematic: 64.5854 mV (at least 60, at most 100) at slow_hot
     row flag, met on the schematic: 0 (at most 0) at slow_hot
     row flag_square, met on the schematic: 0 (at most 0) at slow_hot square=1
-    row vcm_ripple, met on the schematic: 0.309334 mV (at most 1) at slow_hot
+    row vcm_ripple, met on the schematic: 0.300997 mV (at most 1) at slow_hot
     exit 1: 
 
-``signoff sim crossings/crossings.toml system --corner slow_cold_lowrc --samples 8 -j 5`` (303 s)
+``signoff sim crossings/crossings.toml system --corner slow_cold_lowrc --samples 8 -j 8`` (423 s)
 
 ::
 
-    system slow_cold_lowrc: demod_off_max=1.3589, vcm_off=0.36924, demod_off_mv=989.68, demod_mv=92.478, flag_errors=0, vcm_ripple_mv=0.47678
-    system slow_cold_lowrc square=1: demod_off_max=1.6186, vcm_off=0.36923, demod_off_mv=1249.4, demod_mv=182.19, flag_errors=0, vcm_ripple_mv=3.2181
-    system slow_cold_lowrc mismatch: demod_off_max=1.3297..1.3909(sigma 0.0218), vcm_off=0.35777..0.37793(sigma 0.00758), demod_off_mv=957.69..1031.3(sigma 25.8), demod_mv=83.001..102.55(sigma 6.27), flag_errors=0, vcm_ripple_mv=0.42938..0.48726(sigma 0.0233)
-    row function_typical, missed on the schematic: 92.4779 mV (at least 72, at most 88) at slow_cold_lowrc
-    row function, met on the schematic: 92.4779 mV (at least 60, at most 100) at slow_cold_lowrc
+    system slow_cold_lowrc: demod_off_max=1.3839, vcm_off=0.36952, demod_off_mv=1014.4, demod_mv=92.712, flag_errors=0, vcm_ripple_mv=0.47756
+    system slow_cold_lowrc square=1: demod_off_max=1.6202, vcm_off=0.36952, demod_off_mv=1250.7, demod_mv=182.93, flag_errors=0, vcm_ripple_mv=3.0926
+    system slow_cold_lowrc mismatch: demod_off_max=1.3333..1.4305(sigma 0.0285), vcm_off=0.36142..0.3909(sigma 0.00963), demod_off_mv=942.35..1069.1(sigma 36.5), demod_mv=79.937..103.99(sigma 7.27), flag_errors=0, vcm_ripple_mv=0.4424..0.49525(sigma 0.0171)
+    row function_typical, missed on the schematic: 92.7118 mV (at least 72, at most 88) at slow_cold_lowrc
+    row function, met on the schematic: 92.7118 mV (at least 60, at most 100) at slow_cold_lowrc
     row flag, met on the schematic: 0 (at most 0) at slow_cold_lowrc
     row flag_square, met on the schematic: 0 (at most 0) at slow_cold_lowrc square=1
-    row vcm_ripple, met on the schematic: 0.47678 mV (at most 1) at slow_cold_lowrc
+    row vcm_ripple, met on the schematic: 0.477563 mV (at most 1) at slow_cold_lowrc
     exit 1: 
 
-``signoff sim crossings/crossings.toml offset --corner typical --samples 200 -j 5`` (37 s)
+``signoff sim crossings/crossings.toml offset --corner typical --samples 200 -j 8`` (30 s)
 
 ::
 
-    offset typical mismatch: vos_mv=-13.05..9.5107(sigma 4.24)
-    row offset, met on the schematic: -13.95204 mV (at least -20, at most 20) at typical, 3sigma of 200 samples; 2 values from -13.952 to 11.46
+    offset typical mismatch: vos_mv=-12.881..13.169(sigma 4.62)
+    row offset, met on the schematic: -14.95284 mV (at least -20, at most 20) at typical, 3sigma of 200 samples; 2 values from -14.953 to 12.753
