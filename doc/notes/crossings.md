@@ -44,6 +44,6 @@ The carrier budget (VCARCM - v2 at least 0.1 V above VSS) holds at fs and -10 C 
 | offset, typical, 200 samples | vos_mv -12.9 to 13.2, sigma 4.62, row figure -14.95 mV (limit +-20) | | |
 
 - The flag is right in every mismatch sample at the three corners and with square waves. An earlier run at slow_hot gave up to 3 wrong samples, which led to the VTH divider (note VTH that followed the resistors).
-- Under mismatch DEMOD spreads with a sigma of 6 to 9 mV, mostly from the output offset. At slow_hot, where the nominal figure is 64.6 mV, two of eight samples fall below the 60 mV of the function row, and at slow_cold_lowrc one reaches 104 mV. The function rows are nominal rows and hold there, but these samples are listed as misses. The gain follows res_high_po, so the nominal figure sits near the ends of the band at the resistor corners.
+- Under mismatch DEMOD spreads with a sigma of 6 to 9 mV, mostly from the output offset. At slow_hot, where the nominal figure is 64.6 mV, the lowest of the eight samples is 53.5 mV, under the 60 mV of the function row (how many fall under it was not kept), and at slow_cold_lowrc one of the eight reaches 104.0 mV. The function rows are nominal rows and hold there, but these samples are listed as misses. The gain follows res_high_po, so the nominal figure sits near the ends of the band at the resistor corners.
 - With in-phase square waves the product has a 2 MHz term of full amplitude at the edges, and VCM carries 2.3 to 3.1 mV p-p. The vcm_ripple row is set for sine carriers, where it is met, and the square-wave figure is listed here.
 - The rows printed as missed in doc/crossings.rst for function_typical (a typical-only row) and for function and vcm_ripple with square waves are information, as signoff prints every row at every run.
