@@ -47,8 +47,8 @@ ERGN rgn 0 gn 0 1
 ERIB rib 0 iba 0 1
 ERVDD rvdd 0 vdda 0 1
 ERCP rcarp 0 carp 0 1
-XRSP rgp rib rvdd rvdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1
-XRSN rgn rib rvdd rvdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1
+XRSP rgp rib rvdd rvdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1
+XRSN rgn rib rvdd rvdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1
 XRFP 0 rcarp rgp rgp sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 mult=1
 
 .control

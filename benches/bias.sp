@@ -36,7 +36,7 @@ VIBO ibo_s ibo 0
 VIBA iba_s iba 0
 VIBC ibc_s ibc 0
 XLO ibo_s ibo_s vibs vibs sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 mult=1
-XLA iba_s iba_s vibs vibs sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 mult=1
+XLA iba_s iba_s vibs vibs sky130_fd_pr__pfet_01v8 W=40 L=1 nf=1 mult=1
 XLC ibc_s ibc_s vibs vibs sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 mult=1
 
 .control

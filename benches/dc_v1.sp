@@ -65,8 +65,8 @@ esgp rsgp 0 xdut.gp 0 1
 esgn rsgn 0 xdut.gn 0 1
 esib rsib 0 xdut.ib_adder 0 1
 esvdd rsvdd 0 vdd 0 1
-xrsp rsgp rsib rsvdd rsvdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1
-xrsn rsgn rsib rsvdd rsvdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1
+xrsp rsgp rsib rsvdd rsvdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1
+xrsn rsgn rsib rsvdd rsvdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1
 
 .control
 save all @m.xr1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr2.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr3.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr4.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr5.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr6.msky130_fd_pr__nfet_01v8_lvt[vth]

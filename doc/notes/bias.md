@@ -93,7 +93,7 @@ The whole path, from `signoff run signoff/empiq.toml`. Headroom is the least Vgs
 | dc_v1 nonlin_pct | 0.18 | 0.54 | 0.43 | 1.66 | 0.79 |
 | dc_v1 gain_err_pct | -3.8 | -12.1 | -17.3 | 6.8 | 17.1 |
 | dc_v1 feed_margin_mv | 267 | 145 | 47 | 395 | 272 |
-| dc_v1 source_margin_mv | 265 | 156 | 64 | 380 | 251 |
+| dc_v1 source_margin_mv | 266 | 157 | 65 | 381 | 252 |
 | system vcm_ripple_mv | 0.45 | 0.36 | 0.30 | 0.56 | 0.48 |
 | system demod_mv | 75.5 | 70.5 | 64.6 | 81.8 | 92.7 |
 
