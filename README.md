@@ -62,7 +62,7 @@ slow_cold, slow_hot, fast_hot, slow_cold_lowrc).
 
 Each drawn cell is also signed off alone by `make layout` (signoff/core.toml, signoff/adder.toml and
 signoff/otra.toml, each SIGNOFF PASS with zero DRC errors, an LVS match and one row of its own). The whole run
-takes about 5 minutes on 8 cores (4 min 23 s for the whole of .ci/run). The longest testbench is system: one run
+takes about 5 minutes on 8 cores (about 4.5 minutes for the whole of .ci/run on a clean clone). The longest testbench is system: one run
 of its deck at one corner takes about 3.3 minutes on one thread, and its sine and square-wave runs together
 6.7 minutes (`signoff sim signoff/empiq.toml system --corner slow_cold_lowrc -j 1`). The filtered output at slow_hot (64.6 mV) sits 4.6 mV above its limit, because the gain
 follows res_high_po and the resistors are high there. The crossings outside CI are recorded in
