@@ -48,6 +48,19 @@ proc track {net layer y} {
     lappend tracks [list $net $layer $y]
 }
 
+# Stacks met2 tracks down from y_top at a 0.5 um pitch and returns their y by net.
+proc track_stack {nets y_top} {
+    set ys [dict create]
+    set i -1
+    foreach net $nets {
+        incr i
+        if {$net eq "-"} continue
+        dict set ys $net [expr {$y_top - 0.25 - $i * 0.5}]
+        track $net metal2 [dict get $ys $net]
+    }
+    return $ys
+}
+
 # A cell left by an earlier run would be painted over, so start from an empty one
 foreach old [glob -nocomplain *.mag] { file delete $old }
 load otra
@@ -88,13 +101,7 @@ proc row {units gate_nets sd_nets tap y_top {gap 0.5}} {
     set ng [llength $gate_nets]
     set ns [llength $sd_nets]
     set yc [expr {$y_top - $ng * 0.5 - 0.3 - $height / 2.0}]
-    set i -1
-    foreach net $gate_nets {
-        incr i
-        if {$net eq "-"} continue
-        set gy($net) [expr {$y_top - 0.25 - $i * 0.5}]
-        track $net metal2 $gy($net)
-    }
+    array set gy [track_stack $gate_nets $y_top]
     set i -1
     foreach net $sd_nets {
         incr i
@@ -191,13 +198,7 @@ proc resistors {units y_top top_nets bottom_nets {gap 1.4}} {
         set total [expr {$total + $w + $gap}]
         set tallest [expr {max($tallest, $l + 4.1)}]
     }
-    set i -1
-    foreach net $top_nets {
-        incr i
-        if {$net eq "-"} continue
-        set top($net) [expr {$y_top - 0.25 - $i * 0.5}]
-        track $net metal2 $top($net)
-    }
+    array set top [track_stack $top_nets $y_top]
     set low [expr {$y_top - [llength $top_nets] * 0.5 - 0.4 - $tallest}]
     set i 0
     foreach net $bottom_nets {
