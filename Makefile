@@ -82,6 +82,10 @@ build/layout/%.gds: layout/%.tcl layout/wiring.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > magic.log 2>&1 < /dev/null
 	@test -s $@
 
-model:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# MODEL
+# The model bench runs at every locked corner of the process named, then the model
+# sweeps the carrier and adds transistor points at 10 kHz and 100 kHz.
+CORNER ?= tt
+
+model: build $(LAYOUT_CELLS:%=build/layout/%.gds)
+	python3 -m model.report $(CORNER)

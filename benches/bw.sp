@@ -29,9 +29,9 @@ cvcarcm vcarcm 0 5p
 cdemod demod 0 1p
 
 .control
-save xdut.vo
+save xdut.xchannel.vo
 ac dec 40 10k 200meg
-let gain = mag(v(xdut.vo))
+let gain = mag(v(xdut.xchannel.vo))
 meas ac gain_lf find gain at=10k
 let gain_rel = gain / gain_lf
 meas ac f3db when gain_rel=0.70711 fall=1

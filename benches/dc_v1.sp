@@ -35,20 +35,20 @@ cdemod demod 0 1p
 * Each replica copies one unit of a core device (W = 2) and its terminals, drain on the higher channel
 * node, so its threshold is read at the same bias whatever extraction names the
 * core devices.
-bh1 h1 0 v = max(v(v1p), v(xdut.inp))
-bl1 l1 0 v = min(v(v1p), v(xdut.inp))
-bh2 h2 0 v = max(v(v1n), v(xdut.inp))
-bl2 l2 0 v = min(v(v1n), v(xdut.inp))
-bh3 h3 0 v = max(v(v1p), v(xdut.inn))
-bl3 l3 0 v = min(v(v1p), v(xdut.inn))
-bh4 h4 0 v = max(v(v1n), v(xdut.inn))
-bl4 l4 0 v = min(v(v1n), v(xdut.inn))
-bh5 h5 0 v = max(v(xdut.vo), v(xdut.inp))
-bl5 l5 0 v = min(v(xdut.vo), v(xdut.inp))
-bh6 h6 0 v = max(v(xdut.vo), v(xdut.inn))
-bl6 l6 0 v = min(v(xdut.vo), v(xdut.inn))
-egp rgp 0 xdut.gp 0 1
-egn rgn 0 xdut.gn 0 1
+bh1 h1 0 v = max(v(v1p), v(xdut.xchannel.inp))
+bl1 l1 0 v = min(v(v1p), v(xdut.xchannel.inp))
+bh2 h2 0 v = max(v(v1n), v(xdut.xchannel.inp))
+bl2 l2 0 v = min(v(v1n), v(xdut.xchannel.inp))
+bh3 h3 0 v = max(v(v1p), v(xdut.xchannel.inn))
+bl3 l3 0 v = min(v(v1p), v(xdut.xchannel.inn))
+bh4 h4 0 v = max(v(v1n), v(xdut.xchannel.inn))
+bl4 l4 0 v = min(v(v1n), v(xdut.xchannel.inn))
+bh5 h5 0 v = max(v(xdut.xchannel.vo), v(xdut.xchannel.inp))
+bl5 l5 0 v = min(v(xdut.xchannel.vo), v(xdut.xchannel.inp))
+bh6 h6 0 v = max(v(xdut.xchannel.vo), v(xdut.xchannel.inn))
+bl6 l6 0 v = min(v(xdut.xchannel.vo), v(xdut.xchannel.inn))
+egp rgp 0 xdut.xchannel.gp 0 1
+egn rgn 0 xdut.xchannel.gn 0 1
 evc1 rvc1 0 xdut.vc1 0 1
 evc2 rvc2 0 xdut.vc2 0 1
 ebody rbody 0 vcm 0 1
@@ -61,8 +61,8 @@ xr6 h6 rvc2 l6 rbody sky130_fd_pr__nfet_01v8_lvt W=2 L=6 nf=1 mult=1
 
 * FOLLOWER SOURCE REPLICAS
 * Copies of the adder's current sources MSP1 and MSN1 on their port voltages, for Vdsat.
-esgp rsgp 0 xdut.gp 0 1
-esgn rsgn 0 xdut.gn 0 1
+esgp rsgp 0 xdut.xchannel.gp 0 1
+esgn rsgn 0 xdut.xchannel.gn 0 1
 esib rsib 0 xdut.ib_adder 0 1
 esvdd rsvdd 0 vdd 0 1
 xrsp rsgp rsib rsvdd rsvdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1
@@ -83,7 +83,7 @@ let headroom5 = v(rvc1) - v(h5) - @m.xr5.msky130_fd_pr__nfet_01v8_lvt[vth]
 let headroom6 = v(rvc2) - v(h6) - @m.xr6.msky130_fd_pr__nfet_01v8_lvt[vth]
 
 * Linearity and headroom come from the post script, which reads this table
-let vo = v(xdut.vo) - v(vcm)
+let vo = v(xdut.xchannel.vo) - v(vcm)
 set wr_singlescale
 set wr_vecnames
 let electrode = v(v1)
@@ -92,8 +92,8 @@ wrdata dc_v1.txt electrode vo headroom1 headroom2 headroom3 headroom4 headroom5 
 * BIAS MARGINS
 * Vds - Vdsat of the ladder feed and the two follower sources
 let feed = v(vdd) - v(xdut.vc2) - abs(@m.xdut.xbias.xmpl.msky130_fd_pr__pfet_01v8[vdsat])
-let source_p = v(vdd) - v(xdut.gp) - abs(@m.xrsp.msky130_fd_pr__pfet_01v8[vdsat])
-let source_n = v(vdd) - v(xdut.gn) - abs(@m.xrsn.msky130_fd_pr__pfet_01v8[vdsat])
+let source_p = v(vdd) - v(xdut.xchannel.gp) - abs(@m.xrsp.msky130_fd_pr__pfet_01v8[vdsat])
+let source_n = v(vdd) - v(xdut.xchannel.gn) - abs(@m.xrsn.msky130_fd_pr__pfet_01v8[vdsat])
 let feed_margin_mv = vecmin(feed) * 1000
 let source_margin_mv = vecmin(source_p) * 1000
 if vecmin(source_n) * 1000 < source_margin_mv

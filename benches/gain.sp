@@ -33,14 +33,14 @@ cvcarcm vcarcm 0 5p
 cdemod demod 0 1p
 
 .control
-save v(xdut.vo) v(vcm) v(xdut.vc1) v(xdut.vc2) v(xdut.gp) v(xdut.gn) v(xdut.vc)
+save v(xdut.xchannel.vo) v(vcm) v(xdut.vc1) v(xdut.vc2) v(xdut.xchannel.gp) v(xdut.xchannel.gn) v(xdut.vc)
 dc vone -0.1 0.1 0.2
-let vo = v(xdut.vo) - v(vcm)
+let vo = v(xdut.xchannel.vo) - v(vcm)
 let gain_mv = 1000 * (vo[1] - vo[0]) / 2
 let offset_mv = 1000 * (vo[1] + vo[0]) / 2
 print gain_mv offset_mv
 let dvc_mv = 1000 * (v(xdut.vc2)[0] - v(xdut.vc1)[0])
-let gpgn_mv = 1000 * (v(xdut.gp)[0] - v(xdut.gn)[0])
+let gpgn_mv = 1000 * (v(xdut.xchannel.gp)[0] - v(xdut.xchannel.gn)[0])
 print dvc_mv gpgn_mv
 .endc
 .end

@@ -23,7 +23,7 @@ cdemod demod 0 1p
 
 .control
 op
-let vos_mv = (v(xdut.vo) - v(vcm)) * 1000
+let vos_mv = (v(xdut.xchannel.vo) - v(vcm)) * 1000
 print vos_mv
 .endc
 .end

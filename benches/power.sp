@@ -47,7 +47,7 @@ cdemod demod 0 1p
 xflag_load flag 0 0 vdd vdd flag_load sky130_fd_sc_hd__buf_2
 
 .control
-save v(vcm) v(xdut.xdemod.vo) i(vdd) i(viref)
+save v(vcm) v(xdut.xdemod.xchannel.vo) i(vdd) i(viref)
 tran 10n 50u 0 20n
 
 * POWER-DOWN
@@ -58,8 +58,8 @@ print ipd_na
 
 * WAKE-UP
 * Settling comes from the post script, which reads this table
-let vo = v(xdut.xdemod.vo) - v(vcm)
-let vout = v(xdut.xdemod.vo)
+let vo = v(xdut.xdemod.xchannel.vo) - v(vcm)
+let vout = v(xdut.xdemod.xchannel.vo)
 set wr_singlescale
 set wr_vecnames
 wrdata power.txt vo vout

@@ -2,6 +2,19 @@
 
 .subckt demod V1P V1N CARP CARN IREF PD VCM VCARCM DEMOD FLAG_RAW VDD VSS
 xbias IREF PD VCM VC VC1 VC2 VCARCM VTH IB_OTRA IB_ADDER IB_COMP VDD VSS bias
+xchannel V1P V1N CARP CARN PD VCM VC1 VC2 VTH IB_OTRA IB_ADDER IB_COMP DEMOD FLAG_RAW VDD VSS channel
+
+* BIAS LINE WIRE LOADS
+* Rough estimates for a placement with the adder and core beside the OTRA and the
+* bias ladder and comparator further off. The cells are drawn, but no macro floorplan exists yet.
+cw_vc1 VC1 VSS 20f
+cw_vc2 VC2 VSS 20f
+cw_vcm VCM VSS 40f
+cw_vth VTH VSS 30f
+.ends demod
+
+* One channel on the bias lines: adder, core, OTRA, low-pass and comparator
+.subckt channel V1P V1N CARP CARN PD VCM VC1 VC2 VTH IB_OTRA IB_ADDER IB_COMP DEMOD FLAG_RAW VDD VSS
 xadder CARP CARN GP GN IB_ADDER PD VDD VSS adder
 xcore V1P V1N GP GN VC1 VC2 INP INN VO VCM VDD VSS core
 xotra INP INN VO VCM IB_OTRA PD VDD VSS otra
@@ -9,17 +22,11 @@ xlpf VO DEMOD VSS lpf
 xcomp DEMOD VTH FLAG_RAW IB_COMP PD VDD VSS comparator
 
 * WIRE LOADS
-* Rough estimates for a placement with the adder and core beside the OTRA and the
-* bias ladder and comparator further off. The cells are drawn, but no macro floorplan exists yet.
 cw_gp GP VSS 15f
 cw_gn GN VSS 15f
 cw_inp INP VSS 10f
 cw_inn INN VSS 10f
 cw_vo VO VSS 20f
-cw_vc1 VC1 VSS 20f
-cw_vc2 VC2 VSS 20f
-cw_vcm VCM VSS 40f
-cw_vth VTH VSS 30f
 cw_demod DEMOD VSS 20f
 cw_flag FLAG_RAW VSS 10f
-.ends demod
+.ends channel

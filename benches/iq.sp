@@ -1,0 +1,73 @@
+I/Q pair at 1 MHz: v1 at zero, then in phase with the I carrier, then in phase with the Q carrier
+
+.include netlist/demod.spice
+.include netlist/empiq_iq.spice
+.include benches/reference.spice
+
+.param fcar=1e6 v1=0.1 v2=0.1
+.param tpor=0.2u tpd=2u tin=302u tquad=602u tstop=902u
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vrefsup refsup 0 {vdd}
+
+* REFERENCE
+xreference iref_out refsup bench_reference
+viref iref_out iref 0
+
+* CONTROL
+vpd pd_source 0 pwl(0 0 {tpor} 0 {tpor+2n} {vdd} {tpd} {vdd} {tpd+2n} 0)
+rpd pd_source pd 100
+
+* CARRIERS
+* The Q carrier lags the I carrier by 90 degrees.
+bphase_i phase_i 0 v = sin(2*pi*{fcar}*time)
+bphase_q phase_q 0 v = sin(2*pi*{fcar}*time - pi/2)
+ecarp_i carp_i_source vcarcm phase_i 0 {v2}
+ecarn_i carn_i_source vcarcm phase_i 0 {-v2}
+rcarp_i carp_i_source carp_i 1k
+rcarn_i carn_i_source carn_i 1k
+ecarp_q carp_q_source vcarcm phase_q 0 {v2}
+ecarn_q carn_q_source vcarcm phase_q 0 {-v2}
+rcarp_q carp_q_source carp_q 1k
+rcarn_q carn_q_source carn_q 1k
+
+* ELECTRODE
+* Zero until tin, in phase with I until tquad, then in phase with Q
+bv1 v1 0 v = {v1} * ((time > {tin}) * (time < {tquad}) * v(phase_i) + (time > {tquad}) * v(phase_q))
+ev1p v1p_source vcm_sense v1 0 1
+ev1n v1n_source vcm_sense v1 0 -1
+evcm vcm_sense 0 vcm 0 1
+rv1p v1p_source v1p 100
+rv1n v1n_source v1n 100
+
+xdut v1p v1n carp_i carn_i carp_q carn_q iref pd vcm vcarcm demod_i demod_q flag_raw_i flag_raw_q vdd 0 demod_iq
+
+* LOADS
+cvcm vcm 0 5p
+cvcarcm vcarcm 0 5p
+cdemod_i demod_i 0 1p
+cdemod_q demod_q 0 1p
+
+.save v(demod_i) v(demod_q) v(vcm) i(vdd) i(viref)
+.tran 20n {tstop} 0 20n
+
+* OUTPUTS
+* Each is averaged over the last ten carrier periods of its segment, 290 us after the segment starts.
+.meas tran i_zero avg par('v(demod_i)-v(vcm)') from={tin-10u} to={tin}
+.meas tran q_zero avg par('v(demod_q)-v(vcm)') from={tin-10u} to={tin}
+.meas tran i_on_i avg par('v(demod_i)-v(vcm)') from={tquad-10u} to={tquad}
+.meas tran q_on_i avg par('v(demod_q)-v(vcm)') from={tquad-10u} to={tquad}
+.meas tran i_on_q avg par('v(demod_i)-v(vcm)') from={tstop-10u} to={tstop}
+.meas tran q_on_q avg par('v(demod_q)-v(vcm)') from={tstop-10u} to={tstop}
+.meas tran i_in_phase_mv param='1000*i_on_i'
+.meas tran q_in_phase_mv param='1000*q_on_q'
+.meas tran i_crosstalk_mv param='1000*abs(i_on_q-i_zero)'
+.meas tran q_crosstalk_mv param='1000*abs(q_on_i-q_zero)'
+
+* ACTIVE CURRENT OF THE PAIR
+.meas tran iact_vdd avg i(vdd) from={tquad-10u} to={tquad}
+.meas tran iact_ref avg i(viref) from={tquad-10u} to={tquad}
+.meas tran iact_ua param='1e6*(abs(iact_vdd)+abs(iact_ref))'
+
+.end

@@ -1,0 +1,142 @@
+"""make model CORNER=PROCESS: carrier sweep, THD and noise estimate from the model at that process's corners."""
+import json
+import os
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from model import bench, demodulator, spice
+
+LIMITS = os.path.join(spice.ROOT, "signoff", "empiq.limits.toml")
+CONFIG = "signoff/empiq.toml"
+CARRIERS = np.logspace(4, 6, 21)
+TRANSISTOR_CARRIERS = (10e3, 100e3)   # 1 MHz comes from the model bench itself
+AMPLITUDE = bench.AMPLITUDE
+
+
+def corners_of(process):
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    corners = [corner["name"] for corner in limits.get("corner", []) if corner.get("process") == process]
+    if not corners:
+        known = sorted({corner.get("process") for corner in limits.get("corner", [])})
+        raise spice.SimulationError(f"no locked corner has process {process}; the locked processes are {', '.join(known)}")
+    return corners
+
+
+def run_model_bench(process, corners, jobs):
+    out = os.path.join("build", "model", process)
+    command = ["signoff", "sim", CONFIG, "model", "--corner", ",".join(corners), "--out", out, "-j", str(jobs)]
+    print(" ".join(command), flush=True)
+    subprocess.run(command, cwd=spice.ROOT)
+    folders = {}
+    for corner in corners:
+        folder = os.path.join(spice.ROOT, out, "spec", "model", corner)
+        for name in ("parameters.json", "figures.json", "header.spice", "cells.spice"):
+            if not os.path.exists(os.path.join(folder, name)):
+                raise spice.SimulationError(f"the model bench left no {name} at {corner} (see {folder})")
+        folders[corner] = folder
+    return folders
+
+
+def transistor_point(folder, frequency):
+    point = os.path.join(folder, f"carrier_{frequency / 1e3:g}k")
+    os.makedirs(point, exist_ok=True)
+    return bench.transistor_output(point, os.path.join(folder, "header.spice"),
+                                   os.path.join(folder, "cells.spice"), AMPLITUDE, frequency)
+
+
+def linearity(p):
+    """Largest deviation of the static output from its best line over v1 = +-100 mV, v2 = 100 mV, % of 160 mV."""
+    v1 = np.linspace(-AMPLITUDE, AMPLITUDE, 201)
+    vo = demodulator.static_output(p, v1, AMPLITUDE)
+    slope, intercept = np.polyfit(v1, vo, 1)
+    return 100 * np.max(np.abs(vo - slope * v1 - intercept)) / 0.160
+
+
+def plot(process, results, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for corner, result in results.items():
+        line, = upper.semilogx(CARRIERS, 1000 * np.array(result["mean"]), label=corner)
+        upper.plot(list(result["transistors"]), [1000 * value for value in result["transistors"].values()],
+                   "o", color=line.get_color())
+        lower.loglog(CARRIERS, 1000 * np.array(result["ripple"]), color=line.get_color())
+    upper.set_ylabel("DEMOD - VCM (mV)")
+    upper.set_title(f"In-phase v1 = v2 = 100 mV, {process} corners: model (lines), transistors (dots)", fontsize=9)
+    upper.legend(fontsize=8)
+    upper.grid(True, which="both", alpha=0.3)
+    lower.set_ylabel("ripple, peak to peak (mV)")
+    lower.set_xlabel("carrier frequency (Hz)")
+    lower.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    pyplot.close(figure)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m model.report PROCESS (tt, ss, ff, ...)", file=sys.stderr)
+        return 2
+    process = argv[1]
+    jobs = int(os.environ.get("JOBS", os.cpu_count() or 1))
+    corners = corners_of(process)
+    print(f"process {process} maps to the locked corners {', '.join(corners)}")
+    folders = run_model_bench(process, corners, jobs)
+
+    tasks = {(corner, frequency): None for corner in corners for frequency in TRANSISTOR_CARRIERS}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for key in tasks:
+            tasks[key] = pool.submit(transistor_point, folders[key[0]], key[1])
+        points = {key: future.result() for key, future in tasks.items()}
+
+    results = {}
+    for corner in corners:
+        with open(os.path.join(folders[corner], "parameters.json")) as handle:
+            p = demodulator.Parameters.from_dict(json.load(handle))
+        with open(os.path.join(folders[corner], "figures.json")) as handle:
+            figures = json.load(handle)
+        sweep = [demodulator.demodulated(p, AMPLITUDE, carrier) for carrier in CARRIERS]
+        transistors = {frequency: points[(corner, frequency)] for frequency in TRANSISTOR_CARRIERS}
+        transistors[bench.CARRIER] = figures["demod_transistor_mv"] / 1000
+        results[corner] = {"mean": [mean for mean, _ in sweep], "ripple": [ripple for _, ripple in sweep],
+                           "transistors": transistors}
+
+        print(f"\n{corner}: model from block runs at this corner (core, adder and otra extracted)")
+        print("| carrier (kHz) | DEMOD - VCM, model (mV) | ripple p-p, model (mV) | THD of vo, v1 at the carrier (%) | transistors (mV) |")
+        print("|---|---|---|---|---|")
+        for carrier, (mean, ripple) in zip(CARRIERS, sweep):
+            thd = 100 * demodulator.harmonic_distortion(p, AMPLITUDE, carrier, AMPLITUDE)
+            measured = next((value for frequency, value in transistors.items() if np.isclose(frequency, carrier)), None)
+            shown = f"{1000 * measured:.2f}" if measured is not None else ""
+            print(f"| {carrier / 1e3:.3g} | {1000 * mean:.2f} | {1000 * ripple:.3g} | {thd:.3f} | {shown} |")
+        print(f"gain error {100 * p.gain_error:.2f} %, offset {1000 * p.offset:.2f} mV, "
+              f"nonlinearity {linearity(p):.2f} % of full scale, OTRA pole {p.otra_pole / 1e6:.2f} MHz")
+        print(f"THD at v1 = 100 mV, 100 kHz, v2 = 100 mV: {100 * demodulator.harmonic_distortion(p, AMPLITUDE, 100e3, AMPLITUDE):.3f} %")
+        print(f"noise estimate: {1e9 * demodulator.input_noise(p, 1e3):.0f} nV/sqrt(Hz) at 1 kHz referred to v1, "
+              f"{1e6 * demodulator.output_noise(p):.1f} uV rms at DEMOD from 10 Hz to 5 kHz, "
+              f"{1e6 * demodulator.resolution(p, AMPLITUDE):.1f} uV of in-phase v1 with a 100 mV carrier")
+
+    os.makedirs(os.path.join(spice.ROOT, "doc"), exist_ok=True)
+    path = os.path.join(spice.ROOT, "doc", f"model-carrier-{process}.png")
+    plot(process, results, path)
+    with open(os.path.join(spice.ROOT, "build", "model", process, "carrier.json"), "w") as handle:
+        json.dump({corner: {"carriers": list(CARRIERS), "mean": result["mean"], "ripple": result["ripple"],
+                            "transistors": {str(key): value for key, value in result["transistors"].items()}}
+                   for corner, result in results.items()}, handle, indent=1)
+    print(f"\nwrote {os.path.relpath(path, spice.ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except spice.SimulationError as error:
+        print(f"make model failed: {error}", file=sys.stderr)
+        sys.exit(1)
