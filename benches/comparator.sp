@@ -44,13 +44,16 @@ cflag flag 0 10f
 .tran 0.5u 3300u 0 1u
 
 * TRIP POINTS
-* The output is read where it crosses half supply and DEMOD and VTH are taken at that instant.
-.meas tran inp_up find v(demod) when v(flag_raw)='vdd/2' rise=1 from=100u
-.meas tran inn_up find v(xdut.vth) when v(flag_raw)='vdd/2' rise=1 from=100u
-.meas tran inp_dn find v(demod) when v(flag_raw)='vdd/2' fall=1 from=100u
-.meas tran inn_dn find v(xdut.vth) when v(flag_raw)='vdd/2' fall=1 from=100u
-.meas tran hyst_mv param='1000*(inp_up-inp_dn)'
-.meas tran trip_up_mv param='1000*(inp_up-inn_up)'
-.meas tran trip_dn_mv param='1000*(inp_dn-inn_dn)'
+* The post script reads the output where it crosses half supply, and DEMOD and
+* VTH at that instant, from this table.
+.control
+run
+let demod = v(demod)
+let vth = v(xdut.vth)
+let flag_raw = v(flag_raw)
+set wr_singlescale
+set wr_vecnames
+wrdata comparator.txt demod vth flag_raw
+.endc
 
 .end

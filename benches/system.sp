@@ -56,7 +56,7 @@ cdemod demod 0 1p
 xflag_load flag 0 0 vdd vdd flag_load sky130_fd_sc_hd__buf_2
 
 .control
-save v(demod) v(vcm) v(flag) v(xdut.flag_digital)
+save v(demod) v(vcm) v(flag) v(xdut.flag_digital) v(pd) v(xdut.xdemod.xchannel.vo)
 tran 20n 780u 0 20n
 
 * Figures come from the post script, which reads this table
@@ -64,9 +64,11 @@ let demod = v(demod)
 let vcm = v(vcm)
 let flag = v(flag)
 let bridge = v(xdut.flag_digital)
+let pd = v(pd)
+let vo = v(xdut.xdemod.xchannel.vo)
 set wr_singlescale
 set wr_vecnames
-wrdata system.txt demod vcm flag bridge
+wrdata system.txt demod vcm flag bridge pd vo
 
 meas tran demod_off_max max v(demod) from=400u to=452u
 meas tran vcm_off avg v(vcm) from=400u to=452u

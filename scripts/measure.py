@@ -108,6 +108,18 @@ def sample(t, y, when):
     return float(np.interp(when, t, y))
 
 
+def crossing(t, y, level, rising, start):
+    """First time after START that y crosses LEVEL in the given direction."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float) - level
+    after = np.nonzero(t >= start)[0]
+    for index in after[:-1]:
+        before, next_value = y[index], y[index + 1]
+        if (rising and before < 0 <= next_value) or (not rising and before > 0 >= next_value):
+            return float(t[index] + (t[index + 1] - t[index]) * before / (before - next_value))
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level} after {start}")
+
+
 def logic_level(value, vdd):
     """1 or 0 within 10 % of a rail, else None (a mid level)."""
     if min(value, vdd - value) < 0.1 * vdd:
@@ -174,6 +186,21 @@ def system(table, vdd, expected, window, ripple_window):
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
+def comparator(table, vdd, start):
+    """Trip points on a slow ramp of DEMOD up and down, read where the output crosses half supply."""
+    t = column(table, "time")
+    demod = column(table, "demod")
+    vth = column(table, "vth")
+    output = column(table, "flag_raw")
+    up = crossing(t, output, vdd / 2, True, start)
+    down = crossing(t, output, vdd / 2, False, up)
+    return {
+        "hyst_mv": 1000 * (sample(t, demod, up) - sample(t, demod, down)),
+        "trip_up_mv": 1000 * (sample(t, demod, up) - sample(t, vth, up)),
+        "trip_dn_mv": 1000 * (sample(t, demod, down) - sample(t, vth, down)),
+    }
+
+
 def spice_number(text):
     match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", text.strip().lower())
     if not match:
@@ -228,6 +255,8 @@ def main(argv):
         figures = dc_v1(table)
     elif bench == "power":
         figures = power(table, *(parameter(deck, name) for name in ("tpd", "tsettled", "tcarrier")))
+    elif bench == "comparator":
+        figures = comparator(table, float(os.environ["SIGNOFF_VDD"]), start=100e-6)
     elif bench == "system":
         vdd = float(os.environ["SIGNOFF_VDD"])
         tpd, toff, ton, tsleep, twake = (parameter(deck, name) for name in ("tpd", "toff", "ton", "tsleep", "twake"))

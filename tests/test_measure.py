@@ -198,3 +198,12 @@ def test_system_samples_follow_the_deck():
     assert samples[9][0] == pytest.approx(640e-6)
     assert samples[14][0] == pytest.approx(691e-6)
     assert samples[-1][0] == pytest.approx(778e-6)
+
+
+def test_crossing_interpolates_in_both_directions():
+    t = np.linspace(0, 4, 401)
+    y = np.concatenate((np.linspace(0, 2, 201), np.linspace(2, 0, 201)[1:]))
+    assert measure.crossing(t, y, 0.5, True, 0.0) == pytest.approx(0.5, abs=1e-9)
+    assert measure.crossing(t, y, 0.5, False, 0.0) == pytest.approx(3.5, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(t, y, 3.0, True, 0.0)
