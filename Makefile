@@ -37,6 +37,28 @@ build/rtl/standard_cells.spice: build/rtl/wake_sequencer.spice netlist/empiq.spi
 	  build/rtl/standard_cells.txt $(SC_HD)/spice/sky130_fd_sc_hd.spice > $@
 	@test $$(grep -c '^\.subckt' $@) -eq $$(wc -l < build/rtl/standard_cells.txt)
 
+# Self-checking bench, reset test and stock flow, also run by signoff as command benches
+.PHONY: logic logic-bench logic-reset logic-flow
+logic: logic-bench logic-reset logic-flow
+
+logic-bench:
+	@mkdir -p build/rtl/bench
+	scripts/sequencer_logic.sh bench build/rtl/bench > build/rtl/bench/figures.txt
+	@cat build/rtl/bench/figures.txt
+	@grep -q '^failures = 0$$' build/rtl/bench/figures.txt
+
+logic-reset:
+	@mkdir -p build/rtl/reset
+	scripts/sequencer_logic.sh reset build/rtl/reset > build/rtl/reset/figures.txt
+	@cat build/rtl/reset/figures.txt
+	@grep -q '^unknown_outputs = 0$$' build/rtl/reset/figures.txt
+
+logic-flow:
+	flow/run.sh > build/flow_figures.txt
+	@cat build/flow_figures.txt
+	@grep -q '^route_violations = 0$$' build/flow_figures.txt
+	@awk '/^(setup|hold)_slack_ns = / {seen++; if ($$3 < 0) bad = 1} END {exit bad || seen != 2}' build/flow_figures.txt
+
 # BUILD
 .PHONY: build typ test pytest rtl-test model layout schematics crossings
 build: netlists sequencer
