@@ -111,3 +111,13 @@ CORNER ?= tt
 
 model: build $(LAYOUT_CELLS:%=build/layout/%.gds)
 	python3 -m model.report $(CORNER)
+
+# DATASHEET
+# Plots from named runs: the model bench at the five corners, and system and
+# comparator at typical. The carrier sweep comes from make model CORNER=tt.
+.PHONY: datasheet
+datasheet: build $(LAYOUT_CELLS:%=build/layout/%.gds)
+	signoff sim signoff/empiq.toml model --corner typical,slow_cold,slow_hot,fast_hot,slow_cold_lowrc --out build/datasheet/model
+	signoff sim signoff/empiq.toml system comparator --corner typical --samples 0 --out build/datasheet/typical
+	python3 scripts/datasheet_plots.py build/datasheet/model build/datasheet/typical
+	$(MAKE) model CORNER=tt

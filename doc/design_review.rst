@@ -48,8 +48,8 @@ comes with a later part of the work says so.
      - medium
      - PD clears the synchronisers, the counter and the flag register asynchronously. Its release is
        synchronised with two flip-flops.
-     - tests/rtl/sequencer_short_tb.sv, run by make test, with the clock stopped and with 300 ns PD pulses.
-       The self-checking bench and the reset test come with the logic sign-off work.
+     - sequencer_bench (rows logic_bench and logic_bench_checks) with the clock stopped in power-down and PD
+       pulses of 5 to 400 ns, sequencer_reset (row logic_reset), and the short RTL run in make test.
    * - 5
      - The OTRA's extra mirror on the INN side adds a right-half-plane zero and costs 16 to 18 degrees.
      - medium
@@ -74,7 +74,7 @@ comes with a later part of the work says so.
      - medium
      - VO is pulled to VSS in power-down, so DEMOD rises from below VTH. demod_mv is averaged over ten whole
        carrier periods from 290 us after PD falls.
-     - system (rows function_typical and function). The model row comes with the model.
+     - system (rows function_typical and function) and model (row model_agreement), both from 290 us.
    * - 9
      - With the carrier on, vo never settles within 1 %, and with zero inputs the settled value is only the
        offset.
@@ -191,8 +191,8 @@ comes with a later part of the work says so.
      - FLAG must hold while CLK stops with the macro active, as the port table says.
      - low
      - FLAG is a register clocked by the gated CLK, so it holds. The port table says so.
-     - tests/rtl/sequencer_short_tb.sv (make test) stops CLK while active in both FLAG states. The
-       self-checking sequencer bench comes with the logic sign-off work.
+     - sequencer_bench (row logic_bench) and the short RTL run in make test stop CLK while active in both
+       FLAG states.
    * - 26
      - slow_hot: the replica's overdrive grows with temperature, so M5 and M6 hold the loop with the electrode
        off and DEMOD settles near VCM + 0.41 V, about 60 mV above VTH. After a wake-up with the electrode off,

@@ -10,6 +10,9 @@ import numpy as np
 
 from model import bench, demodulator, spice
 
+sys.path.insert(0, os.path.join(spice.ROOT, "scripts"))
+import datasheet_plots  # noqa: E402
+
 LIMITS = os.path.join(spice.ROOT, "signoff", "empiq.limits.toml")
 CONFIG = "signoff/empiq.toml"
 CARRIERS = np.logspace(4, 6, 21)
@@ -57,29 +60,6 @@ def linearity(p):
     return 100 * np.max(np.abs(vo - slope * v1 - intercept)) / 0.160
 
 
-def plot(process, results, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 5), sharex=True)
-    for corner, result in results.items():
-        line, = upper.semilogx(CARRIERS, 1000 * np.array(result["mean"]), label=corner)
-        upper.plot(list(result["transistors"]), [1000 * value for value in result["transistors"].values()],
-                   "o", color=line.get_color())
-        lower.loglog(CARRIERS, 1000 * np.array(result["ripple"]), color=line.get_color())
-    upper.set_ylabel("DEMOD - VCM (mV)")
-    upper.set_title(f"In-phase v1 = v2 = 100 mV, {process} corners: model (lines), transistors (dots)", fontsize=9)
-    upper.legend(fontsize=8)
-    upper.grid(True, which="both", alpha=0.3)
-    lower.set_ylabel("ripple, peak to peak (mV)")
-    lower.set_xlabel("carrier frequency (Hz)")
-    lower.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    pyplot.close(figure)
-
-
 def main(argv):
     if len(argv) != 2:
         print("usage: python3 -m model.report PROCESS (tt, ss, ff, ...)", file=sys.stderr)
@@ -123,14 +103,12 @@ def main(argv):
               f"{1e6 * demodulator.output_noise(p):.1f} uV rms at DEMOD from 10 Hz to 5 kHz, "
               f"{1e6 * demodulator.resolution(p, AMPLITUDE):.1f} uV of in-phase v1 with a 100 mV carrier")
 
-    os.makedirs(os.path.join(spice.ROOT, "doc"), exist_ok=True)
-    path = os.path.join(spice.ROOT, "doc", f"model-carrier-{process}.png")
-    plot(process, results, path)
+    for result in results.values():
+        result["carriers"] = list(CARRIERS)
     with open(os.path.join(spice.ROOT, "build", "model", process, "carrier.json"), "w") as handle:
-        json.dump({corner: {"carriers": list(CARRIERS), "mean": result["mean"], "ripple": result["ripple"],
-                            "transistors": {str(key): value for key, value in result["transistors"].items()}}
+        json.dump({corner: dict(result, transistors={str(key): value for key, value in result["transistors"].items()})
                    for corner, result in results.items()}, handle, indent=1)
-    print(f"\nwrote {os.path.relpath(path, spice.ROOT)}")
+    datasheet_plots.carrier(process, results, f"datasheet-carrier-{process}.png")
     return 0
 
 

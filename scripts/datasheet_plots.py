@@ -1,0 +1,150 @@
+"""Plots of the datasheet, from the run folders that make datasheet and make model leave."""
+import json
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+from matplotlib import pyplot  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+from measure import MeasureError, column, read_table  # noqa: E402
+
+CORNERS = ["typical", "slow_cold", "slow_hot", "fast_hot", "slow_cold_lowrc"]
+SIZE = (6, 3.6)
+DPI = 80
+
+
+def run_folder(run, bench, corner):
+    folder = os.path.join(ROOT, run, "spec", bench, corner)
+    if not os.path.isdir(folder):
+        raise MeasureError(f"no run of {bench} at {corner} in {run}")
+    return folder
+
+
+def save(figure, name):
+    path = os.path.join(ROOT, "doc", name)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    pyplot.close(figure)
+    print(f"wrote doc/{name}")
+
+
+# DC TRANSFER
+def dc_transfer(run):
+    folder = run_folder(run, "model", "typical")
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for name, label in (("dc_plus.txt", "v2 = +100 mV"), ("dc_zero.txt", "v2 = 0"), ("dc_minus.txt", "v2 = -100 mV")):
+        table = read_table(os.path.join(folder, name))
+        axes.plot(1000 * column(table, "v-sweep"), 1000 * column(table, "vo"), label=label)
+    axes.set_xlabel("v1 (mV)")
+    axes.set_ylabel("DEMOD - VCM (mV)")
+    axes.set_title("DC transfer at typical (core, adder and otra extracted)", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, "datasheet-dc.png")
+
+
+# BANDWIDTH
+def bandwidth(run):
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        table = read_table(os.path.join(run_folder(run, "model", corner), "ac.txt"))
+        gain = column(table, "otra")
+        axes.semilogx(column(table, "frequency"), 20 * np.log10(gain / gain[0]), label=corner)
+    axes.axhline(-3, color="grey", linewidth=0.8, linestyle="--")
+    axes.axvline(4e6, color="grey", linewidth=0.8, linestyle=":")
+    axes.set_xlim(1e4, 2e8)
+    axes.set_ylim(-20, 3)
+    axes.set_xlabel("frequency at the carrier port (Hz)")
+    axes.set_ylabel("vo / v2, relative (dB)")
+    axes.set_title("Multiplier response, v1 = 100 mV DC (core, adder and otra extracted)", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, "datasheet-bandwidth.png")
+
+
+# WAKE-UP
+def wakeup(run, start=650e-6, stop=720e-6):
+    table = read_table(os.path.join(run_folder(run, "system", "typical"), "system.txt"))
+    time = column(table, "time")
+    inside = (time >= start) & (time <= stop)
+    t = 1e6 * time[inside]
+    figure, (digital, analog) = pyplot.subplots(2, 1, figsize=(6, 4.4), sharex=True,
+                                                gridspec_kw={"height_ratios": [1, 2]})
+    digital.plot(t, column(table, "pd")[inside], label="PD")
+    digital.plot(t, column(table, "flag")[inside], label="FLAG")
+    digital.set_ylabel("V")
+    digital.legend(fontsize=8, loc="center right")
+    digital.set_title("Wake-up with the electrode off (v1 = 400 mV), typical", fontsize=9)
+    analog.plot(t, column(table, "vo")[inside], label="VO")
+    analog.plot(t, column(table, "demod")[inside], label="DEMOD")
+    analog.plot(t, column(table, "vcm")[inside], label="VCM")
+    analog.set_ylabel("V")
+    analog.set_xlabel("time (us)")
+    analog.legend(fontsize=8, loc="center right")
+    for axes in (digital, analog):
+        axes.grid(True, alpha=0.3)
+    save(figure, "datasheet-wakeup.png")
+
+
+# HYSTERESIS
+def hysteresis(run):
+    table = read_table(os.path.join(run_folder(run, "comparator", "typical"), "comparator.txt"))
+    time = column(table, "time")
+    after = time >= 100e-6
+    difference = 1000 * (column(table, "demod") - column(table, "vth"))[after]
+    output = column(table, "flag_raw")[after]
+    rising = np.arange(len(difference)) < np.argmax(difference)
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    axes.plot(difference[rising], output[rising], label="DEMOD rising")
+    axes.plot(difference[~rising], output[~rising], label="DEMOD falling")
+    axes.set_xlim(-40, 40)
+    axes.set_xlabel("DEMOD - VTH (mV)")
+    axes.set_ylabel("FLAG_RAW (V)")
+    axes.set_title("Comparator on its real sources, slow ramp, typical", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, "datasheet-hysteresis.png")
+
+
+# CARRIER SWEEP
+def carrier(process, results, name):
+    """RESULTS: corner -> carriers, mean and ripple from the model, transistors {frequency: value}."""
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for corner, result in results.items():
+        line, = upper.semilogx(result["carriers"], 1000 * np.array(result["mean"]), label=corner)
+        frequencies = [float(frequency) for frequency in result["transistors"]]
+        upper.plot(frequencies, [1000 * value for value in result["transistors"].values()], "o",
+                   color=line.get_color())
+        lower.loglog(result["carriers"], 1000 * np.array(result["ripple"]), color=line.get_color())
+    upper.set_ylabel("DEMOD - VCM (mV)")
+    upper.set_title(f"In-phase v1 = v2 = 100 mV, {process} corners: model (lines), transistors (dots)", fontsize=9)
+    upper.legend(fontsize=8)
+    upper.grid(True, which="both", alpha=0.3)
+    lower.set_ylabel("ripple, peak to peak (mV)")
+    lower.set_xlabel("carrier frequency (Hz)")
+    lower.grid(True, which="both", alpha=0.3)
+    save(figure, name)
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise MeasureError("usage: datasheet_plots.py MODEL_RUN TYPICAL_RUN (folders that make datasheet leaves)")
+    model_run, typical_run = argv[1], argv[2]
+    dc_transfer(model_run)
+    bandwidth(model_run)
+    wakeup(typical_run)
+    hysteresis(typical_run)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (MeasureError, KeyError) as error:
+        print(f"datasheet plots: {error}", file=sys.stderr)
+        sys.exit(1)
