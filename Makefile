@@ -60,12 +60,8 @@ logic-flow:
 	@awk '/^(setup|hold)_slack_ns = / {seen++; if ($$3 < 0) bad = 1} END {exit bad || seen != 2}' build/flow_figures.txt
 
 # BUILD
-.PHONY: build typ test pytest rtl-test model layout schematics crossings
+.PHONY: build typ test pytest rtl-test model layout crossings
 build: netlists sequencer
-
-# Schematics written by the generator are rebuilt by hand with this target and committed
-schematics:
-	python3 xschem/generate.py
 
 # Whole circuit at typical, 1 MHz carrier
 typ: build

@@ -15,7 +15,7 @@ XMR1 iref refg vrefs vrefs sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 mult=1
 VPD pdsrc 0 DC 0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
 RPD pdsrc pd 1k
 
-XBIAS iref pd vcm vc vc1 vc2 vcarcm vth ibo iba ibc vddb 0 bias
+XBIAS iref pd vcm vc vc1 vc2 vcarcm vth ibo iba ibc 0 0 0 vddb 0 bias
 CVCM vcm 0 5p
 CCAR vcarcm 0 5p
 XLO ibo ibo vibs vibs sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 mult=1

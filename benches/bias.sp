@@ -17,7 +17,7 @@ VIREF refd iref 0
 VPD pdsrc 0 DC 0 PWL(0 {vdd} 2u {vdd} 2.002u 0)
 RPD pdsrc pd 1k
 
-XDUT iref pd vcm vc vc1 vc2 vcarcm vth ibo iba ibc vdd 0 bias
+XDUT iref pd vcm vc vc1 vc2 vcarcm vth ibo iba ibc 0 0 0 vdd 0 bias
 
 * BUFFER PROBE
 * AC current into the replica output, zero at DC, for the VCARCM buffer loop.

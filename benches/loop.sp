@@ -23,7 +23,7 @@ rcarp carp_source carp 1k
 rcarn carn_source carn 1k
 
 * ANALOG PATH
-xbias iref pd vcm vc vc1 vc2 vcarcm vth ib_otra ib_adder ib_comp vdd 0 bias
+xbias iref pd vcm vc vc1 vc2 vcarcm vth ib_otra ib_adder ib_comp 0 0 0 vdd 0 bias
 xadder carp carn gp gn ib_adder pd vdd 0 adder
 xcore v1p v1n gp gn vc1 vc2 inp inn vo vcm vdd 0 core
 xotra inp inn otra_out vcm ib_otra pd vdd 0 otra

@@ -12,7 +12,7 @@ rpd pdsrc pd 1k
 xreference iref vddb bench_reference
 
 * BIAS
-xbias iref pd vcmbias vc vc1 vc2 vcarcm vth ibias ib_adder ib_comp vddb vss bias
+xbias iref pd vcmbias vc vc1 vc2 vcarcm vth ibias ib_adder ib_comp vss vss vss vddb vss bias
 cvcm vcmbias 0 5p
 cvcarcm vcarcm 0 5p
 rib_adder vddb ib_adder 20k

@@ -1,7 +1,8 @@
 * Empiq analog path: bias, carrier adder, multiplier core, OTRA, low-pass and comparator
 
 .subckt demod V1P V1N CARP CARN IREF PD VCM VCARCM DEMOD FLAG_RAW VDD VSS
-xbias IREF PD VCM VC VC1 VC2 VCARCM VTH IB_OTRA IB_ADDER IB_COMP VDD VSS bias
+* The bias cell's sinks for a second channel are unused here, so they sit at VSS and carry no current.
+xbias IREF PD VCM VC VC1 VC2 VCARCM VTH IB_OTRA IB_ADDER IB_COMP VSS VSS VSS VDD VSS bias
 xchannel V1P V1N CARP CARN PD VCM VC1 VC2 VTH IB_OTRA IB_ADDER IB_COMP DEMOD FLAG_RAW VDD VSS channel
 
 * BIAS LINE WIRE LOADS

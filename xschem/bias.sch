@@ -23,6 +23,9 @@ C {iopin.sym} 2280 -530 0 0 {name=p8 lab=VTH}
 C {iopin.sym} 3680 60 0 0 {name=p9 lab=IB_OTRA}
 C {iopin.sym} 3860 60 0 0 {name=p10 lab=IB_ADDER}
 C {iopin.sym} 4040 60 0 0 {name=p11 lab=IB_COMP}
+C {iopin.sym} 3680 -200 0 0 {name=p14 lab=IB_OTRA_Q}
+C {iopin.sym} 3860 -200 0 0 {name=p15 lab=IB_ADDER_Q}
+C {iopin.sym} 4040 -200 0 0 {name=p16 lab=IB_COMP_Q}
 C {iopin.sym} 0 -900 0 1 {name=p12 lab=VDD}
 C {iopin.sym} 0 300 0 1 {name=p13 lab=VSS}
 
@@ -461,7 +464,8 @@ N 3240 -800 3250 -800 {lab=VDD}
 N 3250 -800 3250 -830 {lab=VDD}
 N 3250 -830 3240 -830 {lab=VDD}
 N 3200 -800 3200 -720 {lab=PB}
-N 3240 -770 3240 140 {lab=NC}
+N 3240 -770 3240 -160 {lab=NC}
+N 3240 -160 3240 140 {lab=NC}
 N 3240 140 3240 170 {lab=NC}
 N 3200 200 3200 140 {lab=NC}
 N 3200 140 3240 140 {lab=NC}
@@ -505,6 +509,42 @@ N 3980 200 3990 200 {lab=VSS}
 N 3990 200 3990 230 {lab=VSS}
 N 3990 230 3980 230 {lab=VSS}
 N 3980 230 3980 300 {lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -100 0 0 {name=MNOQ W=5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3780 -100 0 0 {name=MNAQ W=5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 -100 0 0 {name=MNCQ W=5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {sinks for a second channel,
+tied to VSS when unused} 3560 -300 0 0 0.2 0.2 {}
+T {10 uA sink} 3630 -65 0 0 0.2 0.2 {}
+T {10 uA sink} 3810 -65 0 0 0.2 0.2 {}
+T {10 uA sink} 3990 -65 0 0 0.2 0.2 {}
+N 3240 -160 3580 -160 {lab=NC}
+N 3580 -160 3760 -160 {lab=NC}
+N 3760 -160 3940 -160 {lab=NC}
+N 3580 -160 3580 -100 {lab=NC}
+N 3760 -160 3760 -100 {lab=NC}
+N 3940 -160 3940 -100 {lab=NC}
+N 3620 -130 3620 -200 {lab=IB_OTRA_Q}
+N 3620 -200 3680 -200 {lab=IB_OTRA_Q}
+N 3620 -100 3630 -100 {lab=VSS}
+N 3630 -100 3630 -70 {lab=VSS}
+N 3630 -70 3620 -70 {lab=VSS}
+N 3620 -70 3620 -40 {lab=VSS}
+N 3800 -130 3800 -200 {lab=IB_ADDER_Q}
+N 3800 -200 3860 -200 {lab=IB_ADDER_Q}
+N 3800 -100 3810 -100 {lab=VSS}
+N 3810 -100 3810 -70 {lab=VSS}
+N 3810 -70 3800 -70 {lab=VSS}
+N 3800 -70 3800 -40 {lab=VSS}
+N 3980 -130 3980 -200 {lab=IB_COMP_Q}
+N 3980 -200 4040 -200 {lab=IB_COMP_Q}
+N 3980 -100 3990 -100 {lab=VSS}
+N 3990 -100 3990 -70 {lab=VSS}
+N 3990 -70 3980 -70 {lab=VSS}
+N 3980 -70 3980 -40 {lab=VSS}
+C {lab_pin.sym} 3620 -40 0 0 {name=l74 lab=VSS}
+C {lab_pin.sym} 3800 -40 0 0 {name=l75 lab=VSS}
+C {lab_pin.sym} 3980 -40 0 0 {name=l76 lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8.sym} 4140 -800 0 0 {name=MPUPIR W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4280 -800 0 0 {name=MPIR W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

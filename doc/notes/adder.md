@@ -4,7 +4,7 @@ Each carrier input drives a pfet_01v8 source follower (MFP for CARP to GP, MFN f
 
 At 20 uA the followers sit in weak inversion (Vsg - Vt is -15 mV at typical and -26 mV at fast_hot), well inside the 50 mV overdrive limit, so their Vsg matches the bias block's replica MFR, which runs at the same current per finger width. With the body at the source there is no body effect, and the gain is set by the output conductances alone.
 
-xschem/generate.py writes adder.sch from its ADDER table, with eight fingers on MFP and MFN.
+adder.sch is drawn with wires in xschem, with eight fingers on MFP and MFN.
 
 In power-down IBIAS is pulled to VDD, which turns the sources off, and GP and GN are pulled to VSS so the core gates never float.
 

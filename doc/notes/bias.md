@@ -36,7 +36,7 @@ MFR is a diode-connected pfet_01v8 hung from VC, with its n-well tied to VC, car
 
 A unity-gain pfet-input buffer drives VCARCM from VCARREP (pair W=20 L=1 in their own well tied to the tail, nfet mirror W=4 L=4, 10 uA tail from MPTAIL). A 20 x 20 um MIM capacitor (about 0.8 pF) on VCARCM keeps it stable with no user capacitor.
 
-xschem/generate.py writes bias.sch from its BIAS table, so sizes are changed there and the schematic is regenerated.
+bias.sch is drawn with wires in xschem, and sizes are changed on the sheet.
 
 ## Power-down
 

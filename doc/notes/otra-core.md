@@ -43,7 +43,7 @@ The core is the quad M1 to M4, the feedback pair M5 and M6 and one dummy, all nf
 | MPB, MPR | 20/2 | pfet_01v8 reference, low Vdsat |
 | MPI | 1/1 | long to cut leakage in power-down |
 
-xschem/generate.py writes both schematics from its device tables, so sizes are changed there and the schematics regenerated. The offset analysis behind these sizes is in otra-offset.md.
+Both schematics are drawn with wires in xschem, and sizes are changed on the sheets. The offset analysis behind these sizes is in otra-offset.md.
 
 ## Benches
 

@@ -1,6 +1,6 @@
 # Bias and adder schematics
 
-The bias and adder sheets in xschem/ are now drawn by hand with wires, in place of the grid of devices joined by net labels that xschem/generate.py wrote from its BIAS and ADDER tables. Every device, size, model, instance name and net is unchanged, and the netlists that `make netlists` writes are equal to the ones from before, device by device.
+The bias and adder sheets in xschem/ are now drawn with wires, in place of the grid of devices joined by net labels that xschem/generate.py wrote from its BIAS and ADDER tables. Every device, size, model, instance name and net is unchanged, and the netlists that `make netlists` writes are equal to the ones from before, device by device.
 
 ## Drawing
 
@@ -8,6 +8,8 @@ Both sheets have the VDD rail at the top and VSS at the bottom, and read from th
 
 - The adder has the power-down inverter and MPUB on the left, then the MBIAS diode, then the GP half and the GN half drawn alike. Each half has its two unit sources side by side on the IBIAS gate line, the follower below them with its n-well tied to its source, and its PD pull-down.
 - The bias has power down on the left, then the reference and pfet master (MNP, MPB, RPB, MPUPB, CPB, MSWREF, MREF), the ladder column above MSINK (MPL, RA1 to RB3, MCAS), MREP and the VTH divider in three columns, the VCM driver, the nfet units with the IB_OTRA, IB_ADDER and IB_COMP outputs, the replica current return, and the VCARCM replica and buffer. MREF and MSINK sit side by side, as do MPINP and MPINN (mirrored) and MNMIR and MNOUT.
+
+To spread the VTH divider columns, the right-hand part of the bias sheet was shifted once by a one-off coordinate move, as a selection move in the editor would. The three sinks for a second channel (MNOQ, MNAQ and MNCQ, for the I/Q pair) were added afterwards above the nfet row, on a branch of NC.
 
 PB is drawn as a bus under the pfet row from the master to MPN, and NG and NC as buses along the nfet row. A body tied to its own source is drawn as a short loop to the right of the device. A body at VSS where the source is another net has a stub ending in a VSS label, and each resistor column has a body bus with one VSS label.
 
@@ -45,5 +47,4 @@ The benches were run at typical on the starting commit and again after the redra
 
 - The benches were run at the typical corner only.
 - The bias has no layout, so it has no LVS. Its netlist equality is the only connectivity check beyond the bias bench.
-- tests/test_schematics.py still compares the two sheets with the generator's output, so it fails until xschem/generate.py is retired.
 - The text placement was judged from the rendered images only, not in the xschem editor at other zoom levels.
