@@ -1,0 +1,25 @@
+# I/Q pair
+
+The I/Q pair (netlist/empiq_iq.spice) holds two channels on one bias cell. Each channel is the `channel` of netlist/demod.spice: adder, core, OTRA, low-pass and comparator. Both share the electrode input V1P/V1N, VCM, VC1, VC2, VTH, VCARCM and PD. The Q channel takes its own carrier pair CARP_Q/CARN_Q, which the bench drives 90 degrees behind the I carrier. Each channel has its own DEMOD and FLAG_RAW.
+
+The bias cell has three more 10 uA sinks on NC (MNOQ, MNAQ and MNCQ), copies of MNO, MNA and MNC, for the second channel's OTRA, adder and comparator. In the single-channel macro they are tied to VSS and carry no current. The bias-line wire loads in the pair are twice the single channel's estimates.
+
+## Bench
+
+benches/iq.sp starts with a PD edge, holds v1 at zero until 302 us, drives v1 = 100 mV in phase with the I carrier until 602 us, then in phase with the Q carrier until 902 us, all at 1 MHz. Each output is averaged over the last ten carrier periods of its segment, 290 us after the segment starts, which is seven slow_hot filter time constants. The crosstalk of a channel is the move of its DEMOD from its own zero-input level while v1 is in phase with the other carrier.
+
+## Results
+
+From `signoff sim signoff/empiq.toml bias iq --corner typical,slow_hot,fast_hot,slow_cold,slow_cold_lowrc` (core, adder and otra extracted, bias, lpf and comparator from their schematics):
+
+| Corner | I in phase (mV) | Q in phase (mV) | I crosstalk (mV) | Q crosstalk (mV) | Pair current (uA) |
+|---|---|---|---|---|---|
+| typical | 74.6 | 74.1 | 1.07 | 0.82 | 741 |
+| slow_cold | 69.6 | 69.2 | 1.05 | 0.57 | 723 |
+| slow_hot | 64.0 | 63.6 | 0.99 | 0.81 | 740 |
+| fast_hot | 81.0 | 80.3 | 1.31 | 0.95 | 754 |
+| slow_cold_lowrc | 91.5 | 90.8 | 1.29 | 0.98 | 716 |
+
+The rows iq_in_phase_i, iq_in_phase_q (60 to 100 mV) and iq_crosstalk_i, iq_crosstalk_q (at most 5 mV) hold at every corner. The in-phase outputs sit about 1 mV below the single channel's, and the slow_hot margin is 3.6 mV, because the gain follows res_high_po as in the single channel. The bias bench gives the same figures as before the three sinks were added.
+
+The pair draws about 740 uA at typical, which the specification's active-current limit does not cover, since that limit is for the single-channel macro.
