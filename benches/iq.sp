@@ -3,9 +3,10 @@ I/Q pair at 1 MHz: v1 at zero, then in phase with the I carrier, then in phase w
 .include netlist/demod.spice
 .include netlist/empiq_iq.spice
 .include benches/reference.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param fcar=1e6 v1=0.1 v2=0.1
-.param tpor=0.2u tpd=2u tin=302u tquad=602u tstop=902u
+.param tpor=0.2u tpd=2u tin=302u tquad=602.375u tstop=902.375u
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -33,7 +34,8 @@ rcarp_q carp_q_source carp_q 1k
 rcarn_q carn_q_source carn_q 1k
 
 * ELECTRODE
-* Zero until tin, in phase with I until tquad, then in phase with Q
+* Zero until tin, in phase with I until tquad, then in phase with Q. Both
+* switches fall where the waves being joined are equal, so v1 never steps.
 bv1 v1 0 v = {v1} * ((time > {tin}) * (time < {tquad}) * v(phase_i) + (time > {tquad}) * v(phase_q))
 ev1p v1p_source vcm_sense v1 0 1
 ev1n v1n_source vcm_sense v1 0 -1
@@ -48,6 +50,8 @@ cvcm vcm 0 5p
 cvcarcm vcarcm 0 5p
 cdemod_i demod_i 0 1p
 cdemod_q demod_q 0 1p
+xflag_i_load flag_raw_i 0 0 vdd vdd flag_i sky130_fd_sc_hd__buf_2
+xflag_q_load flag_raw_q 0 0 vdd vdd flag_q sky130_fd_sc_hd__buf_2
 
 .save v(demod_i) v(demod_q) v(vcm) i(vdd) i(viref)
 .tran 20n {tstop} 0 20n
@@ -64,6 +68,14 @@ cdemod_q demod_q 0 1p
 .meas tran q_in_phase_mv param='1000*q_on_q'
 .meas tran i_crosstalk_mv param='1000*abs(i_on_q-i_zero)'
 .meas tran q_crosstalk_mv param='1000*abs(q_on_i-q_zero)'
+
+* In-phase outputs less each channel's own zero-input level, for information
+.meas tran i_gain_mv param='1000*(i_on_i-i_zero)'
+.meas tran q_gain_mv param='1000*(q_on_q-q_zero)'
+
+* VCM RIPPLE WITH BOTH CHANNELS RUNNING
+.meas tran vcm_peak_to_peak pp v(vcm) from={tquad-40u} to={tquad}
+.meas tran vcm_ripple_mv param='1000*vcm_peak_to_peak'
 
 * ACTIVE CURRENT OF THE PAIR
 .meas tran iact_vdd avg i(vdd) from={tquad-10u} to={tquad}

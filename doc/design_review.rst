@@ -6,7 +6,10 @@ files by hand calculation, with no simulation. A second reading of the plan adde
 design moved on to fix each of them. Cases 14 to 18 come from a review of the bias change (the ladder hung
 from VC2) by a reviewer who had no part in it, made by hand calculation and short simulations of single
 devices and of a reduced bias cell, before the change was built. Cases 19 to 26 are faults of the first cut
-that the fifth corner (slow_cold_lowrc) and a review of its results showed.
+that the fifth corner (slow_cold_lowrc) and a review of its results showed. Cases 27 to 29 come from a review
+of the I/Q pair by a reviewer who had no part in it, made by hand calculation and short simulations of its own
+(shortened iq runs at the five corners, the six crossings and six mismatch seeds at slow_hot, and runs of
+power-down, wake-up, the VCM driver and the comparators' kickback on VTH).
 Each row names the failing case, its severity, the fix and the bench or run that covers it. A row whose test
 comes with a later part of the work says so.
 
@@ -203,3 +206,24 @@ comes with a later part of the work says so.
        VC2 - VCM (259 to 275 mV over the corners) instead of a leg that followed the resistors.
      - system (row flag at slow_hot, sampled 98 us after each electrode-off event), the system crossing
        with 8 mismatch samples at slow_hot.
+   * - 27
+     - I/Q pair at slow_hot with mismatch: the in-phase rows read DEMOD - VCM, which carries each channel's
+       offset. One of six seeds gave the Q channel 58.6 mV (limit 60), with a zero-input level of -6.9 mV, so
+       its gain alone gave 65.6 mV. The single channel's function row has the same exposure.
+     - medium
+     - No fix. The rows stay on the absolute output, as the function rows are, and iq also prints each
+       channel's output less its own zero-input level (i_gain_mv, q_gain_mv). The thin slow_hot margin comes
+       from the gain following res_high_po.
+     - iq (rows iq_in_phase_i and iq_in_phase_q, every corner, nominal). The mismatch case stands only in the
+       review's own runs and is not a CI row.
+   * - 28
+     - iq drove an ideal step on v1 where it switched from the I phase to the Q phase (from -0.6 mV to -100 mV
+       in 2 ns).
+     - low
+     - The switch now falls at 602.375 us, where both waves are 0.707 of full scale.
+     - iq.
+   * - 29
+     - iq left FLAG_RAW_I and FLAG_RAW_Q without their next stage.
+     - low
+     - Each now drives a sky130_fd_sc_hd__buf_2, as in empiq.
+     - iq.
