@@ -52,12 +52,22 @@ def transistor_point(folder, frequency):
                                    os.path.join(folder, "cells.spice"), AMPLITUDE, frequency)
 
 
-def linearity(p):
-    """Largest deviation of the static output from its best line over v1 = +-100 mV, v2 = 100 mV, % of 160 mV."""
-    v1 = np.linspace(-AMPLITUDE, AMPLITUDE, 201)
-    vo = demodulator.static_output(p, v1, AMPLITUDE)
+def linearity_of(v1, vo):
+    """Largest deviation from the best line, % of the 160 mV full scale."""
     slope, intercept = np.polyfit(v1, vo, 1)
     return 100 * np.max(np.abs(vo - slope * v1 - intercept)) / 0.160
+
+
+def linearity(p):
+    """The model's nonlinearity over v1 = +-100 mV at v2 = 100 mV. It carries no term above the cubic, so it
+    can differ from the transistors' by a few tenths of a percent."""
+    v1 = np.linspace(-AMPLITUDE, AMPLITUDE, 201)
+    return linearity_of(v1, demodulator.static_output(p, v1, AMPLITUDE))
+
+
+def dc_sweep(folder):
+    table = spice.read_table(os.path.join(folder, "dc_plus.txt"))
+    return spice.column(table, "v-sweep"), spice.column(table, "vo")
 
 
 def main(argv):
@@ -96,8 +106,10 @@ def main(argv):
             measured = next((value for frequency, value in transistors.items() if np.isclose(frequency, carrier)), None)
             shown = f"{1000 * measured:.2f}" if measured is not None else ""
             print(f"| {carrier / 1e3:.3g} | {1000 * mean:.2f} | {1000 * ripple:.3g} | {thd:.3f} | {shown} |")
-        print(f"gain error {100 * p.gain_error:.2f} %, offset {1000 * p.offset:.2f} mV, "
-              f"nonlinearity {linearity(p):.2f} % of full scale, OTRA pole {p.otra_pole / 1e6:.2f} MHz")
+        sweep_v1, sweep_vo = dc_sweep(folders[corner])
+        print(f"gain error {100 * p.gain_error:.2f} %, offset {1000 * p.offset:.2f} mV, OTRA pole {p.otra_pole / 1e6:.2f} MHz")
+        print(f"nonlinearity over v1 = +-100 mV, v2 = 100 mV: {linearity(p):.2f} % of full scale from the model, "
+              f"{linearity_of(sweep_v1, sweep_vo):.2f} % from the transistors' DC sweep that it was fitted to")
         print(f"THD at v1 = 100 mV, 100 kHz, v2 = 100 mV: {100 * demodulator.harmonic_distortion(p, AMPLITUDE, 100e3, AMPLITUDE):.3f} %")
         print(f"noise estimate: {1e9 * demodulator.input_noise(p, 1e3):.0f} nV/sqrt(Hz) at 1 kHz referred to v1, "
               f"{1e6 * demodulator.output_noise(p):.1f} uV rms at DEMOD from 10 Hz to 5 kHz, "

@@ -25,52 +25,73 @@ follower, which keeps the 2 MHz ripple that VO couples into the core small. The 
 at VCM with pfet-input error amplifiers on a mirrored tail, so they keep their gain when VCM falls to 0.37 V
 with the resistors low.
 
+A second channel on the same bias cell forms an I/Q pair (netlist/empiq_iq.spice), whose Q channel takes its
+own carrier pair 90 degrees behind the I carrier. A Python model (model/), fitted at each corner to block runs
+of the same circuit, carries the carrier sweep, THD and a noise estimate, and lies within 0.34 % of the
+transistors on the filtered output at 1 MHz.
+
 ## Results
 
-All figures are from one `signoff run signoff/empiq.toml -j 8` on this circuit, taken from the table that
-signoff writes (spec/table.md in its run folder). In every macro
-testbench the drawn cells (core, adder, otra) are simulated from their extracted layouts (Magic, capacitance
-only), and bias, lpf and comparator from their schematics with junction areas and estimated wire loads, so
-signoff labels the rows "on the schematic". Worst case over the corners that each row names (typical,
-slow_cold, slow_hot, fast_hot, slow_cold_lowrc).
+All figures are from one `signoff run signoff/empiq.toml -j 6` on this circuit (verdict SIGNOFF PASS: 32 of 32
+spec items and 3 of 3 planted faults), taken from the table that signoff writes (spec/table.md in its run
+folder). In every macro testbench the drawn cells (core, adder, otra) are simulated from their extracted
+layouts (Magic, capacitance only), and bias, lpf and comparator from their schematics with junction areas and
+estimated wire loads, so signoff labels the rows "on the schematic". The model rows come from the Python model,
+fitted at each corner to block runs of the same circuit. Worst case over the corners that each row names
+(typical, slow_cold, slow_hot, fast_hot, slow_cold_lowrc).
 
 | Row | Limit | Worst | Corner | Margin | Range over corners | Status |
 |---|---|---|---|---|---|---|
 | bandwidth (bw_mhz) | >= 4 MHz | 6.44 MHz | fast_hot | 2.44 MHz | 6.44 to 16.9 | met, core, adder and otra extracted |
 | linearity (nonlin_pct) | <= 3 % | 1.66 % | fast_hot | 1.34 % | 0.18 to 1.66 | met, core, adder and otra extracted |
-| offset (vos_mv, 3 sigma of 30) | -20 to 20 mV | -15.8 mV | typical | 4.2 mV | -15.8 to 11.9 | met |
+| offset (vos_mv, 3 sigma of 30) | -20 to 20 mV | -12.9 mV | typical | 7.1 mV | -12.9 to 9.4 | met |
 | headroom (headroom_mv) | >= 50 mV | 69.6 mV | slow_cold | 19.6 mV | 69.6 to 88.6 | met |
 | stability (pm_deg) | >= 45 deg | 60.1 deg | slow_cold_lowrc | 15.1 deg | 60.1 to 72.8 | met |
 | function_typical (demod_mv) | 72 to 88 mV | 75.5 mV | typical | 3.5 mV | | met |
 | function (demod_mv) | 60 to 100 mV | 64.6 mV | slow_hot | 4.6 mV | 64.6 to 92.7 | met |
 | flag (flag_errors) | 0 | 0 | every corner | | | met |
-| wakeup (wake_us) | <= 2 us | 1.06 us | slow_cold_lowrc | 0.94 us | 0.97 to 1.06 | met |
+| wakeup (wake_us) | <= 2 us | 1.06 us | slow_cold_lowrc | 0.94 us | 0.98 to 1.06 | met |
 | pd_current (ipd_na) | <= 200 nA | 79.5 nA | fast_hot | 120 nA | | met |
 | active_current (iact_ua) | <= 650 uA | 436 uA | typical | 214 uA | | met |
-| hysteresis (hyst_mv) | 15 to 35 mV | 27.8 mV | slow_hot | 7.2 mV | 24.1 to 27.8 | met |
-| model_agreement, six logic rows | | | | | | not built yet, pending |
+| hysteresis (hyst_mv) | 15 to 35 mV | 27.6 mV | slow_hot | 7.4 mV | 24.2 to 27.6 | met |
+| model_agreement (error_pct) | <= 5 % | 0.34 % | slow_cold | 4.66 % | 0.11 to 0.34 | met, model against extracted |
+| logic_bench (failures) | 0 | 0 | typical | | | met |
+| logic_bench_checks (checks) | >= 200 | 32005 | typical | | | met |
+| logic_reset (unknown_outputs) | 0 | 0 | typical | | | met |
+| logic_route (route_violations) | 0 | 0 | typical | | | met |
+| logic_setup (setup_slack_ns) | >= 0 ns | 797.6 ns | typical | | | met, slow and fast libraries, 5 % derate |
+| logic_hold (hold_slack_ns) | >= 0 ns | 0.079 ns | typical | | | met, slow and fast libraries, 5 % derate |
 | bandwidth_stretch | >= 8 MHz at typical | 10.2 MHz | typical | 2.2 MHz | | met (stretch), core, adder and otra extracted |
-| thd_stretch | <= 0.5 % | | | | | not built yet (stretch) |
+| thd_stretch (thd_pct) | <= 0.5 % | 0.53 % | fast_hot | -0.03 % | 0.16 to 0.53 | missed (stretch, gates nothing), model |
 | flag_square (project) | 0 | 0 | fast_hot, square waves | | | met |
 | otra_rin (project) | <= 300 ohm | 247 ohm | fast_hot | 53 ohm | 172 to 247 | met |
-| otra_inner_stability (project) | >= 45 deg | 62.3 deg | slow_hot | 17.3 deg | 62.3 to 65.4 | met |
-| wakeup_vo (project) | <= 2 us | 1.06 us | slow_cold_lowrc | 0.94 us | 0.97 to 1.06 | met |
-| hysteresis_mismatch (project, 30 samples) | 15 to 35 mV | 28.6 mV | typical | 6.4 mV | 22.1 to 28.6 | met |
-| gain_mismatch (project, sigma/mean of 30) | <= 0.02 | 0.0129 | typical | 0.0071 | | met |
+| otra_inner_stability (project) | >= 45 deg | 62.2 deg | slow_hot | 17.2 deg | 62.2 to 65.4 | met |
+| wakeup_vo (project) | <= 2 us | 1.06 us | slow_cold_lowrc | 0.94 us | 0.98 to 1.06 | met |
+| hysteresis_mismatch (project, 30 samples) | 15 to 35 mV | 30.2 mV | typical | 4.8 mV | 20.6 to 30.2 | met |
+| gain_mismatch (project, sigma/mean of 30) | <= 0.02 | 0.0144 | typical | 0.0056 | | met |
 | vcm_ripple (project) | <= 1 mV | 0.56 mV | fast_hot | 0.44 mV | 0.30 to 0.56 | met |
-| vcm_driver_stability (project) | >= 45 deg | 103.7 deg | slow_cold | 58.7 deg | 103.7 to 104.5 | met |
+| vcm_driver_stability (project) | >= 45 deg | 103.7 deg | slow_cold | 58.7 deg | 103.7 to 104.4 | met |
+| lpf_corner (project) | 3.5 to 7 kHz | 6.64 kHz | slow_cold_lowrc | 0.36 kHz | 3.98 to 6.64 | met, model bench's AC run |
+| iq_in_phase_i (project) | 60 to 100 mV | 64.0 mV | slow_hot | 4.0 mV | 64.0 to 91.5 | met, I/Q pair |
+| iq_in_phase_q (project) | 60 to 100 mV | 63.6 mV | slow_hot | 3.6 mV | 63.6 to 90.8 | met, I/Q pair |
+| iq_crosstalk_i (project) | <= 5 mV | 1.31 mV | fast_hot | 3.69 mV | 0.99 to 1.31 | met, I/Q pair |
+| iq_crosstalk_q (project) | <= 5 mV | 0.98 mV | slow_cold_lowrc | 4.02 mV | 0.57 to 0.98 | met, I/Q pair |
 
+The planted faults are caught: fault_circuit (comparator cross-coupled loads 32 um wide for 23) by hysteresis,
+fault_circuit_model (low-pass segments at W=1.41 for 0.69) by lpf_corner on the model bench, fault_logic (a mask
+one clock short) by logic_bench, and fault_layout (a unit of M3 on the wrong electrode bus) by the core's LVS.
 Each drawn cell is also signed off alone by `make layout` (signoff/core.toml, signoff/adder.toml and
-signoff/otra.toml, each SIGNOFF PASS with zero DRC errors, an LVS match and one row of its own). The whole run
-takes about 5 minutes on 8 cores (about 4.5 minutes for the whole of .ci/run on a clean clone). The longest testbench is system: one run
-of its deck at one corner takes about 3.3 minutes on one thread, and its sine and square-wave runs together
-6.7 minutes (`signoff sim signoff/empiq.toml system --corner slow_cold_lowrc -j 1`). The filtered output at slow_hot (64.6 mV) sits 4.6 mV above its limit, because the gain
+signoff/otra.toml, each SIGNOFF PASS with zero DRC errors, an LVS match and one row of its own).
+
+The whole `signoff run` takes about 12.5 minutes on 8 cores with `-j 6`. The longest testbenches are system (one
+run of its deck at one corner takes about 3.3 minutes on one thread) and iq (about 3 minutes). The filtered
+output at slow_hot (64.6 mV, and 63.6 mV in the I/Q pair) sits under 5 mV above its limit, because the gain
 follows res_high_po and the resistors are high there. The crossings outside CI are recorded in
-doc/crossings.rst and summarised in doc/notes/crossings.md.
+doc/crossings.rst and summarised in doc/notes/crossings.md. doc/datasheet.md is the macro's datasheet, with its
+curves.
 
 Every row that is not met, and every part of the specification that is not built yet, is listed in
-signoff/pending with its reason. Only a final line of SIGNOFF PASS from `signoff run` is a sign-off. Until the
-pending list is empty the verdict is SIGNOFF OPEN.
+signoff/pending with its reason. Only a final line of SIGNOFF PASS from `signoff run` is a sign-off.
 
 ## Use
 
@@ -82,6 +103,9 @@ On a fresh machine with the tools below:
 | `make layout` | draws the drawn cells (core, adder, otra) with Magic and signs each off alone: DRC, LVS, extraction and its own row |
 | `make test` | builds everything and the layout, runs the project's tests (pytest, a short RTL run) and `signoff run signoff/empiq.toml` |
 | `make crossings` | runs each block's testbench at the crossings outside CI, and the long system and offset runs, and writes doc/crossings.rst |
+| `make model CORNER=ss` | runs the model bench at every locked corner of the process named, and prints the demodulated output and ripple for carriers from 10 kHz to 1 MHz (with transistor points at 10 kHz, 100 kHz and 1 MHz), THD and the noise estimate, and writes doc/datasheet-carrier-ss.png |
+| `make datasheet` | makes the datasheet's plots from named runs (the model bench at the five corners, system and comparator at typical, and `make model CORNER=tt`) |
+| `make logic` | runs the sequencer's self-checking testbench, its reset test and the stock flow on sky130hd outside signoff |
 
 `signoff sim signoff/empiq.toml BENCH --corner typical` runs one testbench at one corner while designing.
 `.ci/run` installs the packages, checks for the tools and runs `make test`, then prints signoff/pending.
@@ -94,8 +118,9 @@ The project needs, on the PATH:
   the locked limits in signoff/empiq.limits.toml;
 - ngspice 45 with XSPICE d_cosim and the Icarus shim (ivlng), xschem, Yosys with read_slang, Icarus Verilog;
 - Magic, Netgen and KLayout for the layout and its sign-off;
+- OpenROAD, OpenSTA (sta) and OpenROAD-flow-scripts at $FLOW_HOME for the sequencer's flow;
 - the SKY130 kit (sky130A) at $PDK_ROOT, including sky130_fd_sc_hd;
-- Python 3 with numpy and pytest.
+- Python 3 with numpy, scipy and pytest, and matplotlib for `make model` and `make datasheet`.
 
 ## Ports
 
@@ -116,16 +141,18 @@ The project needs, on the PATH:
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: otra, core, adder, bias (written by xschem/generate.py from its device tables), lpf and comparator (hand-written) |
-| netlist/ | hand-written SPICE above the leaf cells: demod (all analog blocks), empiq (demod, sequencer and boundary cells), the sequencer's d_cosim wrapper |
+| xschem/ | leaf cells drawn with wires: otra, core, adder, bias, lpf and comparator |
+| netlist/ | hand-written SPICE above the leaf cells: demod (bias and one channel), empiq (demod, sequencer and boundary cells), empiq_iq (the I/Q pair on one bias), the sequencer's d_cosim wrapper |
+| model/ | the behavioural model (Python with numpy and scipy), its fit to block runs, the model bench and `make model` |
+| flow/ | the sequencer's stock OpenROAD flow on sky130hd and its timing at the slow and fast libraries |
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | layout/ | one Magic Tcl script for each drawn cell (core, adder, otra) and the script that renders the views in doc/ |
-| scripts/ | sequencer synthesis, netlist conversion to SPICE, the testbench measurements and the crossings recorder |
+| scripts/ | sequencer synthesis, netlist conversion to SPICE, the testbench measurements, the sequencer's logic benches, the crossings recorder and the datasheet plots |
 | crossings/ | the scratch corners of the crossings, used only by `make crossings` |
 | benches/ | ngspice testbenches |
 | signoff/ | sign-off configurations (empiq, and one for each drawn cell), the locked limits and the pending list |
-| tests/ | pytest cases for the measurements, a short RTL testbench, inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, crossings record, layout views and engineering notes, one for each design failure |
+| tests/ | pytest cases for the measurements, the model and the schematics, the sequencer's testbenches, inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | datasheet with its plots, design review table, crossings record, layout views and engineering notes, one for each design failure |
 
 The core has two ports that the architecture's port list leaves out: VCM, the body of its isolated p-well, and
 VDD, which ties the deep n-well under it.

@@ -10,16 +10,31 @@ benches/iq.sp starts with a PD edge, holds v1 at zero until 302 us, drives v1 = 
 
 ## Results
 
-From `signoff sim signoff/empiq.toml bias iq --corner typical,slow_hot,fast_hot,slow_cold,slow_cold_lowrc` (core, adder and otra extracted, bias, lpf and comparator from their schematics):
+From the iq bench in `signoff run signoff/empiq.toml -j 6` (core, adder and otra extracted, bias, lpf and
+comparator from their schematics):
 
-| Corner | I in phase (mV) | Q in phase (mV) | I crosstalk (mV) | Q crosstalk (mV) | Pair current (uA) |
-|---|---|---|---|---|---|
-| typical | 74.6 | 74.1 | 1.07 | 0.82 | 741 |
-| slow_cold | 69.6 | 69.2 | 1.05 | 0.57 | 723 |
-| slow_hot | 64.0 | 63.6 | 0.99 | 0.81 | 740 |
-| fast_hot | 81.0 | 80.3 | 1.31 | 0.95 | 754 |
-| slow_cold_lowrc | 91.5 | 90.8 | 1.29 | 0.98 | 716 |
+| Corner | I in phase (mV) | Q in phase (mV) | I crosstalk (mV) | Q crosstalk (mV) | VCM ripple (mV) | Pair current (uA) |
+|---|---|---|---|---|---|---|
+| typical | 74.6 | 74.1 | 1.07 | 0.82 | 0.60 | 741 |
+| slow_cold | 69.6 | 69.2 | 1.05 | 0.57 | 0.49 | 723 |
+| slow_hot | 64.0 | 63.6 | 0.99 | 0.81 | 0.41 | 740 |
+| fast_hot | 81.0 | 80.3 | 1.31 | 0.95 | 0.73 | 754 |
+| slow_cold_lowrc | 91.5 | 90.8 | 1.29 | 0.98 | 0.62 | 716 |
 
-The rows iq_in_phase_i, iq_in_phase_q (60 to 100 mV) and iq_crosstalk_i, iq_crosstalk_q (at most 5 mV) hold at every corner. The in-phase outputs sit about 1 mV below the single channel's, and the slow_hot margin is 3.6 mV, because the gain follows res_high_po as in the single channel. The bias bench gives the same figures as before the three sinks were added.
+The rows iq_in_phase_i, iq_in_phase_q (60 to 100 mV) and iq_crosstalk_i, iq_crosstalk_q (at most 5 mV) hold at
+every corner. The in-phase outputs sit about 1 mV below the single channel's, mostly because the 100 ohm
+electrode source now feeds two cores, and the slow_hot margin is 3.6 mV, because the gain follows res_high_po
+as in the single channel. The bias bench gives the same figures as before the three sinks were added, and so do
+the single-channel rows.
 
-The pair draws about 740 uA at typical, which the specification's active-current limit does not cover, since that limit is for the single-channel macro.
+The pair draws about 740 uA at typical, which the specification's active-current limit does not cover, since
+that limit is for the single-channel macro.
+
+## Review
+
+The plan was given to a reviewer who had no part in it (design review cases 27 to 29). Its own short runs
+found the rows holding at the six crossings too (in phase 69.0 to 89.5 mV, crosstalk at most 1.38 mV), about
+0.3 mV of the crosstalk coming from the shared VC1 and VC2, the VCM follower's phase margin at 83 degrees with
+the pair against 93 for one channel at fast_hot, and the pair's analog power-down current at 115 nA at
+fast_hot. With mismatch at slow_hot, one of six seeds took the Q channel to 58.6 mV, under the 60 mV limit,
+through its offset (case 27). That is not a CI row.

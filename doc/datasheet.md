@@ -1,0 +1,154 @@
+# Empiq datasheet
+
+Empiq is a synchronous demodulator for a wearable bioimpedance and ECG chip, built as a hard macro in SKY130 on
+1.8 V devices. The electrode voltage v1 is multiplied by a carrier v2 of 10 kHz to 1 MHz in a single-OTRA
+four-quadrant multiplier, so that vo = VO - VCM = 4 v1 v2 / (VC2 - VC1), with a full scale of 160 mV at
+v1 = v2 = 100 mV. The product is low-pass filtered at about 5 kHz to DEMOD, and a comparator with hysteresis
+raises an electrode-off flag, which a small sequencer masks for 32 clock periods after each wake-up. A second
+channel on the same bias cell gives an I/Q pair.
+
+The multiplier core, the carrier adders and the OTRA are drawn in Magic and simulated from their extracted
+layouts (capacitance only). The bias, the low-pass and the comparator are simulated from their schematics, with
+junction areas and estimated wire loads.
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V | |
+| IREF | input | 10 uA into the pin | sunk by a diode-connected nfet; the path opens in power-down, so the pin rises to the reference's rail |
+| PD | input | CMOS, high = power-down | asynchronous |
+| CLK | input | CMOS, 1 MHz | sequencer clock, gated inside in power-down. FLAG is synchronous to it and holds while it stops |
+| V1P, V1N | input | VCM ± v1, abs(v1) up to 100 mV in range | driven from at most 100 ohm |
+| CARP, CARN | input | VCARCM ± v2, abs(v2) up to 100 mV | 10 kHz to 1 MHz, driven from 1 kohm |
+| VCM | output | 0.45 V at typical | no DC load, at most 5 pF |
+| VCARCM | output | about VC - Vsg | buffered, no DC load, at most 5 pF |
+| DEMOD | output | VCM + filtered vo | no DC load, at most 1 pF |
+| FLAG | output | CMOS | low in power-down and for the mask of 32 clocks |
+
+The I/Q pair (netlist/empiq_iq.spice) has one V1P/V1N pair, the carrier pairs CARP_I/CARN_I and CARP_Q/CARN_Q,
+and DEMOD_I, DEMOD_Q, FLAG_RAW_I and FLAG_RAW_Q.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.7 | 1.8 | 1.9 | V |
+| Temperature | -10 | 27 | 70 | C |
+| IREF | | 10 | | uA |
+| Electrode signal abs(v1), in range | | | 100 | mV |
+| Carrier abs(v2) | | 100 | 100 | mV |
+| Carrier frequency | 0.01 | | 1 | MHz |
+| CLK frequency | | 1 | | MHz |
+
+Every figure below holds over five corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -10 C, resistors and
+capacitors high), slow_hot (ss, 1.7 V, 70 C, high), fast_hot (ff, 1.9 V, 70 C, low) and slow_cold_lowrc (ss,
+1.7 V, -10 C, low).
+
+## Electrical characteristics
+
+Min and max are taken over the five corners, typ at typical. Source says where a figure comes from.
+"Extracted" means a run in which the core, adders and OTRA come from their extracted layouts and the other
+blocks from their schematics (signoff itself labels such runs "on the schematic", because part of the circuit
+is a schematic). "Schematic" means that the block measured is a schematic. "Model" means the Python model,
+fitted at each corner to block runs of the same circuit.
+
+Run A is the full sign-off, `signoff run signoff/empiq.toml -j 6`, on the circuit of this datasheet (verdict
+SIGNOFF PASS, 32 of 32 spec items, 3 of 3 planted faults caught). Every figure in the table comes from run A.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Multiplier bandwidth, -3 dB | carrier port, v1 = 100 mV DC | 6.44 | 10.15 | 16.9 | MHz | extracted |
+| Nonlinearity | v1 over ±100 mV, v2 = 100 mV, share of 160 mV | 0.18 | 0.18 | 1.66 | % | extracted |
+| Demodulated output DEMOD - VCM | v1 = v2 = 100 mV in phase, 1 MHz | 64.6 | 75.5 | 92.7 | mV | extracted |
+| Gain against 4 v1 v2 / (VC2 - VC1) | DC sweep of v1 | -6.0 | -5.1 | -4.4 | % | model |
+| Output offset, 3 sigma | v1 = v2 = 0, 30 mismatch samples | -12.9 | | 9.4 | mV | extracted, typical only |
+| Gain spread, sigma over mean | 30 mismatch samples, exact 10 uA IREF | | 0.0144 | | | extracted, typical only |
+| OTRA loop phase margin | | 60.1 | 66.7 | 72.8 | deg | extracted |
+| Triode headroom, least Vgs - Vt - Vds | slow corners, v1 over ±100 mV | 69.6 | | 88.6 | mV | extracted |
+| OTRA input resistance | 2 MHz | 172 | 187 | 247 | ohm | extracted |
+| OTRA pole (closed loop) | | 6.43 | 10.15 | 16.9 | MHz | model |
+| Low-pass corner, -3 dB | DEMOD over VO | 3.98 | 4.97 | 6.64 | kHz | schematic |
+| Wake-up, PD falling to VO within 1.6 mV | DC inputs, slow corners | 0.98 | | 1.06 | us | extracted |
+| Power-down supply current | fast_hot, with IREF's pin current | | | 79.5 | nA | extracted, sequencer on transistors |
+| Active supply current | typical, carrier and v1 applied | | 436 | | uA | extracted |
+| Comparator hysteresis | on its real sources | 24.2 | 25.6 | 27.6 | mV | schematic |
+| Comparator hysteresis, mismatch | 30 samples | 20.6 | | 30.2 | mV | schematic, typical only |
+| VCM ripple, peak to peak | 1 MHz carrier, 5 pF on VCM | 0.30 | 0.45 | 0.56 | mV | extracted |
+| VCM follower phase margin | 5 pF and no user capacitor | 103.7 | 103.8 | 104.4 | deg | schematic |
+| THD of vo | v1 = 100 mV at 100 kHz, v2 = 100 mV | 0.16 | 0.16 | 0.53 | % | model |
+| Input noise density, estimate | referred to v1, v2 = 100 mV DC, 1 kHz | 330 | 420 | 531 | nV/rtHz | model, from .noise |
+| Output noise at DEMOD, estimate | 10 Hz to 5 kHz | 36.5 | 43.5 | 56.3 | uV rms | model, from .noise |
+| Model against transistors | demodulated output, 1 MHz | 0.11 | 0.24 | 0.34 | % | model and extracted |
+| Electrode-off mask | from PD falling | | 32 | | CLK periods | RTL |
+
+THD meets the specification's stretch aim of 0.5 % at four corners and misses it at fast_hot (0.53 %), where the
+cubic term of the quad is largest. It gates nothing.
+
+The noise figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a
+transient run, so the density comes from a .noise run with v2 held at 100 mV DC and is carried by the model. Below
+the filter corner it is mostly the OTRA's flicker noise, which a running carrier does not move. The poly resistors
+make 14 % to 17 % of the output noise in that run.
+
+### I/Q pair
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| In-phase output, I channel | v1 in phase with the I carrier, 1 MHz | 64.0 | 74.6 | 91.5 | mV | extracted |
+| In-phase output, Q channel | v1 in phase with the Q carrier, 1 MHz | 63.6 | 74.1 | 90.8 | mV | extracted |
+| Crosstalk, I channel | v1 in phase with the Q carrier | 0.99 | 1.07 | 1.31 | mV | extracted |
+| Crosstalk, Q channel | v1 in phase with the I carrier | 0.57 | 0.82 | 0.98 | mV | extracted |
+| VCM ripple, both channels running | 5 pF on VCM | 0.41 | 0.60 | 0.73 | mV | extracted |
+| Active supply current of the pair | | 716 | 741 | 754 | uA | extracted |
+
+### Sequencer
+
+FLAG rises at the 35th rising CLK edge after PD falls when the electrode is off at wake-up: two edges for the
+release synchroniser, 32 counted periods and the flag register. Afterwards FLAG follows FLAG_RAW two edges after
+each sample. The self-checking testbench makes 32005 checks with no failure, no output is unknown after reset,
+and the stock flow on sky130hd routes with no violation, with 797.6 ns of setup slack and 0.079 ns of hold slack
+at the worse of the slow and fast libraries with a 5 % derate.
+
+## Curves
+
+The plots come from `make datasheet` (scripts/datasheet_plots.py): the model bench at the five corners
+(`--out build/datasheet/model`), system and comparator at typical (`--out build/datasheet/typical`), and
+`make model CORNER=tt`.
+
+DC transfer at typical, from the model bench's DC sweeps (extracted):
+
+![DC transfer](datasheet-dc.png)
+
+Multiplier response at the carrier port, from the model bench's AC runs at the five corners (extracted). The
+4 MHz limit is the dotted line:
+
+![Bandwidth](datasheet-bandwidth.png)
+
+Demodulated output and its ripple against carrier frequency at typical, from the model, with transistor points
+at 10 kHz, 100 kHz and 1 MHz (extracted):
+
+![Carrier sweep](datasheet-carrier-tt.png)
+
+Wake-up with the electrode off at typical, from the system testbench (extracted). FLAG stays low for the mask and
+rises 35 CLK edges after PD falls:
+
+![Wake-up](datasheet-wakeup.png)
+
+Comparator hysteresis at typical, from the comparator testbench on its real sources (schematic):
+
+![Hysteresis](datasheet-hysteresis.png)
+
+Drawn cells, rendered from the GDS that `make layout` writes:
+
+| Core | Adder | OTRA |
+|---|---|---|
+| ![core](layout-core.png) | ![adder](layout-adder.png) | ![otra](layout-otra.png) |
+
+## Limits of this datasheet
+
+- The filtered output at slow_hot (64.6 mV) sits 4.6 mV above its lower limit, because the gain follows
+  res_high_po and the resistors are high there. A mismatch sample can take a channel of the I/Q pair under
+  60 mV at slow_hot (design review case 27).
+- Offset, gain spread and hysteresis spread are sampled at typical only.
+- No RC extraction was run. The extracted figures carry capacitance only.
+- The noise figures are estimates, as above.
