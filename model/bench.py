@@ -114,6 +114,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, fit.FitError) as error:
+    except (spice.SimulationError, spice.MeasureError, fit.FitError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

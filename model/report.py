@@ -127,6 +127,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv))
-    except spice.SimulationError as error:
+    except (spice.SimulationError, spice.MeasureError) as error:
         print(f"make model failed: {error}", file=sys.stderr)
         sys.exit(1)

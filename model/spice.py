@@ -2,11 +2,14 @@
 import os
 import string
 import subprocess
-
-import numpy as np
+import sys
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 DECKS = os.path.join(ROOT, "model", "decks")
+
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+# wrdata tables are read as the testbenches' are
+from measure import MeasureError, column, read_table  # noqa: E402,F401
 
 
 class SimulationError(Exception):
@@ -47,31 +50,6 @@ def run(deck, folder, outputs):
     for output in outputs:
         if not os.path.exists(os.path.join(folder, output)):
             raise SimulationError(f"{deck}: no {output}, see {log}")
-
-
-def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise SimulationError(f"cannot read {path}: {error}") from error
-    if len(lines) < 3:
-        raise SimulationError(f"{path}: too few lines")
-    names = lines[0]
-    try:
-        data = np.array([[float(field) for field in fields] for fields in lines[1:]])
-    except ValueError as error:
-        raise SimulationError(f"{path}: {error}") from error
-    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path}: ragged or non-finite table")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
-def column(table, name):
-    if name not in table:
-        raise SimulationError(f"no column {name}; have {', '.join(table)}")
-    return table[name]
 
 
 def read_raw_values(path):

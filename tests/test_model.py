@@ -94,18 +94,18 @@ def test_noise_fit_recovers_white_and_flicker():
 
 # BAD INPUT
 def test_garbled_sweep_table_fails():
-    with pytest.raises(spice.SimulationError):
+    with pytest.raises(spice.MeasureError):
         spice.read_table(os.path.join(CASES, "model_sweep_garbled.txt"))
 
 
 def test_missing_table_fails():
-    with pytest.raises(spice.SimulationError):
+    with pytest.raises(spice.MeasureError):
         spice.read_table(os.path.join(CASES, "no_such_table.txt"))
 
 
 def test_missing_column_fails():
     table = spice.read_table(os.path.join(CASES, "model_sweep_short_column.txt"))
-    with pytest.raises(spice.SimulationError):
+    with pytest.raises(spice.MeasureError):
         spice.column(table, "dvc")
 
 

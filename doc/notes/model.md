@@ -26,7 +26,8 @@ the demodulator at the corner that signoff gives it, through $SIGNOFF_HEADER and
 The even terms (s0, s2, e) are the quad's common-mode residue. Each is under 0.4 mV at 100 mV, and they
 partly cancel. The fit leaves about 0.15 mV at the ends of the sweeps, mostly a v1^4 v2^2 shape that the model
 does not carry (a quintic term was tried and took out little of it). The model's nonlinearity therefore reads
-0.31 % at typical where the transistors' sweep gives 0.18 %, and `make model` prints both.
+0.31 % at typical where the transistors' sweep gives 0.18 % (0.60 % against 0.79 % at slow_cold_lowrc), and
+`make model` prints both.
 
 The bench then runs the transistors on the main figure (in-phase sines v1 = v2 = 100 mV at 1 MHz from a PD
 edge, DEMOD - VCM averaged over ten periods from 290 us) and prints error_pct. It also prints thd_pct
@@ -47,7 +48,7 @@ model's in-band output noise lies within 3 % of the .noise run's at every corner
 
 `make model CORNER=ss` runs the model bench at every locked corner of the named process, adds transistor
 points at 10 kHz and 100 kHz, and prints the carrier sweep from 10 kHz to 1 MHz, the THD and the noise estimate.
-At the ss corners the 10 kHz and 100 kHz transistor points lie within 0.2 mV of the model.
+In `make model CORNER=ss` the transistor points at 10 kHz and 100 kHz lie within 0.25 mV (0.3 %) of the model at all three ss corners.
 
 ## Failures on the way
 
