@@ -10,8 +10,8 @@ that the fifth corner (slow_cold_lowrc) and a review of its results showed. Case
 of the I/Q pair by a reviewer who had no part in it, made by hand calculation and short simulations of its own
 (shortened iq runs at the five corners, the six crossings and six mismatch seeds at slow_hot, and runs of
 power-down, wake-up, the VCM driver and the comparators' kickback on VTH).
-Each row names the failing case, its severity, the fix and the bench or run that covers it. A row whose test
-comes with a later part of the work says so.
+Each row names the failing case, its severity, the fix and the bench or run that covers it. Crossings are
+runs outside CI, recorded in doc/crossings.rst by `make crossings`.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,7 @@ comes with a later part of the work says so.
      - Triode devices, dummy and the bias replica sit in an isolated p-well with the body at VCM. Taps are
        budgeted at slow_cold.
      - dc_v1 prints headroom_mv (row headroom at slow_cold), feed_margin_mv, source_margin_mv and vcarcm_mv.
-       The crossing with slow transistors and low passives comes with the corner work.
+       slow_cold_lowrc is a corner of its own now (row headroom), and the crossings add slow transistors at 1.9 V.
    * - 2
      - At fast_hot VTH - VCM shrinks with R while DEMOD grows with 1/R, so a low threshold makes the flag stick
        after an electrode-off, and a 10 kHz carrier leaves ripple across it.
@@ -37,7 +37,7 @@ comes with a later part of the work says so.
      - VTH raised above the in-range output (see case 11). The electrode-off case drives v1 to 400 mV in
        phase, and the system bench brings the electrode back on.
      - system prints flag_errors (row flag, every corner). The 10 kHz and mismatch system runs at fast_hot and
-       slow_hot are crossings that come with the corner work.
+       slow_hot are crossings.
    * - 3
      - A free-running 1 MHz clock into the sequencer's flip-flops draws about 270 nA at fast_hot, and a
        sequencer in d_cosim draws nothing, so ipd_na cannot see it.
@@ -70,7 +70,7 @@ comes with a later part of the work says so.
        some seeds.
      - medium
      - Design target 15 mV at 3 sigma including the mean.
-     - offset, 30 fixed-seed samples at typical (row offset). The 200-sample run comes with the corner work.
+     - offset, 30 fixed-seed samples at typical (row offset), and the 200-sample crossing run.
    * - 8
      - At slow_hot a 200 us window is under five time constants, so settling error alone breaks the model
        row, and DEMOD may still be above the falling trip when the mask ends.
@@ -91,8 +91,7 @@ comes with a later part of the work says so.
      - medium
      - Followers run in weak inversion (about 50 mV below threshold). The replica follower drives VCARCM
        through a unity-gain buffer.
-     - dc_v1 prints vcarcm_mv, bias prints the buffer's pm_deg. The fs, -10 C crossing comes with the corner
-       work.
+     - dc_v1 prints vcarcm_mv, bias prints the buffer's pm_deg, and the fs, -10 C crossing.
    * - 11
      - In-phase square waves of 100 mV are in range. At fast_hot (res low) DEMOD settles at VCM + 188 mV,
        above a VCM + 180 mV threshold, so the flag stays high with a good electrode.

@@ -47,3 +47,8 @@ The carrier budget (VCARCM - v2 at least 0.1 V above VSS) holds at fs and -10 C 
 - Under mismatch DEMOD spreads with a sigma of 6 to 9 mV, mostly from the output offset. At slow_hot, where the nominal figure is 64.6 mV, the lowest of the eight samples is 53.5 mV, under the 60 mV of the function row (how many fall under it was not kept), and at slow_cold_lowrc one of the eight reaches 104.0 mV. The function rows are nominal rows and hold there, but these samples are listed as misses. The gain follows res_high_po, so the nominal figure sits near the ends of the band at the resistor corners.
 - With in-phase square waves the product has a 2 MHz term of full amplitude at the edges, and VCM carries 2.3 to 3.1 mV p-p. The vcm_ripple row is set for sine carriers, where it is met, and the square-wave figure is listed here.
 - The rows printed as missed in doc/crossings.rst for function_typical (a typical-only row) and for function and vcm_ripple with square waves are information, as signoff prints every row at every run.
+
+The record predates the I/Q pair, which added three sinks to the bias cell and split demod into the bias and one
+channel. The single-channel figures at the five corners came out the same after that change, and `make
+crossings` was not run again. The pair itself was run at the six crossings only in its review's shortened runs
+(doc/notes/iq-pair.md).
