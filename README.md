@@ -83,8 +83,9 @@ one clock short) by logic_bench, and fault_layout (a unit of M3 on the wrong ele
 Each drawn cell is also signed off alone by `make layout` (signoff/core.toml, signoff/adder.toml and
 signoff/otra.toml, each SIGNOFF PASS with zero DRC errors, an LVS match and one row of its own).
 
-The whole `signoff run` takes about 12.5 minutes on 8 cores with `-j 6`. The longest testbenches are system (one
-run of its deck at one corner takes about 3.3 minutes on one thread) and iq (about 3 minutes). The filtered
+The whole `signoff run` took 12.4 minutes on 8 cores with `-j 6`, and the whole of `.ci/run` on a clean clone
+11.1 minutes on 8 cores, with the same results table. The longest testbenches are system (one run of its deck
+at one corner takes about 3.3 minutes on one thread) and iq (about 3 minutes). The filtered
 output at slow_hot (64.6 mV, and 63.6 mV in the I/Q pair) sits under 5 mV above its limit, because the gain
 follows res_high_po and the resistors are high there. The crossings outside CI are recorded in
 doc/crossings.rst and summarised in doc/notes/crossings.md. doc/datasheet.md is the macro's datasheet, with its
