@@ -11,6 +11,7 @@ AMPLITUDE = 0.1        # v1 = v2 in the main figure, V
 CARRIER = 1e6          # Hz
 PD_FALLS = 2e-6        # s, in the transient deck
 SETTLED = 290e-6      # s after PD falls, seven slow_hot filter time constants
+STEP = "20n"           # largest time step, 50 points a period at 1 MHz
 THD_FREQUENCY = 100e3
 SWEEP_V2 = 0.1
 NOISE_BAND = 5e3       # Hz, the filter's corner; the .noise run starts at 10 Hz
@@ -66,17 +67,11 @@ def transistor_output(folder, header, cells, amplitude=AMPLITUDE, frequency=CARR
     """DEMOD - VCM on transistors, averaged over whole carrier periods (at least 10 us) from 290 us after PD falls."""
     start = PD_FALLS + SETTLED
     stop = start + max(1, round(10e-6 * frequency)) / frequency
-    step = min(20e-9, 1 / (50 * frequency))
     deck = spice.render("transient", folder, header=header, cells=cells, amplitude=amplitude,
-                        frequency=frequency, step=f"{step:.4g}", stop=f"{stop:.6g}")
+                        frequency=frequency, step=STEP, stop=f"{stop:.6g}")
     spice.run(deck, folder, ["transient.txt"])
     table = spice.read_table(os.path.join(folder, "transient.txt"))
-    time = spice.column(table, "time")
-    vo = spice.column(table, "vo")
-    inside = (time >= start) & (time <= stop)
-    if time[-1] < stop * (1 - 1e-6) or np.count_nonzero(inside) < 100:
-        raise spice.SimulationError("the transient run stopped short of its window")
-    return np.trapezoid(vo[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return spice.window_mean(spice.column(table, "time"), spice.column(table, "vo"), start, stop)
 
 
 def main():

@@ -52,17 +52,14 @@ def transistor_point(folder, frequency):
                                    os.path.join(folder, "cells.spice"), AMPLITUDE, frequency)
 
 
-def linearity_of(v1, vo):
-    """Largest deviation from the best line, % of the 160 mV full scale."""
-    slope, intercept = np.polyfit(v1, vo, 1)
-    return 100 * np.max(np.abs(vo - slope * v1 - intercept)) / 0.160
+FULL_SCALE = 0.160
 
 
 def linearity(p):
     """The model's nonlinearity over v1 = +-100 mV at v2 = 100 mV. It carries no term above the cubic, so it
     can differ from the transistors' by a few tenths of a percent."""
     v1 = np.linspace(-AMPLITUDE, AMPLITUDE, 201)
-    return linearity_of(v1, demodulator.static_output(p, v1, AMPLITUDE))
+    return spice.linearity(v1, demodulator.static_output(p, v1, AMPLITUDE), FULL_SCALE)[0]
 
 
 def dc_sweep(folder):
@@ -109,7 +106,7 @@ def main(argv):
         sweep_v1, sweep_vo = dc_sweep(folders[corner])
         print(f"gain error {100 * p.gain_error:.2f} %, offset {1000 * p.offset:.2f} mV, OTRA pole {p.otra_pole / 1e6:.2f} MHz")
         print(f"nonlinearity over v1 = +-100 mV, v2 = 100 mV: {linearity(p):.2f} % of full scale from the model, "
-              f"{linearity_of(sweep_v1, sweep_vo):.2f} % from the transistors' DC sweep that it was fitted to")
+              f"{spice.linearity(sweep_v1, sweep_vo, FULL_SCALE)[0]:.2f} % from the transistors' DC sweep that it was fitted to")
         print(f"THD at v1 = 100 mV, 100 kHz, v2 = 100 mV: {100 * demodulator.harmonic_distortion(p, AMPLITUDE, 100e3, AMPLITUDE):.3f} %")
         print(f"noise estimate: {1e9 * demodulator.input_noise(p, 1e3):.0f} nV/sqrt(Hz) at 1 kHz referred to v1, "
               f"{1e6 * demodulator.output_noise(p):.1f} uV rms at DEMOD from 10 Hz to 5 kHz, "

@@ -8,8 +8,8 @@ ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
 DECKS = os.path.join(ROOT, "model", "decks")
 
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-# wrdata tables are read as the testbenches' are
-from measure import MeasureError, column, read_table  # noqa: E402,F401
+# tables, window means and linearity are read as the testbenches' are
+from measure import MeasureError, column, linearity, read_table, window_mean  # noqa: E402,F401
 
 
 class SimulationError(Exception):

@@ -26,6 +26,14 @@ def run_folder(run, bench, corner):
     return folder
 
 
+def dress(axes, xlabel, ylabel, title):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+
+
 def save(figure, name):
     path = os.path.join(ROOT, "doc", name)
     figure.tight_layout()
@@ -41,11 +49,7 @@ def dc_transfer(run):
     for name, label in (("dc_plus.txt", "v2 = +100 mV"), ("dc_zero.txt", "v2 = 0"), ("dc_minus.txt", "v2 = -100 mV")):
         table = read_table(os.path.join(folder, name))
         axes.plot(1000 * column(table, "v-sweep"), 1000 * column(table, "vo"), label=label)
-    axes.set_xlabel("v1 (mV)")
-    axes.set_ylabel("DEMOD - VCM (mV)")
-    axes.set_title("DC transfer at typical (core, adder and otra extracted)", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+    dress(axes, "v1 (mV)", "DEMOD - VCM (mV)", "DC transfer at typical (core, adder and otra extracted)")
     save(figure, "datasheet-dc.png")
 
 
@@ -60,11 +64,8 @@ def bandwidth(run):
     axes.axvline(4e6, color="grey", linewidth=0.8, linestyle=":")
     axes.set_xlim(1e4, 2e8)
     axes.set_ylim(-20, 3)
-    axes.set_xlabel("frequency at the carrier port (Hz)")
-    axes.set_ylabel("vo / v2, relative (dB)")
-    axes.set_title("Multiplier response, v1 = 100 mV DC (core, adder and otra extracted)", fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
+    dress(axes, "frequency at the carrier port (Hz)", "vo / v2, relative (dB)",
+          "Multiplier response, v1 = 100 mV DC (core, adder and otra extracted)")
     save(figure, "datasheet-bandwidth.png")
 
 
@@ -104,11 +105,7 @@ def hysteresis(run):
     axes.plot(difference[rising], output[rising], label="DEMOD rising")
     axes.plot(difference[~rising], output[~rising], label="DEMOD falling")
     axes.set_xlim(-40, 40)
-    axes.set_xlabel("DEMOD - VTH (mV)")
-    axes.set_ylabel("FLAG_RAW (V)")
-    axes.set_title("Comparator on its real sources, slow ramp, typical", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+    dress(axes, "DEMOD - VTH (mV)", "FLAG_RAW (V)", "Comparator on its real sources, slow ramp, typical")
     save(figure, "datasheet-hysteresis.png")
 
 

@@ -182,10 +182,6 @@ def system(table, vdd, expected, window, ripple_window):
     }
 
 
-# DECK TIMING
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
 def comparator(table, vdd, start):
     """Trip points on a slow ramp of DEMOD up and down, read where the output crosses half supply."""
     t = column(table, "time")
@@ -199,6 +195,10 @@ def comparator(table, vdd, start):
         "trip_up_mv": 1000 * (sample(t, demod, up) - sample(t, vth, up)),
         "trip_dn_mv": 1000 * (sample(t, demod, down) - sample(t, vth, down)),
     }
+
+
+# DECK TIMING
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 def spice_number(text):
