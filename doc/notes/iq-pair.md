@@ -38,3 +38,11 @@ found the rows holding at the six crossings too (in phase 69.0 to 89.5 mV, cross
 the pair against 93 for one channel at fast_hot, and the pair's analog power-down current at 115 nA at
 fast_hot. With mismatch at slow_hot, one of six seeds took the Q channel to 58.6 mV, under the 60 mV limit,
 through its offset (case 27). That is not a CI row.
+
+## Failures on the way
+
+- The first iq bench switched v1 from the I phase to the Q phase at 602 us, where the I wave is at zero and the
+  Q wave at its trough, so v1 stepped by 100 mV in 2 ns. The switch now falls at 602.375 us, where both waves
+  are 0.707 of full scale.
+- The first iq bench left FLAG_RAW_I and FLAG_RAW_Q without a load. Each now drives a sky130_fd_sc_hd__buf_2,
+  the next stage in empiq.
