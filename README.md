@@ -32,9 +32,9 @@ transistors on the filtered output at 1 MHz.
 
 ## Results
 
-All figures are from one `signoff run signoff/empiq.toml -j 6` on this circuit (verdict SIGNOFF PASS: 32 of 32
-spec items and 3 of 3 planted faults), taken from the table that signoff writes (spec/table.md in its run
-folder). In every macro testbench the drawn cells (core, adder, otra) are simulated from their extracted
+All figures are from the `signoff run signoff/empiq.toml` inside one `.ci/run` on a clean clone of this circuit
+(verdict SIGNOFF PASS: 32 of 32 spec items and 3 of 3 planted faults), taken from the table that signoff writes
+(spec/table.md in its run folder). In every macro testbench the drawn cells (core, adder, otra) are simulated from their extracted
 layouts (Magic, capacitance only), and bias, lpf and comparator from their schematics with junction areas and
 estimated wire loads, so signoff labels the rows "on the schematic". The model rows come from the Python model,
 fitted at each corner to block runs of the same circuit. Worst case over the corners that each row names
@@ -83,8 +83,7 @@ one clock short) by logic_bench, and fault_layout (a unit of M3 on the wrong ele
 Each drawn cell is also signed off alone by `make layout` (signoff/core.toml, signoff/adder.toml and
 signoff/otra.toml, each SIGNOFF PASS with zero DRC errors, an LVS match and one row of its own).
 
-The whole `signoff run` took 12.4 minutes on 8 cores with `-j 6`, and the whole of `.ci/run` on a clean clone
-11.1 minutes on 8 cores, with the same results table. The longest testbenches are system (one run of its deck
+The whole of `.ci/run` on a clean clone took 11.1 minutes on 8 cores. The longest testbenches are system (one run of its deck
 at one corner takes about 3.3 minutes on one thread) and iq (about 3 minutes). The filtered
 output at slow_hot (64.6 mV, and 63.6 mV in the I/Q pair) sits under 5 mV above its limit, because the gain
 follows res_high_po and the resistors are high there. The crossings outside CI are recorded in

@@ -53,8 +53,9 @@ blocks from their schematics (signoff itself labels such runs "on the schematic"
 is a schematic). "Schematic" means that the block measured is a schematic. "Model" means the Python model,
 fitted at each corner to block runs of the same circuit.
 
-Run A is the full sign-off, `signoff run signoff/empiq.toml -j 6`, on the circuit of this datasheet (verdict
-SIGNOFF PASS, 32 of 32 spec items, 3 of 3 planted faults caught). Every figure in the table comes from run A.
+Run A is the full sign-off, the `signoff run signoff/empiq.toml` inside `.ci/run` on a clean clone of the circuit
+of this datasheet (verdict SIGNOFF PASS, 32 of 32 spec items, 3 of 3 planted faults caught). Every figure in the
+table comes from run A.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|

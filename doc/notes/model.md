@@ -43,7 +43,8 @@ edge, DEMOD - VCM averaged over ten periods from 290 us) and prints error_pct. I
 | fast_hot | 81.91 | 81.82 | 0.11 | 0.53 |
 | slow_cold_lowrc | 92.97 | 92.69 | 0.30 | 0.26 |
 
-These come from the model bench inside `signoff run signoff/empiq.toml` (core, adder and otra extracted). The
+These come from the model bench inside a `signoff run signoff/empiq.toml` (core, adder and otra extracted). The
+CI run after the model took the testbenches' window mean moved error_pct by under 0.001 %. The
 model's in-band output noise lies within 3 % of the .noise run's at every corner.
 
 `make model CORNER=ss` runs the model bench at every locked corner of the named process, adds transistor
