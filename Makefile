@@ -1,5 +1,13 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+PYTHON_PACKAGES := build/python-packages.stamp
+
+# PYTHON PACKAGES
+# The measurements, the model and the plots import these, so every target that runs them installs them first.
+$(PYTHON_PACKAGES): requirements.txt
+	@mkdir -p build
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 .PHONY: netlists
 netlists: $(CELLS:%=build/xschem/%.spice)
@@ -17,10 +25,14 @@ SC_VERILOG := $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 
 .PHONY: sequencer
-sequencer: build/rtl/wake_sequencer.vvp build/rtl/wake_sequencer.spice build/rtl/standard_cells.spice
+sequencer: build/rtl/wake_sequencer.vvp build/rtl/wake_sequencer_gates.vvp build/rtl/wake_sequencer.spice build/rtl/standard_cells.spice
 
 build/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	@mkdir -p build/rtl
+	$(IVERILOG) -o $@ -s wake_sequencer $(SC_VERILOG) $<
+
+# Gate-level view for d_cosim: its cell models clear at the level of PD, where the RTL needs an edge
+build/rtl/wake_sequencer_gates.vvp: build/rtl/wake_sequencer_netlist.v
 	$(IVERILOG) -o $@ -s wake_sequencer $(SC_VERILOG) $<
 
 build/rtl/wake_sequencer_netlist.v: rtl/wake_sequencer.sv scripts/synth_sequencer.tcl
@@ -30,8 +42,8 @@ build/rtl/wake_sequencer_netlist.v: rtl/wake_sequencer.sv scripts/synth_sequence
 build/rtl/wake_sequencer.spice: build/rtl/wake_sequencer_netlist.v scripts/verilog_to_spice.py
 	python3 scripts/verilog_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@
 
-# Kit cells used on transistors: the sequencer's and the boundary buffers
-build/rtl/standard_cells.spice: build/rtl/wake_sequencer.spice netlist/empiq.spice
+# Kit cells used on transistors: the sequencer's, the boundary buffers and the polarity drivers
+build/rtl/standard_cells.spice: build/rtl/wake_sequencer.spice netlist/empiq.spice netlist/demod.spice
 	{ grep -oh 'sky130_fd_sc_hd__[a-z0-9_]*' $^ | sort -u; } > build/rtl/standard_cells.txt
 	awk 'FNR==NR {want[$$1]=1; next} /^\.subckt/ {keep=($$2 in want)} keep {print} /^\.ends/ {keep=0}' \
 	  build/rtl/standard_cells.txt $(SC_HD)/spice/sky130_fd_sc_hd.spice > $@
@@ -60,18 +72,18 @@ logic-flow:
 	@awk '/^(setup|hold)_slack_ns = / {seen++; if ($$3 < 0) bad = 1} END {exit bad || seen != 2}' build/flow_figures.txt
 
 # BUILD
-.PHONY: build typ test pytest rtl-test model layout crossings
-build: netlists sequencer
+.PHONY: build drawn typ test pytest rtl-test model layout crossings
+build: netlists sequencer $(PYTHON_PACKAGES)
 
-# Whole circuit at typical, 1 MHz carrier
-typ: build
+# Whole circuit at typical, 1 MHz carrier, with the drawn cells extracted
+typ: build drawn
 	signoff sim signoff/empiq.toml system --corner typical
 
 # TESTS
 test: build layout pytest rtl-test
 	signoff run signoff/empiq.toml
 
-pytest:
+pytest: $(PYTHON_PACKAGES)
 	python3 -m pytest -q tests
 
 build/rtl/sequencer_short.vvp: rtl/wake_sequencer.sv tests/rtl/sequencer_short_tb.sv
@@ -91,8 +103,10 @@ crossings: build layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := core adder otra
 
+drawn: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
 # Each drawn cell is signed off alone: DRC, LVS, extraction and its own row
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: drawn
 	for cell in $(LAYOUT_CELLS); do signoff run -j 2 signoff/$$cell.toml || exit 1; done
 
 build/layout/%.gds: layout/%.tcl layout/wiring.tcl
@@ -105,14 +119,14 @@ build/layout/%.gds: layout/%.tcl layout/wiring.tcl
 # sweeps the carrier and adds transistor points at 10 kHz and 100 kHz.
 CORNER ?= tt
 
-model: build $(LAYOUT_CELLS:%=build/layout/%.gds)
+model: build drawn
 	python3 -m model.report $(CORNER)
 
 # DATASHEET
 # Plots from named runs: the model bench at the five corners, and system and
 # comparator at typical. The carrier sweep comes from make model CORNER=tt.
 .PHONY: datasheet
-datasheet: build $(LAYOUT_CELLS:%=build/layout/%.gds)
+datasheet: build drawn
 	signoff sim signoff/empiq.toml model --corner typical,slow_cold,slow_hot,fast_hot,slow_cold_lowrc --out build/datasheet/model
 	signoff sim signoff/empiq.toml system comparator --corner typical --samples 0 --out build/datasheet/typical
 	python3 scripts/datasheet_plots.py build/datasheet/model build/datasheet/typical

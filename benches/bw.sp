@@ -1,6 +1,7 @@
 Multiplier bandwidth at the carrier port, v1 = 100 mV DC
 
 .include netlist/demod.spice
+.include build/rtl/standard_cells.spice
 .include benches/reference.spice
 .param v1=0.1
 
@@ -8,6 +9,7 @@ vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
 xreference iref refsup bench_reference
 vpd pd 0 0
+vcpol cpol 0 0
 
 * ELECTRODE, 100 MV DC
 evcm vcm_sense 0 vcm 0 1
@@ -23,7 +25,7 @@ ecarn carn_source vcarcm carrier 0 -1
 rcarp carp_source carp 1k
 rcarn carn_source carn 1k
 
-xdut v1p v1n carp carn iref pd vcm vcarcm demod flag_raw vdd 0 demod
+xdut v1p v1n carp carn cpol iref pd vcm vcarcm demod flag_raw vdd 0 demod
 cvcm vcm 0 5p
 cvcarcm vcarcm 0 5p
 cdemod demod 0 1p

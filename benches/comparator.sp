@@ -10,6 +10,7 @@ vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
 xreference iref refsup bench_reference
 vpd pd_source 0 pwl(0 {vdd} {tpd} {vdd} {tpd+2n} 0)
+vcpol cpol 0 0
 rpd pd_source pd 100
 
 * ELECTRODE RAMP
@@ -30,7 +31,7 @@ vcarn carn_offset carn_source {-v2}
 rcarp carp_offset carp 1k
 rcarn carn_offset carn 1k
 
-xdut v1p v1n carp carn iref pd vcm vcarcm demod flag_raw vdd 0 demod
+xdut v1p v1n carp carn cpol iref pd vcm vcarcm demod flag_raw vdd 0 demod
 cvcm vcm 0 5p
 cvcarcm vcarcm 0 5p
 cdemod demod 0 1p

@@ -1,6 +1,7 @@
 Multiplier DC transfer in v1 on the whole analog path: linearity, triode headroom, bias margins
 
 .include netlist/demod.spice
+.include build/rtl/standard_cells.spice
 .include benches/reference.spice
 .param v2=0.1
 
@@ -9,6 +10,7 @@ vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
 xreference iref refsup bench_reference
 vpd pd 0 0
+vcpol cpol 0 0
 
 * ELECTRODE
 vone v1 0 0
@@ -26,7 +28,7 @@ ecarn carn_source vcarcm 0 0 1
 rcarp carp_offset carp 1k
 rcarn carn_offset carn 1k
 
-xdut v1p v1n carp carn iref pd vcm vcarcm demod flag_raw vdd 0 demod
+xdut v1p v1n carp carn cpol iref pd vcm vcarcm demod flag_raw vdd 0 demod
 cvcm vcm 0 5p
 cvcarcm vcarcm 0 5p
 cdemod demod 0 1p

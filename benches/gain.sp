@@ -1,6 +1,7 @@
 Multiplier gain at v2 = 100 mV from vo at v1 = +100 mV and -100 mV, offset removed
 
 .include netlist/demod.spice
+.include build/rtl/standard_cells.spice
 .param v2=0.1
 
 * SUPPLIES AND REFERENCE
@@ -10,6 +11,7 @@ Multiplier gain at v2 = 100 mV from vo at v1 = +100 mV and -100 mV, offset remov
 vdd vdd 0 {vdd}
 iref 0 iref 10u
 vpd pd 0 0
+vcpol cpol 0 0
 
 * ELECTRODE
 vone v1 0 0
@@ -27,7 +29,7 @@ ecarn carn_source vcarcm 0 0 1
 rcarp carp_offset carp 1k
 rcarn carn_offset carn 1k
 
-xdut v1p v1n carp carn iref pd vcm vcarcm demod flag_raw vdd 0 demod
+xdut v1p v1n carp carn cpol iref pd vcm vcarcm demod flag_raw vdd 0 demod
 cvcm vcm 0 5p
 cvcarcm vcarcm 0 5p
 cdemod demod 0 1p

@@ -19,6 +19,8 @@ viref iref_out iref 0
 * CONTROL
 vpd pd_source 0 pwl(0 0 {tpor} 0 {tpor+2n} {vdd} {tpd} {vdd} {tpd+2n} 0)
 rpd pd_source pd 100
+vcpol_i cpol_i 0 0
+vcpol_q cpol_q 0 0
 
 * CARRIERS
 * The Q carrier lags the I carrier by 90 degrees.
@@ -43,7 +45,7 @@ evcm vcm_sense 0 vcm 0 1
 rv1p v1p_source v1p 100
 rv1n v1n_source v1n 100
 
-xdut v1p v1n carp_i carn_i carp_q carn_q iref pd vcm vcarcm demod_i demod_q flag_raw_i flag_raw_q vdd 0 demod_iq
+xdut v1p v1n carp_i carn_i cpol_i carp_q carn_q cpol_q iref pd vcm vcarcm demod_i demod_q flag_raw_i flag_raw_q vdd 0 demod_iq
 
 * LOADS
 cvcm vcm 0 5p

@@ -3,12 +3,14 @@ OTRA loop gain with Tian's probe at VO, v1 = v2 = 100 mV DC
 * The analog path is built here block by block, as in the demod netlist, with
 * the probe between the OTRA output and the net that feeds M5, M6 and the filter.
 .include benches/reference.spice
+.include build/rtl/standard_cells.spice
 .param v1=0.1 v2=0.1
 
 vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
 xreference iref refsup bench_reference
 vpd pd 0 0
+vcpol cpol 0 0
 
 * INPUTS
 evcm vcm_sense 0 vcm 0 1
@@ -24,11 +26,16 @@ rcarn carn_source carn 1k
 
 * ANALOG PATH
 xbias iref pd vcm vc vc1 vc2 vcarcm vth ib_otra ib_adder ib_comp 0 0 0 vdd 0 bias
-xadder carp carn gp gn ib_adder pd vdd 0 adder
+xpolarity_n cpol 0 0 vdd vdd cpol_n sky130_fd_sc_hd__inv_1
+xpolarity_p cpol_n 0 0 vdd vdd cpol_p sky130_fd_sc_hd__inv_1
+xswitch carp carn cpol_n cpol_p carp_sw carn_sw 0 carrier_switch
+xadder carp_sw carn_sw gp gn ib_adder pd vdd 0 adder
 xcore v1p v1n gp gn vc1 vc2 inp inn vo vcm vdd 0 core
 xotra inp inn otra_out vcm ib_otra pd vdd 0 otra
 xlpf vo demod 0 lpf
 xcomp demod vth flag_raw ib_comp pd vdd 0 comparator
+cw_carp_sw carp_sw 0 10f
+cw_carn_sw carn_sw 0 10f
 cw_gp gp 0 15f
 cw_gn gn 0 15f
 cw_inp inp 0 10f

@@ -21,6 +21,7 @@ viref iref_out iref 0
 * PD rises once at the start, as a power-on reset gives.
 vpd pd_source 0 pwl(0 0 {tpor} 0 {tpor+2n} {vdd} {tpd} {vdd} {tpd+2n} 0)
 rpd pd_source pd 100
+vcpol cpol 0 0
 vclk clk_source 0 pulse(0 {vdd} 250n 2n 2n 498n 1u)
 rclk clk_source clk 100
 
@@ -38,7 +39,7 @@ ecarn carn_source vcarcm wave 0 {-v2}
 rcarp carp_source carp 1k
 rcarn carn_source carn 1k
 
-xdut v1p v1n carp carn iref pd clk vcm vcarcm demod flag vdd 0 empiq
+xdut v1p v1n carp carn cpol iref pd clk vcm vcarcm demod flag vdd 0 empiq
 
 * LOADS
 cvcm vcm 0 5p

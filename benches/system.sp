@@ -5,7 +5,7 @@ Empiq system testbench: 1 MHz carrier, electrode on, off and back on, then a wak
 .include netlist/wake_sequencer_cosim.spice
 .include build/rtl/standard_cells.spice
 .include benches/reference.spice
-.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
+.model sequencer_view d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
 
 .param fcar=1e6 v1on=0.1 v1off=0.4 v2=0.1 square=0
 .param tpor=0.2u tpd=2u toff=302u ton=452u tsleep=650u twake=660u
@@ -23,6 +23,7 @@ xreference iref refsup bench_reference
 vpd pd_source 0 pwl(0 0 {tpor} 0 {tpor+2n} {vdd} {tpd} {vdd} {tpd+2n} 0
 + {tsleep} 0 {tsleep+2n} {vdd} {twake} {vdd} {twake+2n} 0)
 rpd pd_source pd 100
+vcpol cpol 0 0
 vclk clk_source 0 pulse(0 {vdd} 250n 2n 2n 498n 1u)
 rclk clk_source clk 100
 
@@ -47,7 +48,7 @@ ecarn carn_source vcarcm shape 0 {-v2}
 rcarp carp_source carp 1k
 rcarn carn_source carn 1k
 
-xdut v1p v1n carp carn iref pd clk vcm vcarcm demod flag vdd 0 empiq
+xdut v1p v1n carp carn cpol iref pd clk vcm vcarcm demod flag vdd 0 empiq
 
 * LOADS
 cvcm vcm 0 5p

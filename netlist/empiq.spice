@@ -1,13 +1,14 @@
 * Empiq macro: analog path and wake-up sequencer behind kit standard cells
 
-.subckt empiq V1P V1N CARP CARN IREF PD CLK VCM VCARCM DEMOD FLAG VDD VSS
-xdemod V1P V1N CARP CARN IREF PD VCM VCARCM DEMOD FLAG_RAW VDD VSS demod
+.subckt empiq V1P V1N CARP CARN CPOL IREF PD CLK VCM VCARCM DEMOD FLAG VDD VSS
+xdemod V1P V1N CARP CARN polarity_digital IREF PD VCM VCARCM DEMOD FLAG_RAW VDD VSS demod
 
 * BOUNDARY CELLS
 xflag_raw_buffer FLAG_RAW VSS VSS VDD VDD flag_raw_digital sky130_fd_sc_hd__buf_2
-xsequencer CLK PD flag_raw_digital flag_digital VDD VSS wake_sequencer
+xsequencer CLK PD flag_raw_digital CPOL flag_digital polarity_digital VDD VSS wake_sequencer
 xflag_buffer flag_digital VSS VSS VDD VDD FLAG sky130_fd_sc_hd__buf_4
 
 cw_flag_raw flag_raw_digital VSS 10f
 cw_flag_digital flag_digital VSS 10f
+cw_polarity_digital polarity_digital VSS 10f
 .ends empiq

@@ -1,11 +1,12 @@
-* Wake-up sequencer as its RTL in Icarus, for the system testbench
-* The including deck defines the model sequencer_rtl (d_cosim), because the
-* compiled RTL's path depends on the run folder.
+* Wake-up sequencer as a Verilog view in Icarus, for the system testbenches
+* The including deck defines the model sequencer_view (d_cosim), because the
+* compiled view's path depends on the run folder. Either view fits: the RTL, or
+* the synthesised netlist on the kit's cell models.
 
-.subckt wake_sequencer clk pd flag_raw flag VDD VSS
-ainputs [clk pd flag_raw] [clk_d pd_d flag_raw_d] sequencer_inputs
-artl [clk_d pd_d flag_raw_d] [flag_d] sequencer_rtl
-aoutput [flag_d] [flag] sequencer_output
+.subckt wake_sequencer clk pd flag_raw cpol flag polarity VDD VSS
+ainputs [clk pd flag_raw cpol] [clk_d pd_d flag_raw_d cpol_d] sequencer_inputs
+asequencer [clk_d pd_d flag_raw_d cpol_d] [flag_d polarity_d] sequencer_view
+aoutputs [flag_d polarity_d] [flag polarity] sequencer_output
 
 * The bridges switch at mid-supply with the 100 ps delay of a small gate, not
 * the XSPICE default of 1 ns.

@@ -244,6 +244,53 @@ def system_samples(tpd, toff, ton, tsleep, twake):
     ]
 
 
+def pd_from_zero_samples(tpd, tstop):
+    """Expected FLAG levels for a wake-up with the electrode off and PD high from time zero: low in
+    power-down and through the mask, high once DEMOD has crossed VTH."""
+    return [(1e-6, 0), (tpd - 2e-6, 0), (tpd + 6e-6, 0), (tpd + 16e-6, 0), (tpd + 26e-6, 0), (tpd + 31e-6, 0),
+            (tpd + 98e-6, 1), (tpd + 118e-6, 1), (tstop - 2e-6, 1)]
+
+
+def pd_from_zero(table, vdd, expected):
+    t = column(table, "time")
+    polarity_low = [(when, 0) for when, _ in expected]
+    return {
+        "flag_errors": flag_errors(t, column(table, "flag"), expected, vdd, column(table, "bridge")),
+        "polarity_errors": flag_errors(t, column(table, "polarity"), polarity_low, vdd),
+    }
+
+
+def polarity_samples(tpd, tinvert, tnormal, tpulse, tinvert_off, toff, tnormal_off, tinvert_again,
+                     tnormal_again, tstop):
+    """Expected FLAG levels through polarity changes. FLAG holds while CPOL is high and for 128 clocks
+    after it returns, so the electrode that came off while inverted is flagged only after that hold."""
+    return [
+        (tpd + 8e-6, 0), (tpd + 18e-6, 0), (tpd + 28e-6, 0), (tinvert - 5e-6, 0),
+        (tinvert + 20e-6, 0), (tnormal - 5e-6, 0), (tnormal + 20e-6, 0), (tnormal + 100e-6, 0),
+        (tpulse + 5e-6, 0), (tinvert_off - 5e-6, 0),
+        (toff + 20e-6, 0), (tnormal_off - 5e-6, 0), (tnormal_off + 20e-6, 0), (tnormal_off + 120e-6, 0),
+        (tnormal_off + 140e-6, 1), (tinvert_again - 5e-6, 1),
+        (tinvert_again + 20e-6, 1), (tnormal_again - 5e-6, 1), (tnormal_again + 20e-6, 1),
+        (tnormal_again + 120e-6, 1), (tnormal_again + 140e-6, 1), (tstop - 10e-6, 1),
+    ]
+
+
+def polarity_levels(tinvert, tnormal, tinvert_off, tnormal_off, tinvert_again, tnormal_again):
+    """Expected synchronised polarity, 5 us clear of each CPOL edge."""
+    levels = []
+    for rise, fall in ((tinvert, tnormal), (tinvert_off, tnormal_off), (tinvert_again, tnormal_again)):
+        levels += [(rise - 5e-6, 0), (rise + 5e-6, 1), (fall - 5e-6, 1), (fall + 5e-6, 0)]
+    return levels
+
+
+def polarity_flag(table, vdd, expected, polarity_expected):
+    t = column(table, "time")
+    return {
+        "flag_errors": flag_errors(t, column(table, "flag"), expected, vdd, column(table, "bridge")),
+        "polarity_errors": flag_errors(t, column(table, "polarity"), polarity_expected, vdd),
+    }
+
+
 def main(argv):
     if len(argv) != 2:
         raise MeasureError("usage: measure.py BENCH (reads BENCH.txt in $SIGNOFF_DIR)")
@@ -263,6 +310,17 @@ def main(argv):
         # ten whole carrier periods from 290 us after PD falls; ripple over the 40 us before them
         figures = system(table, vdd, system_samples(tpd, toff, ton, tsleep, twake),
                          window=(tpd + 290e-6, tpd + 300e-6), ripple_window=(tpd + 250e-6, tpd + 290e-6))
+    elif bench == "polarity_flag":
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        times = {name: parameter(deck, name) for name in (
+            "tpd", "tinvert", "tnormal", "tpulse", "tinvert_off", "toff", "tnormal_off", "tinvert_again",
+            "tnormal_again", "tstop")}
+        figures = polarity_flag(table, vdd, polarity_samples(**times), polarity_levels(
+            *(times[name] for name in ("tinvert", "tnormal", "tinvert_off", "tnormal_off", "tinvert_again",
+                                       "tnormal_again"))))
+    elif bench == "pd_from_zero":
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        figures = pd_from_zero(table, vdd, pd_from_zero_samples(parameter(deck, "tpd"), parameter(deck, "tstop")))
     else:
         raise MeasureError(f"no figures for bench {bench}")
     for name, value in figures.items():

@@ -3,6 +3,7 @@ Model parameters of the demodulator: DC sweeps of v1, carrier-port AC and noise
 .include ${header}
 .include ${cells}
 .include ${root}/netlist/demod.spice
+.include ${root}/build/rtl/standard_cells.spice
 .include ${root}/benches/reference.spice
 
 * SUPPLIES AND REFERENCE
@@ -10,6 +11,7 @@ vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
 xreference iref refsup bench_reference
 vpd pd 0 0
+vcpol cpol 0 0
 
 * ELECTRODE
 * vone is the single-sided v1 and the noise input
@@ -28,7 +30,7 @@ ecarn carn_source vcarcm v2 0 -1
 rcarp carp_source carp 1k
 rcarn carn_source carn 1k
 
-xdut v1p v1n carp carn iref pd vcm vcarcm demod flag_raw vdd 0 demod
+xdut v1p v1n carp carn cpol iref pd vcm vcarcm demod flag_raw vdd 0 demod
 cvcm vcm 0 5p
 cvcarcm vcarcm 0 5p
 cdemod demod 0 1p

@@ -3,6 +3,7 @@ Demodulated output on transistors: in-phase sines, v1 = v2 = ${amplitude} V at $
 .include ${header}
 .include ${cells}
 .include ${root}/netlist/demod.spice
+.include ${root}/build/rtl/standard_cells.spice
 .include ${root}/benches/reference.spice
 
 * SUPPLIES AND REFERENCE
@@ -10,6 +11,7 @@ vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
 xreference iref refsup bench_reference
 vpd pd_source 0 pwl(0 0 0.2u 0 0.202u {vdd} 2u {vdd} 2.002u 0)
+vcpol cpol 0 0
 rpd pd_source pd 100
 
 * ELECTRODE AND CARRIER
@@ -24,7 +26,7 @@ ecarn carn_source vcarcm shape 0 -${amplitude}
 rcarp carp_source carp 1k
 rcarn carn_source carn 1k
 
-xdut v1p v1n carp carn iref pd vcm vcarcm demod flag_raw vdd 0 demod
+xdut v1p v1n carp carn cpol iref pd vcm vcarcm demod flag_raw vdd 0 demod
 cvcm vcm 0 5p
 cvcarcm vcarcm 0 5p
 cdemod demod 0 1p
