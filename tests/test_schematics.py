@@ -14,6 +14,7 @@ PORTS = {
     "bias": "IREF PD VCM VC VC1 VC2 VCARCM VTH IB_OTRA IB_ADDER IB_COMP IB_OTRA_Q IB_ADDER_Q IB_COMP_Q VDD VSS",
     "lpf": "IN OUT VSS",
     "comparator": "INP INN OUT IBIAS PD VDD VSS",
+    "carrier_switch": "CARP CARN CPOL_N CPOL_P CARP_SW CARN_SW VSS",
 }
 
 
