@@ -4,31 +4,39 @@
 module sequencer_bench_tb;
 
   // ARCHITECTURE
-  localparam int  RELEASE_EDGES   = 2;   // PD release synchroniser
-  localparam int  MASK_CYCLES     = 32;
-  localparam int  FLAG_LATENCY    = 2;   // clock edges from sampling FLAG_RAW to FLAG
-  localparam int  FIRST_FLAG_EDGE = RELEASE_EDGES + MASK_CYCLES + 1;
+  localparam int  RELEASE_EDGES      = 2;   // PD release synchroniser
+  localparam int  MASK_CYCLES        = 32;
+  localparam int  HOLD_CYCLES        = 128;
+  localparam int  FLAG_LATENCY       = 2;   // clock edges from sampling FLAG_RAW to FLAG
+  localparam int  POLARITY_LATENCY   = 2;   // clock edges from sampling CPOL to POLARITY
+  localparam int  FIRST_FLAG_EDGE    = RELEASE_EDGES + MASK_CYCLES + 1;
+  localparam int  CPOL_TO_FLAG_EDGES = POLARITY_LATENCY + HOLD_CYCLES + 1;
 
   // BENCH TIMING
   // Stimulus moves only on whole nanoseconds and the strobes sit half-way between them.
-  localparam real HALF_PERIOD = 500.0;
-  localparam real GUARD       = 1.0;     // window either side of a clock edge, ns
-  localparam real STROBE      = 263.0;
-  localparam int  SEED        = 1;
-  localparam int  RANDOM_STEPS = 800;
+  localparam real HALF_PERIOD  = 500.0;
+  localparam real GUARD        = 1.0;     // window either side of a clock edge, ns
+  localparam real STROBE       = 263.0;
+  localparam int  SEED         = 1;
+  localparam int  RANDOM_STEPS = 1200;
 
   logic clk      = 1'b0;
   logic clock_on = 1'b1;
   logic pd       = 1'b0;
   logic flag_raw = 1'b0;
+  logic cpol     = 1'b0;
   logic flag;
+  logic polarity;
 
   int failures = 0;
   int checks   = 0;
-  int either   = 0;                      // model checks that accepted both levels
+  int either   = 0;                       // model checks with more than one outcome left
+  int most_histories = 1;
   int seed     = SEED;
 
-  wake_sequencer dut (.clk(clk), .pd(pd), .flag_raw(flag_raw), .flag(flag));
+  wake_sequencer dut (
+    .clk(clk), .pd(pd), .flag_raw(flag_raw), .cpol(cpol), .flag(flag), .polarity(polarity)
+  );
 
   always #(HALF_PERIOD) if (clock_on) clk = ~clk;
 
@@ -38,12 +46,16 @@ module sequencer_bench_tb;
   logic pd_levels[$];
   real  raw_times[$];
   logic raw_levels[$];
+  real  cpol_times[$];
+  logic cpol_levels[$];
 
   initial begin
     pd_times.push_back(0.0);
     pd_levels.push_back(pd);
     raw_times.push_back(0.0);
     raw_levels.push_back(flag_raw);
+    cpol_times.push_back(0.0);
+    cpol_levels.push_back(cpol);
   end
 
   always @(posedge clk) clock_edges.push_back($realtime);
@@ -56,6 +68,11 @@ module sequencer_bench_tb;
   always @(flag_raw) begin
     raw_times.push_back($realtime);
     raw_levels.push_back(flag_raw);
+  end
+
+  always @(cpol) begin
+    cpol_times.push_back($realtime);
+    cpol_levels.push_back(cpol);
   end
 
   function automatic logic pd_at(input real t);
@@ -94,55 +111,129 @@ module sequencer_bench_tb;
     return 1'b0;
   endfunction
 
-  // REFERENCE MODEL
-  // A rising CLK edge with PD low counts, and PD high clears the count. After the n-th counted edge
-  // FLAG is FLAG_RAW as sampled at edge n - FLAG_LATENCY, or low while n < FIRST_FLAG_EDGE.
-  // Two histories are kept. They differ only when PD fell within GUARD of an edge, where the
-  // clock gate and the release synchroniser may or may not take that edge: history 0 counts it and
-  // history 1 does not, and a check accepts either level where the two disagree. A FLAG_RAW
-  // change within GUARD of an edge is sampled as x, which a check likewise accepts as either level.
-  bit   known = 1'b0;                    // a PD edge has cleared the sequencer
-  int   counted [2];
-  logic samples [2][FLAG_LATENCY + 1];   // index 0 is the latest counted edge
-  int   next_edge = 0;
-  real  last_edge = -1.0e9;
-
-  task automatic clear_history(input int h);
-    counted[h] = 0;
-    for (int i = 0; i <= FLAG_LATENCY; i++) samples[h][i] = 1'b0;
-  endtask
-
-  task automatic count_edge(input int h, input real t);
-    if (counted[h] < 1000) counted[h]++;
-    for (int i = FLAG_LATENCY; i > 0; i--) samples[h][i] = samples[h][i - 1];
-    samples[h][0] = raw_moved_near(t) ? 1'bx : raw_at(t);
-  endtask
-
-  function automatic logic model_flag(input int h);
-    return (counted[h] >= FIRST_FLAG_EDGE) ? samples[h][FLAG_LATENCY] : 1'b0;
+  // Bit n is set when an edge at t may have sampled CPOL at level n: the level before the window
+  // and every level set inside it.
+  function automatic logic [1:0] cpol_choices(input real t);
+    logic [1:0] choices;
+    choices = 2'b00;
+    for (int i = cpol_times.size() - 1; i >= 0; i--) begin
+      if (cpol_times[i] <= t + GUARD) begin
+        if (cpol_levels[i] === 1'b1) choices[1] = 1'b1;
+        else                         choices[0] = 1'b1;
+        if (cpol_times[i] < t - GUARD) return choices;
+      end
+    end
+    return choices;
   endfunction
 
+  // REFERENCE MODEL
+  // A rising CLK edge with PD low counts, and PD high clears the count. After the n-th counted edge
+  // POLARITY is CPOL as sampled at edge n - 1, and the flag takes FLAG_RAW as sampled at edge n - 2,
+  // or low while n < FIRST_FLAG_EDGE. The flag keeps its value instead at an edge where POLARITY was
+  // high, and at the first HOLD_CYCLES edges after it was last seen high.
+  //
+  // Where PD falls or CPOL moves within GUARD of an edge, the model cannot tell which level that edge
+  // took, so it keeps one history for each outcome. A release near an edge gives a history that
+  // counts the edge and one that does not, and CPOL near an edge gives one for each level it had.
+  // Histories that reach the same state are merged, and a strobe drops those that the outputs
+  // contradict, so the bench follows the outcome the sequencer took. A FLAG_RAW change within GUARD
+  // of an edge is sampled as x, which a check accepts as either level.
+  typedef struct packed {
+    logic [10:0]             counted;        // up to 1000
+    logic [FLAG_LATENCY:0]   raw_samples;    // bit 0 from the latest counted edge
+    logic [POLARITY_LATENCY-1:0] cpol_samples;
+    logic [7:0]              normal_edges;   // edges with POLARITY low since it was last high, up to HOLD_CYCLES
+    logic                    flag;
+  } model_state;
+
+  localparam int MOST_HISTORIES = 64;
+
+  bit         known = 1'b0;               // a PD edge has cleared the sequencer
+  model_state histories [MOST_HISTORIES];
+  model_state next_histories [MOST_HISTORIES];
+  int         history_count = 1;
+  int         next_count = 0;
+  int         next_edge = 0;
+  real        last_edge = -1.0e9;
+
+  function automatic model_state cleared_state();
+    model_state state;
+    state.counted      = '0;
+    state.raw_samples  = '0;
+    state.cpol_samples = '0;
+    state.normal_edges = 8'(HOLD_CYCLES);
+    state.flag         = 1'b0;
+    return state;
+  endfunction
+
+  function automatic model_state after_edge(input model_state state, input logic raw_sample,
+                                            input logic cpol_sample);
+    model_state next;
+    logic       inverted;
+    next = state;
+    inverted = state.cpol_samples[POLARITY_LATENCY-1];
+    if (state.counted < 1000) next.counted = state.counted + 1;
+    next.raw_samples  = {state.raw_samples[FLAG_LATENCY-1:0], raw_sample};
+    next.cpol_samples = {state.cpol_samples[POLARITY_LATENCY-2:0], cpol_sample};
+    if (!inverted && state.normal_edges >= HOLD_CYCLES)
+      next.flag = (next.counted >= FIRST_FLAG_EDGE) ? next.raw_samples[FLAG_LATENCY] : 1'b0;
+    if (inverted)                              next.normal_edges = '0;
+    else if (state.normal_edges < HOLD_CYCLES) next.normal_edges = state.normal_edges + 1;
+    return next;
+  endfunction
+
+  function automatic logic state_flag(input model_state state);
+    return state.flag;
+  endfunction
+
+  function automatic logic state_polarity(input model_state state);
+    return state.cpol_samples[POLARITY_LATENCY-1];
+  endfunction
+
+  task automatic keep_history(input model_state state);
+    for (int i = 0; i < next_count; i++)
+      if (next_histories[i] === state) return;
+    if (next_count == MOST_HISTORIES) begin
+      failures++;
+      $display("FAIL model %0t: more than %0d histories", $time, MOST_HISTORIES);
+      return;
+    end
+    next_histories[next_count] = state;
+    next_count++;
+  endtask
+
+  task automatic take_histories;
+    for (int i = 0; i < next_count; i++) histories[i] = next_histories[i];
+    history_count = next_count;
+  endtask
+
+  task automatic take_edge(input model_state state, input logic raw_sample, input logic [1:0] choices);
+    if (choices[0]) keep_history(after_edge(state, raw_sample, 1'b0));
+    if (choices[1]) keep_history(after_edge(state, raw_sample, 1'b1));
+  endtask
+
   task automatic advance_model(input real up_to);
-    real t;
+    real        t;
+    logic       raw_sample;
+    logic [1:0] choices;
     while (next_edge < clock_edges.size() && clock_edges[next_edge] <= up_to) begin
       t = clock_edges[next_edge];
       if (!known && pd_rose_between(last_edge, t)) known = 1'b1;
       if (known) begin
+        raw_sample = raw_moved_near(t) ? 1'bx : raw_at(t);
+        choices = cpol_choices(t);
+        next_count = 0;
         if (pd_fell_near(t)) begin
-          clear_history(0);
-          clear_history(1);
-          count_edge(0, t);
+          keep_history(cleared_state());
+          take_edge(cleared_state(), raw_sample, choices);
         end else if (pd_at(t) === 1'b1 || pd_rose_between(last_edge, t)) begin
-          clear_history(0);
-          clear_history(1);
-          if (pd_at(t) === 1'b0) begin
-            count_edge(0, t);
-            count_edge(1, t);
-          end
+          if (pd_at(t) === 1'b0) take_edge(cleared_state(), raw_sample, choices);
+          else                   keep_history(cleared_state());
         end else begin
-          count_edge(0, t);
-          count_edge(1, t);
+          for (int i = 0; i < history_count; i++) take_edge(histories[i], raw_sample, choices);
         end
+        take_histories();
+        if (history_count > most_histories) most_histories = history_count;
       end
       last_edge = t;
       next_edge++;
@@ -154,37 +245,77 @@ module sequencer_bench_tb;
   // takes has its whole window logged.
   task automatic strobe;
     real  now;
-    logic expected;
-    logic first;
-    logic second;
+    bit   powered_down;
+    bit   matched;
+    logic history_flag;
+    logic history_polarity;
+    logic first_flag;
+    logic first_polarity;
+    model_state state;
 
     now = $realtime;
     if (clock_edges.size() > 0 && now - clock_edges[clock_edges.size() - 1] < 2.0 * GUARD) return;
     advance_model(now);
-    if (!known && pd_rose_between(-1.0e9, now)) known = 1'b1;
+    if (!known && pd_rose_between(-1.0e9, now)) begin
+      known = 1'b1;
+      histories[0] = cleared_state();
+      history_count = 1;
+    end
     if (!known) return;
 
-    if (pd_at(now) === 1'b1 || pd_rose_between(last_edge, now)) begin
-      expected = 1'b0;
-    end else begin
-      first  = model_flag(0);
-      second = model_flag(1);
-      expected = (first === second) ? first : 1'bx;
+    checks++;
+    if (flag !== 1'b0 && flag !== 1'b1 || polarity !== 1'b0 && polarity !== 1'b1) begin
+      failures++;
+      $display("FAIL model %0t: flag=%b polarity=%b, not a level", $time, flag, polarity);
+      return;
     end
 
-    checks++;
-    if (expected === 1'bx) either++;
-    if (flag !== 1'b0 && flag !== 1'b1) begin
+    powered_down = (pd_at(now) === 1'b1 || pd_rose_between(last_edge, now));
+    if (powered_down) begin
+      if (flag !== 1'b0 || polarity !== 1'b0) begin
+        failures++;
+        $display("FAIL model %0t: flag=%b polarity=%b in power-down", $time, flag, polarity);
+      end
+      return;
+    end
+
+    // Outcomes left
+    first_flag = state_flag(histories[0]);
+    first_polarity = state_polarity(histories[0]);
+    for (int i = 0; i < history_count; i++)
+      if (state_flag(histories[i]) !== first_flag || state_flag(histories[i]) === 1'bx
+          || state_polarity(histories[i]) !== first_polarity) begin
+        either++;
+        break;
+      end
+
+    next_count = 0;
+    for (int i = 0; i < history_count; i++) begin
+      history_flag = state_flag(histories[i]);
+      history_polarity = state_polarity(histories[i]);
+      if ((history_flag === 1'bx || history_flag === flag) && history_polarity === polarity) begin
+        next_histories[next_count] = histories[i];
+        next_count++;
+      end
+    end
+
+    matched = (next_count > 0);
+    if (matched) begin
+      take_histories();
+    end else begin
       failures++;
-      $display("FAIL model %0t: flag=%b, not a level (counted %0d/%0d)", $time, flag, counted[0], counted[1]);
-    end else if (expected !== 1'bx && flag !== expected) begin
-      failures++;
-      $display("FAIL model %0t: flag=%b expected %b (counted %0d/%0d, pd=%b, flag_raw=%b)",
-               $time, flag, expected, counted[0], counted[1], pd, flag_raw);
+      $display("FAIL model %0t: flag=%b polarity=%b, no history agrees (pd=%b, flag_raw=%b, cpol=%b)",
+               $time, flag, polarity, pd, flag_raw, cpol);
+      for (int i = 0; i < history_count; i++) begin
+        state = histories[i];
+        $display("  history %0d: counted %0d, flag %b, polarity %b, normal edges %0d", i,
+                 state.counted, state.flag, state_polarity(state), state.normal_edges);
+      end
     end
   endtask
 
   initial begin
+    histories[0] = cleared_state();
     #0.5;
     forever begin
       strobe();
@@ -193,11 +324,12 @@ module sequencer_bench_tb;
   end
 
   // DIRECTED CHECKS
-  task automatic expect_flag(input logic value, input string what);
+  task automatic expect_outputs(input logic flag_level, input logic polarity_level, input string what);
     checks++;
-    if (flag !== value) begin
+    if (flag !== flag_level || polarity !== polarity_level) begin
       failures++;
-      $display("FAIL %s %0t: flag=%b expected %b", what, $time, flag, value);
+      $display("FAIL %s %0t: flag=%b polarity=%b expected %b %b", what, $time, flag, polarity,
+               flag_level, polarity_level);
     end
   endtask
 
@@ -209,7 +341,7 @@ module sequencer_bench_tb;
   task automatic expect_mask(input logic raw_level, input string what);
     for (int n = 1; n <= FIRST_FLAG_EDGE + 3; n++) begin
       @(posedge clk);
-      #100 expect_flag((n >= FIRST_FLAG_EDGE) ? raw_level : 1'b0, what);
+      #100 expect_outputs((n >= FIRST_FLAG_EDGE) ? raw_level : 1'b0, 1'b0, what);
     end
   endtask
 
@@ -223,6 +355,21 @@ module sequencer_bench_tb;
     #(width) pd = 1'b0;
   endtask
 
+  // Moves CPOL 300 ns before a rising edge, which is then the first edge to sample it.
+  task automatic set_cpol(input logic level);
+    @(negedge clk);
+    #200 cpol = level;
+  endtask
+
+  // Power-down and wake-up with the mask over on return.
+  task automatic wake(input logic raw_level);
+    @(negedge clk);
+    flag_raw = raw_level;
+    #200 power_down(2_000);
+    edges(FIRST_FLAG_EDGE + 2);
+    #100 expect_outputs(raw_level, 1'b0, "awake");
+  endtask
+
   function automatic int pick(input int low, input int high);
     int value;
     value = $random(seed) & 32'h7fff_ffff;
@@ -233,13 +380,15 @@ module sequencer_bench_tb;
   int step;
   int choice;
   int offset;
+  int sample_edge;
+  int flag_edge;
 
   initial begin
     // POWER-UP
     #1 flag_raw = 1'b1;
     pd = 1'b1;
     #5_000;
-    expect_flag(1'b0, "power-down");
+    expect_outputs(1'b0, 1'b0, "power-down");
 
     // WAKE-UP WITH THE ELECTRODE OFF
     release_after_edge();
@@ -251,11 +400,11 @@ module sequencer_bench_tb;
     expect_mask(1'b0, "wake-up, electrode on");
     @(negedge clk) flag_raw = 1'b1;
     edges(1);
-    #100 expect_flag(1'b0, "FLAG_RAW sampled");
+    #100 expect_outputs(1'b0, 1'b0, "FLAG_RAW sampled");
     edges(1);
-    #100 expect_flag(1'b0, "FLAG_RAW one edge on");
+    #100 expect_outputs(1'b0, 1'b0, "FLAG_RAW one edge on");
     edges(1);
-    #100 expect_flag(1'b1, "FLAG_RAW two edges on");
+    #100 expect_outputs(1'b1, 1'b0, "FLAG_RAW two edges on");
 
     // FLAG_RAW GLITCHES BETWEEN EDGES
     @(negedge clk);
@@ -265,15 +414,15 @@ module sequencer_bench_tb;
     #100 flag_raw = 1'b0;
     #50  flag_raw = 1'b1;
     edges(3);
-    #100 expect_flag(1'b1, "low glitches between edges");
+    #100 expect_outputs(1'b1, 1'b0, "low glitches between edges");
     flag_raw = 1'b0;
     edges(3);
-    #100 expect_flag(1'b0, "electrode back on");
+    #100 expect_outputs(1'b0, 1'b0, "electrode back on");
     @(negedge clk);
     #250 flag_raw = 1'b1;
     #5   flag_raw = 1'b0;
     edges(3);
-    #100 expect_flag(1'b0, "5 ns high glitch in the low phase");
+    #100 expect_outputs(1'b0, 1'b0, "5 ns high glitch in the low phase");
 
     // FLAG_RAW PULSE ACROSS ONE EDGE
     @(negedge clk);
@@ -281,65 +430,65 @@ module sequencer_bench_tb;
     edges(1);
     #100 flag_raw = 1'b0;
     edges(1);
-    #100 expect_flag(1'b0, "pulse across an edge, not yet through");
+    #100 expect_outputs(1'b0, 1'b0, "pulse across an edge, not yet through");
     edges(1);
-    #100 expect_flag(1'b1, "pulse across an edge, one cycle of FLAG");
+    #100 expect_outputs(1'b1, 1'b0, "pulse across an edge, one cycle of FLAG");
     edges(1);
-    #100 expect_flag(1'b0, "pulse across an edge, FLAG falls after one cycle");
+    #100 expect_outputs(1'b0, 1'b0, "pulse across an edge, FLAG falls after one cycle");
 
     // SHORT PD PULSES, CLOCK RUNNING
     flag_raw = 1'b1;
     edges(3);
-    #100 expect_flag(1'b1, "before the short pulses");
+    #100 expect_outputs(1'b1, 1'b0, "before the short pulses");
     @(negedge clk);
     #100 power_down(5);
-    #1 expect_flag(1'b0, "5 ns PD pulse in the low phase");
+    #1 expect_outputs(1'b0, 1'b0, "5 ns PD pulse in the low phase");
     expect_mask(1'b1, "mask after a 5 ns pulse");
     @(negedge clk);
     #20 power_down(400);
-    #1 expect_flag(1'b0, "400 ns PD pulse in the low phase");
+    #1 expect_outputs(1'b0, 1'b0, "400 ns PD pulse in the low phase");
     expect_mask(1'b1, "mask after a 400 ns pulse");
     @(posedge clk);
     #100 power_down(300);
-    #1 expect_flag(1'b0, "300 ns PD pulse in the high phase");
+    #1 expect_outputs(1'b0, 1'b0, "300 ns PD pulse in the high phase");
     @(negedge clk);
     expect_mask(1'b1, "mask after a pulse in the high phase");
     @(negedge clk);
     #300 power_down(400);
-    #1 expect_flag(1'b0, "400 ns PD pulse across a rising edge");
+    #1 expect_outputs(1'b0, 1'b0, "400 ns PD pulse across a rising edge");
     for (int n = 1; n <= FIRST_FLAG_EDGE; n++) begin
       @(posedge clk);
-      #100 expect_flag((n == FIRST_FLAG_EDGE) ? 1'b1 : 1'b0, "mask after a pulse across an edge");
+      #100 expect_outputs((n == FIRST_FLAG_EDGE) ? 1'b1 : 1'b0, 1'b0, "mask after a pulse across an edge");
     end
 
     // PD DURING THE MASK
     #200 power_down(2_000);
     edges(20);
-    #100 expect_flag(1'b0, "inside the mask");
+    #100 expect_outputs(1'b0, 1'b0, "inside the mask");
     #200 power_down(300);
     expect_mask(1'b1, "mask restarted by PD");
 
     // CLOCK STOPPED IN POWER-DOWN
     @(negedge clk);
     #100 pd = 1'b1;
-    #1 expect_flag(1'b0, "power-down, clock running");
+    #1 expect_outputs(1'b0, 1'b0, "power-down, clock running");
     clock_on = 1'b0;
-    #10_000 expect_flag(1'b0, "power-down, clock stopped low");
+    #10_000 expect_outputs(1'b0, 1'b0, "power-down, clock stopped low");
     flag_raw = 1'b0;
     #1_000 flag_raw = 1'b1;
     #3_000 pd = 1'b0;
-    #5_000 expect_flag(1'b0, "released, clock still stopped");
+    #5_000 expect_outputs(1'b0, 1'b0, "released, clock still stopped");
     clock_on = 1'b1;
     for (int n = 1; n <= FIRST_FLAG_EDGE + 1; n++) begin
       @(posedge clk);
-      #100 expect_flag((n >= FIRST_FLAG_EDGE) ? 1'b1 : 1'b0, "mask from the clock's restart");
+      #100 expect_outputs((n >= FIRST_FLAG_EDGE) ? 1'b1 : 1'b0, 1'b0, "mask from the clock's restart");
     end
     @(posedge clk);
     #100 clock_on = 1'b0;
     #1_000 pd = 1'b1;
-    #1 expect_flag(1'b0, "power-down, clock stopped high");
+    #1 expect_outputs(1'b0, 1'b0, "power-down, clock stopped high");
     #5_000 pd = 1'b0;
-    #5_000 expect_flag(1'b0, "released, clock stopped high");
+    #5_000 expect_outputs(1'b0, 1'b0, "released, clock stopped high");
     clock_on = 1'b1;
     expect_mask(1'b1, "mask after a stop in the high phase");
 
@@ -347,24 +496,24 @@ module sequencer_bench_tb;
     @(negedge clk);
     #100 clock_on = 1'b0;
     #1_000 flag_raw = 1'b0;
-    #10_000 expect_flag(1'b1, "clock stopped, electrode back on, FLAG holds high");
+    #10_000 expect_outputs(1'b1, 1'b0, "clock stopped, electrode back on, FLAG holds high");
     clock_on = 1'b1;
     edges(3);
-    #100 expect_flag(1'b0, "clock restarted, FLAG falls");
+    #100 expect_outputs(1'b0, 1'b0, "clock restarted, FLAG falls");
     @(posedge clk);
     #100 clock_on = 1'b0;
     #1_000 flag_raw = 1'b1;
-    #10_000 expect_flag(1'b0, "clock stopped high, electrode off, FLAG holds low");
+    #10_000 expect_outputs(1'b0, 1'b0, "clock stopped high, electrode off, FLAG holds low");
     clock_on = 1'b1;
     edges(3);
-    #100 expect_flag(1'b1, "clock restarted, FLAG rises");
+    #100 expect_outputs(1'b1, 1'b0, "clock restarted, FLAG rises");
 
     // PD PULSE WITH THE CLOCK STOPPED WHILE ACTIVE
     @(negedge clk);
     #100 clock_on = 1'b0;
     #1_000 power_down(300);
-    #1 expect_flag(1'b0, "300 ns PD pulse, clock stopped");
-    #5_000 expect_flag(1'b0, "after the pulse, clock stopped");
+    #1 expect_outputs(1'b0, 1'b0, "300 ns PD pulse, clock stopped");
+    #5_000 expect_outputs(1'b0, 1'b0, "after the pulse, clock stopped");
     clock_on = 1'b1;
     expect_mask(1'b1, "mask after a pulse with the clock stopped");
 
@@ -377,9 +526,9 @@ module sequencer_bench_tb;
       #(HALF_PERIOD + offset) pd = 1'b0;
       @(negedge clk);
       edges(FIRST_FLAG_EDGE - 2);
-      #100 expect_flag(1'b0, "release at an edge, inside the mask");
+      #100 expect_outputs(1'b0, 1'b0, "release at an edge, inside the mask");
       edges(2);
-      #100 expect_flag(1'b1, "release at an edge, mask over");
+      #100 expect_outputs(1'b1, 1'b0, "release at an edge, mask over");
     end
     for (offset = -1; offset <= 1; offset++) begin
       @(negedge clk);
@@ -387,43 +536,257 @@ module sequencer_bench_tb;
       edges(3);
     end
 
+    // POLARITY WITH THE ELECTRODE ON
+    wake(1'b0);
+    set_cpol(1'b1);
+    for (int n = 1; n <= 20; n++) begin
+      @(posedge clk);
+      #100 expect_outputs(1'b0, n >= POLARITY_LATENCY, "inverted polarity, electrode on");
+    end
+    set_cpol(1'b0);
+    for (int n = 1; n <= CPOL_TO_FLAG_EDGES + 3; n++) begin
+      @(posedge clk);
+      #100 expect_outputs(1'b0, n < POLARITY_LATENCY, "normal polarity, electrode on");
+    end
+
+    // ELECTRODE OFF IN THE INVERTED POLARITY
+    // FLAG rises at the first edge after the hold, CPOL_TO_FLAG_EDGES edges after CPOL falls.
+    set_cpol(1'b1);
+    edges(10);
+    @(negedge clk) flag_raw = 1'b1;
+    for (int n = 1; n <= 20; n++) begin
+      @(posedge clk);
+      #100 expect_outputs(1'b0, 1'b1, "electrode off in the inverted polarity, held");
+    end
+    set_cpol(1'b0);
+    for (int n = 1; n <= CPOL_TO_FLAG_EDGES + 3; n++) begin
+      @(posedge clk);
+      #100 expect_outputs(n >= CPOL_TO_FLAG_EDGES, n < POLARITY_LATENCY, "electrode off in the inverted polarity");
+    end
+
+    // ELECTRODE BACK ON IN THE INVERTED POLARITY
+    set_cpol(1'b1);
+    edges(10);
+    @(negedge clk) flag_raw = 1'b0;
+    for (int n = 1; n <= 20; n++) begin
+      @(posedge clk);
+      #100 expect_outputs(1'b1, 1'b1, "electrode back on in the inverted polarity, held");
+    end
+    set_cpol(1'b0);
+    for (int n = 1; n <= CPOL_TO_FLAG_EDGES + 3; n++) begin
+      @(posedge clk);
+      #100 expect_outputs(n < CPOL_TO_FLAG_EDGES, n < POLARITY_LATENCY, "electrode back on in the inverted polarity");
+    end
+
+    // ELECTRODE OFF DURING THE HOLD
+    // FLAG_RAW rises before the edge sample_edge, counted from CPOL falling. Samples up to the edge
+    // CPOL_TO_FLAG_EDGES - FLAG_LATENCY reach FLAG at the hold's end, and a later one two edges after it.
+    for (int late = 0; late < 3; late++) begin
+      sample_edge = (late == 0) ? 60 : CPOL_TO_FLAG_EDGES - FLAG_LATENCY + late - 1;
+      flag_edge = (late == 2) ? CPOL_TO_FLAG_EDGES + 1 : CPOL_TO_FLAG_EDGES;
+      flag_raw = 1'b0;
+      edges(5);
+      set_cpol(1'b1);
+      edges(5);
+      set_cpol(1'b0);
+      for (int n = 1; n <= CPOL_TO_FLAG_EDGES + 3; n++) begin
+        if (n == sample_edge) @(negedge clk) flag_raw = 1'b1;
+        @(posedge clk);
+        #100 expect_outputs(n >= flag_edge, n < POLARITY_LATENCY, "electrode off during the hold");
+      end
+    end
+
+    // POLARITY CHANGE WITH THE ELECTRODE OFF
+    // FLAG_RAW drops while DEMOD slews back, and the hold keeps FLAG high through it.
+    set_cpol(1'b1);
+    for (int n = 1; n <= 10; n++) begin
+      @(posedge clk);
+      #100 expect_outputs(1'b1, n >= POLARITY_LATENCY, "electrode off, inverted polarity");
+    end
+    flag_raw = 1'b0;
+    set_cpol(1'b0);
+    for (int n = 1; n <= CPOL_TO_FLAG_EDGES + 3; n++) begin
+      if (n == 80) flag_raw = 1'b1;
+      @(posedge clk);
+      #100 expect_outputs(1'b1, n < POLARITY_LATENCY, "electrode off, normal polarity");
+    end
+
+    // SHORT CPOL PULSES
+    // A pulse that no rising edge sees is lost. One across an edge gives a clock of POLARITY and a full hold.
+    flag_raw = 1'b0;
+    edges(3);
+    @(negedge clk);
+    #100 cpol = 1'b1;
+    #300 cpol = 1'b0;
+    #50  cpol = 1'b1;
+    #5   cpol = 1'b0;
+    @(posedge clk);
+    #100 cpol = 1'b1;
+    #300 cpol = 1'b0;
+    @(negedge clk) flag_raw = 1'b1;
+    for (int n = 1; n <= FLAG_LATENCY + 2; n++) begin
+      @(posedge clk);
+      #100 expect_outputs(n > FLAG_LATENCY, 1'b0, "pulses between edges, missed");
+    end
+    flag_raw = 1'b0;
+    edges(3);
+    @(negedge clk);
+    #300 cpol = 1'b1;
+    #400 cpol = 1'b0;
+    #100 flag_raw = 1'b1;
+    for (int n = 1; n <= CPOL_TO_FLAG_EDGES + 3; n++) begin
+      @(posedge clk);
+      #100 expect_outputs(n >= CPOL_TO_FLAG_EDGES, n == 1, "400 ns CPOL pulse across an edge");
+    end
+
+    // CPOL IN POWER-DOWN
+    // PD clears POLARITY at once, and a wake-up starts in the normal polarity.
+    set_cpol(1'b1);
+    edges(3);
+    #100 expect_outputs(1'b1, 1'b1, "before power-down, inverted polarity");
+    pd = 1'b1;
+    #1 expect_outputs(1'b0, 1'b0, "PD clears POLARITY");
+    #5_000 cpol = 1'b0;
+    #5_000 cpol = 1'b1;
+    #5_000 cpol = 1'b0;
+    @(negedge clk) pd = 1'b0;
+    expect_mask(1'b1, "wake-up after CPOL in power-down");
+    cpol = 1'b1;
+    #5_000 pd = 1'b1;
+    #5_000 release_after_edge();
+    for (int n = 1; n <= FIRST_FLAG_EDGE + 3; n++) begin
+      @(posedge clk);
+      #100 expect_outputs(1'b0, n >= POLARITY_LATENCY, "wake-up with CPOL high");
+    end
+    set_cpol(1'b0);
+    for (int n = 1; n <= CPOL_TO_FLAG_EDGES + 3; n++) begin
+      @(posedge clk);
+      #100 expect_outputs(n >= CPOL_TO_FLAG_EDGES, n < POLARITY_LATENCY, "CPOL falls after a wake-up with it high");
+    end
+
+    // CPOL DURING THE MASK
+    // The hold outlasts the mask, so FLAG rises a full hold after POLARITY falls.
+    #200 pd = 1'b1;
+    #2_000 release_after_edge();
+    for (int n = 1; n <= 22 + HOLD_CYCLES + 5; n++) begin
+      if (n == 11) cpol = 1'b1;
+      if (n == 21) cpol = 1'b0;
+      @(posedge clk);
+      #100 expect_outputs(n >= 22 + HOLD_CYCLES + 1, n >= 12 && n < 22, "CPOL during the mask");
+    end
+
+    // CPOL WITH THE CLOCK STOPPED IN POWER-DOWN
+    @(negedge clk);
+    #100 pd = 1'b1;
+    clock_on = 1'b0;
+    #2_000 cpol = 1'b1;
+    #2_000 pd = 1'b0;
+    #5_000 expect_outputs(1'b0, 1'b0, "released with CPOL high, clock stopped");
+    clock_on = 1'b1;
+    for (int n = 1; n <= 5; n++) begin
+      @(posedge clk);
+      #100 expect_outputs(1'b0, n >= POLARITY_LATENCY, "clock restarted with CPOL high");
+    end
+    set_cpol(1'b0);
+    edges(CPOL_TO_FLAG_EDGES + 3);
+    #100 expect_outputs(1'b1, 1'b0, "awake, electrode off");
+
+    // CPOL WITH THE CLOCK STOPPED WHILE ACTIVE
+    // POLARITY and FLAG freeze together. On the restart FLAG_RAW's fall meets the inverted polarity
+    // in the synchroniser and is held.
+    @(negedge clk);
+    #100 clock_on = 1'b0;
+    #1_000 cpol = 1'b1;
+    #1_000 flag_raw = 1'b0;
+    #10_000 expect_outputs(1'b1, 1'b0, "clock stopped, CPOL high, both frozen");
+    clock_on = 1'b1;
+    for (int n = 1; n <= 5; n++) begin
+      @(posedge clk);
+      #100 expect_outputs(1'b1, n >= POLARITY_LATENCY, "clock restarted, CPOL high");
+    end
+    @(negedge clk);
+    #100 clock_on = 1'b0;
+    #1_000 cpol = 1'b0;
+    #10_000 expect_outputs(1'b1, 1'b1, "clock stopped, CPOL low, both frozen");
+    clock_on = 1'b1;
+    for (int n = 1; n <= CPOL_TO_FLAG_EDGES + 3; n++) begin
+      @(posedge clk);
+      #100 expect_outputs(n < CPOL_TO_FLAG_EDGES, n < POLARITY_LATENCY, "clock restarted, CPOL low");
+    end
+    @(posedge clk);
+    #100 clock_on = 1'b0;
+    #1_000 cpol = 1'b1;
+    #1_000 cpol = 1'b0;
+    #10_000 expect_outputs(1'b0, 1'b0, "CPOL pulse with the clock stopped high");
+    clock_on = 1'b1;
+    @(negedge clk) flag_raw = 1'b1;
+    edges(FLAG_LATENCY + 1);
+    #100 expect_outputs(1'b1, 1'b0, "pulse with the clock stopped, missed");
+
+    // CPOL AT A CLOCK EDGE
+    for (offset = -1; offset <= 1; offset++) begin
+      @(negedge clk);
+      #(HALF_PERIOD + offset) cpol = 1'b1;
+      edges(3);
+      #100 expect_outputs(1'b1, 1'b1, "CPOL rose at an edge");
+      @(negedge clk);
+      #(HALF_PERIOD + offset) cpol = 1'b0;
+      edges(3);
+      #100 expect_outputs(1'b1, 1'b0, "CPOL fell at an edge");
+      edges(CPOL_TO_FLAG_EDGES);
+    end
+
     // RANDOM
     for (step = 0; step < RANDOM_STEPS; step++) begin
       choice = pick(0, 99);
-      if (choice < 25) begin
+      if (choice < 20) begin
         #(pick(1, 40_000));
-      end else if (choice < 40) begin
+      end else if (choice < 32) begin
         #(pick(1, 3_000)) flag_raw = ~flag_raw;
-      end else if (choice < 52) begin
+      end else if (choice < 42) begin
         #(pick(1, 3_000)) flag_raw = ~flag_raw;
         #(pick(1, 400))   flag_raw = ~flag_raw;
-      end else if (choice < 67) begin
+      end else if (choice < 54) begin
         #(pick(1, 3_000)) power_down(pick(5, 999));
-      end else if (choice < 77) begin
+      end else if (choice < 62) begin
         #(pick(1, 3_000)) pd = 1'b1;
         #(pick(100, 10_000)) clock_on = (pick(0, 1) == 1);
         #(pick(100, 10_000)) if (pick(0, 1) == 1) flag_raw = ~flag_raw;
+        #(pick(100, 10_000)) if (pick(0, 1) == 1) cpol = ~cpol;
         #(pick(100, 10_000)) pd = 1'b0;
         #(pick(0, 10_000)) clock_on = 1'b1;
-      end else if (choice < 87) begin
+      end else if (choice < 70) begin
         #(pick(1, 3_000)) clock_on = 1'b0;
         #(pick(100, 10_000)) if (pick(0, 1) == 1) flag_raw = ~flag_raw;
+        #(pick(100, 10_000)) if (pick(0, 1) == 1) cpol = ~cpol;
         #(pick(100, 10_000)) if (pick(0, 3) == 0) power_down(pick(5, 3_000));
         #(pick(100, 10_000)) clock_on = 1'b1;
-      end else if (choice < 94) begin
+      end else if (choice < 76) begin
         @(negedge clk);
         #(HALF_PERIOD + pick(-2, 2)) flag_raw = ~flag_raw;
-      end else begin
+      end else if (choice < 81) begin
         #(pick(1, 3_000)) pd = 1'b1;
         @(negedge clk);
         #(HALF_PERIOD + pick(-2, 2)) pd = 1'b0;
+      end else if (choice < 87) begin
+        #(pick(1, 3_000)) cpol = ~cpol;
+      end else if (choice < 93) begin
+        #(pick(1, 3_000)) cpol = ~cpol;
+        #(pick(1, 999))   cpol = ~cpol;
+      end else if (choice < 97) begin
+        @(negedge clk);
+        #(HALF_PERIOD + pick(-2, 2)) cpol = ~cpol;
+      end else begin
+        #(pick(1, 3_000)) cpol = 1'b1;
+        #(pick(1_000, 200_000)) cpol = 1'b0;
       end
     end
 
     clock_on = 1'b1;
-    #100_000;
-    $display("note: %0d of the model checks accepted either level (release or FLAG_RAW within %0.1f ns of an edge)",
-             either, GUARD);
+    cpol = 1'b0;
+    #200_000;
+    $display("note: %0d of the model checks had more than one outcome left (PD, FLAG_RAW or CPOL within %0.1f ns of an edge), at most %0d histories",
+             either, GUARD, most_histories);
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
     $finish;

@@ -1,4 +1,4 @@
-// Short run of the wake-up sequencer: mask length, stopped clock in power-down and while active, sub-period PD pulse.
+// Short run of the wake-up sequencer: mask length, stopped clock, sub-period PD pulse, polarity and hold.
 `timescale 1ns / 1ps
 
 module sequencer_short_tb;
@@ -7,11 +7,15 @@ module sequencer_short_tb;
   logic clock_on = 1'b1;
   logic pd = 1'b0;
   logic flag_raw = 1'b0;
+  logic cpol = 1'b0;
   logic flag;
+  logic polarity;
   int   errors = 0;
   int   checks = 0;
 
-  wake_sequencer dut (.clk(clk), .pd(pd), .flag_raw(flag_raw), .flag(flag));
+  wake_sequencer dut (
+    .clk(clk), .pd(pd), .flag_raw(flag_raw), .cpol(cpol), .flag(flag), .polarity(polarity)
+  );
 
   always #500 if (clock_on) clk = ~clk;
 
@@ -20,6 +24,14 @@ module sequencer_short_tb;
     if (flag !== value) begin
       errors++;
       $display("MISS %s: flag=%b expected %b at %0t", what, flag, value, $time);
+    end
+  endtask
+
+  task automatic expect_polarity(input logic value, input string what);
+    checks++;
+    if (polarity !== value) begin
+      errors++;
+      $display("MISS %s: polarity=%b expected %b at %0t", what, polarity, value, $time);
     end
   endtask
 
@@ -82,6 +94,34 @@ module sequencer_short_tb;
     #300 pd = 1'b0;
     #1_000;
     expect_flag(1'b0, "300 ns PD pulse, clock stopped");
+
+    // POLARITY AND HOLD
+    // The electrode comes off in the inverted polarity. FLAG rises 131 clocks after CPOL falls,
+    // two for the synchroniser and one after the 128-clock hold.
+    clock_on = 1'b1;
+    #40_000;
+    expect_flag(1'b1, "awake, electrode off");
+    flag_raw = 1'b0;
+    #4_000;
+    expect_flag(1'b0, "awake, electrode on");
+    #200 cpol = 1'b1;
+    #1_000;
+    expect_polarity(1'b0, "CPOL sampled once");
+    #1_000;
+    expect_polarity(1'b1, "polarity after two clocks");
+    flag_raw = 1'b1;
+    #20_000;
+    expect_flag(1'b0, "electrode off in the inverted polarity, held low");
+    cpol = 1'b0;
+    #2_000;
+    expect_polarity(1'b0, "normal polarity after two clocks");
+    #128_000;
+    expect_flag(1'b0, "last clock of the hold");
+    #1_000;
+    expect_flag(1'b1, "flagged after the hold");
+    pd = 1'b1;
+    #1;
+    expect_polarity(1'b0, "PD clears the polarity");
 
     $display("%0d passed, %0d failed", checks - errors, errors);
     $finish;
