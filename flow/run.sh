@@ -58,10 +58,10 @@ for corner in ss_100C_1v60 ff_n40C_1v95; do
     || fail "sta failed at $corner, see $log"
   ! grep -q '^Error' "$log" || fail "sta reported an error at $corner, see $log"
 
-  # Only the two asynchronous captures, the clock gate's enable and the FLAG_RAW synchroniser's first
-  # stage, may stay unconstrained.
+  # Only the asynchronous captures, the clock gate's enable and the first stages of the FLAG_RAW and
+  # CPOL synchronisers, may stay unconstrained.
   others=$(awk '/unconstrained endpoints/ {list = 1; next} list && /^  / {print; next} {list = 0}' "$log" \
-    | grep -v -e '^  clock_gate/GATE$' -e '^  flag_sync\[0\].*/D$' || true)
+    | grep -v -e '^  clock_gate/GATE$' -e '^  flag_sync\[0\].*/D$' -e '^  polarity_sync\[0\].*/D$' || true)
   [ -z "$others" ] || fail "unconstrained endpoints at $corner: $others"
 
   corner_setup=$(number "$log" '^worst slack max \(-*[0-9.]*\)$')
