@@ -9,7 +9,7 @@ Empiq FLAG through carrier polarity changes: 1 MHz carrier, electrode on in both
 
 .param fcar=1e6 v1on=0.1 v1off=0.4 v2=0.1
 .param tpor=0.2u tpd=2u
-.param tinvert=60u tnormal=140u tpulse=280.3u tinvert_off=300u toff=320u tnormal_off=420u
+.param tinvert=60u tnormal=140u tpulse=280.1u tinvert_off=300u toff=320u tnormal_off=420u
 .param tinvert_again=600u tnormal_again=700u tstop=880u
 
 * SUPPLIES
@@ -27,7 +27,7 @@ vclk clk_source 0 pulse(0 {vdd} 250n 2n 2n 498n 1u)
 rclk clk_source clk 100
 
 * POLARITY
-* Inverted with the electrode on, a 300 ns pulse in the clock's high phase, inverted while the
+* Inverted with the electrode on, a 300 ns pulse across a rising clock edge, inverted while the
 * electrode comes off, and inverted again with the electrode off.
 vcpol cpol_source 0 pwl(0 0 {tinvert} 0 {tinvert+2n} {vdd} {tnormal} {vdd} {tnormal+2n} 0
 + {tpulse} 0 {tpulse+2n} {vdd} {tpulse+300n} {vdd} {tpulse+302n} 0
