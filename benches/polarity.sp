@@ -7,7 +7,7 @@ Carrier polarity at 1 MHz: both polarities at v1 = 5 mV and 100 mV in phase, the
 .param fcar=1e6 v2=0.1 small=0.005 large=0.1
 * DC errors that chopping keeps: an electrode offset and a carrier pair imbalance, single-sided
 .param v1dc=0 v2dc=0
-.param tseg=12u tavg=6u
+.param tseg=8u tavg=5u
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}

@@ -9,8 +9,8 @@ Empiq FLAG through carrier polarity changes: 1 MHz carrier, electrode on in both
 
 .param fcar=1e6 v1on=0.1 v1off=0.4 v2=0.1
 .param tpor=0.2u tpd=2u
-.param tinvert=60u tnormal=140u tpulse=280.1u tinvert_off=300u toff=320u tnormal_off=420u
-.param tinvert_again=600u tnormal_again=700u tstop=880u
+.param tinvert=40u tnormal=100u tpulse=240.1u tinvert_off=250u toff=260u tnormal_off=360u
+.param tinvert_again=520u tnormal_again=590u tstop=740u
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -59,7 +59,7 @@ xflag_load flag 0 0 vdd vdd flag_load sky130_fd_sc_hd__buf_2
 
 .control
 save v(demod) v(vcm) v(flag) v(xdut.flag_digital) v(xdut.polarity_digital) v(cpol)
-tran 20n 880u 0 20n
+tran 20n 740u 0 20n
 
 * Figures come from the post script, which reads this table
 let demod = v(demod)

@@ -9,7 +9,11 @@ devices and of a reduced bias cell, before the change was built. Cases 19 to 26 
 that the fifth corner (slow_cold_lowrc) and a review of its results showed. Cases 27 to 29 come from a review
 of the I/Q pair by a reviewer who had no part in it, made by hand calculation and short simulations of its own
 (shortened iq runs at the five corners, the six crossings and six mismatch seeds at slow_hot, and runs of
-power-down, wake-up, the VCM driver and the comparators' kickback on VTH).
+power-down, wake-up, the VCM driver and the comparators' kickback on VTH). Cases 30 to 34 come from a review of
+the carrier polarity and the whole-macro layout by a reviewer who had no part in them, made against the built
+netlists and the sign-off logs by hand calculation and single-device runs of the nfet_01v8 on-resistance,
+before either was built. Cases 33 and 34 belong to the whole-macro layout, which is not built yet, so their
+tests stand in signoff/pending.
 Each row names the failing case, its severity, the fix and the bench or run that covers it. Crossings are
 runs outside CI, recorded in doc/crossings.rst by `make crossings`.
 
@@ -226,3 +230,47 @@ runs outside CI, recorded in doc/crossings.rst by `make crossings`.
      - low
      - Each now drives a sky130_fd_sc_hd__buf_2, as in empiq.
      - iq.
+   * - 30
+     - slow_hot, electrode off (v1 = 400 mV) while CPOL is high, then back to the normal polarity. The inverted
+       DEMOD can sit near VSS and the normal one settles only 137 mV above the comparator's upper trip, so the
+       return takes 1.6 to 1.93 time constants (69 to 83 us). A hold of 1.5 time constants ends first and FLAG
+       drops for 4 to 20 clocks.
+     - high
+     - FLAG is held while the synchronised CPOL is high and for 128 clocks after it returns, sized from VSS to
+       the trip at the lpf_corner row's lower bound (88 us) plus the comparator and the synchroniser.
+     - polarity_flag (row flag_polarity, every corner), with the electrode coming off in the inverted polarity
+       and its return; sequencer_bench (row logic_bench) on the hold's exact length; planted fault
+       fault_logic_hold.
+   * - 31
+     - A gain row written as DEMOD(1) = -DEMOD(0) within 0.8 mV fails on a correct circuit, because both
+       polarities carry the same offset and v1² term: D0 + D1 is -1.84 mV at typical and -7.07 mV at fast_hot.
+     - medium
+     - The row is taken on offset-free values, with Dz at v1 = 0 in the same run, and the v1² term of 0.24 to
+       0.31 mV is budgeted within the 1 %.
+     - polarity (row polarity_gain_match, every corner).
+   * - 32
+     - A chopped residual read at v1 = 0 with the carrier on cannot fail, because the swap is then a half-period
+       shift of the carrier: a switch that never swaps and an offset that does not cancel both read zero.
+     - medium
+     - The residual is read at v1 = 5 mV in phase: 3 sigma about the mean of (D0 - D1) / 2 over 30 samples at
+       most 1 mV, and every sample within 3.2 to 4.8 mV. VO's mean is read once the loop has settled, which
+       keeps each sample at 60 us of simulated time.
+     - polarity (rows chopped_offset and chopped_small_signal, 30 samples at typical); planted fault
+       fault_switch (a gate label of the switch on the wrong line), caught by chopped_small_signal.
+   * - 33
+     - LVS of the drawn macro against the hand-written netlists fails, because they hold estimated wire loads
+       and the bias and comparator schematics hold ideal capacitors, and the routed sequencer has more cells
+       (clock-tree and hold buffers) than the synthesised one.
+     - medium
+     - An LVS netlist with no wire loads, which move to a bench-only include, and the flow's routed netlist as
+       the sequencer.
+     - Not built yet: the macro configuration's LVS, listed in signoff/pending.
+   * - 34
+     - A transient row on the whole extracted macro runs the sequencer on transistors, which needs reltol 1e-4
+       and a 0.5 ns step to count, far past CI's time. Wire loads copied from an extraction are compared with
+       nothing afterwards.
+     - medium
+     - The macro's row is the bandwidth at typical with the sequencer static, and the wire-load include is
+       written by the build and compared with the committed copy.
+     - Not built yet: the macro configuration's bandwidth row and its rebuilt check, listed in
+       signoff/pending.

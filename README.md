@@ -6,11 +6,12 @@ v2 of up to 1 MHz in a single-OTRA multiplier, the product is low-pass filtered 
 hysteresis raises an electrode-off flag that a small sequencer masks during wake-up.
 
 ```
- CARP,CARN ──► adder ──GP,GN = VC ± v2──┐
-                                        ▼
- V1P,V1N ─────────────────────────────► core ──INP,INN──► otra ──VO──► lpf ──DEMOD──► comparator ──FLAG_RAW──► sequencer ──► FLAG
- (VCM ± v1)                              ▲                  │                            ▲                          ▲
-                                         └─── VC1, VC2 ◄──  │ ◄── feedback M5, M6 ◄── VO   └── VTH                    └── CLK, PD
+ CARP,CARN ──► carrier_switch ──► adder ──GP,GN = VC ± v2──┐
+                    ▲                                      ▼
+ V1P,V1N ───────────┼────────────────────────────────────► core ──INP,INN──► otra ──VO──► lpf ──DEMOD──► comparator ──FLAG_RAW──► sequencer ──► FLAG
+ (VCM ± v1)         │                                      ▲                  │                            ▲                          ▲   │
+                    │                                      └─── VC1, VC2 ◄──  │ ◄── feedback M5, M6 ◄── VO   └── VTH       CLK, PD, CPOL ┘   │
+                    └──── CPOL_N, CPOL_P (kit inverters) ◄── polarity ◄────────────────────────────────────────────────────────────────────┘
  IREF, PD ──► bias ──► VCM, VC, VC1, VC2, VCARCM, VTH, bias currents (every block)
 ```
 
@@ -24,6 +25,13 @@ times 25 kohm, and the triode headroom stays nearly flat from low to high resist
 follower, which keeps the 2 MHz ripple that VO couples into the core small. The OTRA holds its virtual grounds
 at VCM with pfet-input error amplifiers on a mirrored tail, so they keep their gain when VCM falls to 0.37 V
 with the resistors low.
+
+The multiplier's own offset (about 13 mV at 3 sigma) is larger than the output of a small electrode signal, so
+a polarity input CPOL swaps the carrier pair in front of the adders through a cross switch of four nfet_01v8.
+The product changes sign and the offset does not, so the user forms (DEMOD(CPOL = 0) - DEMOD(CPOL = 1)) / 2,
+in which the offset, the quad's v1² term and the adders' DC error cancel. The sequencer synchronises CPOL to CLK,
+PD clears it, and FLAG holds while the carrier is inverted and for 128 clocks after it returns, while DEMOD
+slews back through the low-pass.
 
 A second channel on the same bias cell forms an I/Q pair (netlist/empiq_iq.spice), whose Q channel takes its
 own carrier pair 90 degrees behind the I carrier. A Python model (model/), fitted at each corner to block runs
@@ -99,7 +107,7 @@ On a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make typ` | builds the netlists and the sequencer, then runs the whole circuit with a 1 MHz carrier at typical and prints demod_mv and flag_errors |
+| `make typ` | installs the Python packages, builds the netlists, the sequencer and the drawn cells, then runs the whole circuit with a 1 MHz carrier at typical and prints demod_mv and flag_errors |
 | `make layout` | draws the drawn cells (core, adder, otra) with Magic and signs each off alone: DRC, LVS, extraction and its own row |
 | `make test` | builds everything and the layout, runs the project's tests (pytest, a short RTL run) and `signoff run signoff/empiq.toml` |
 | `make crossings` | runs each block's testbench at the crossings outside CI, and the long system and offset runs, and writes doc/crossings.rst |
@@ -108,7 +116,8 @@ On a fresh machine with the tools below:
 | `make logic` | runs the sequencer's self-checking testbench, its reset test and the stock flow on sky130hd outside signoff |
 
 `signoff sim signoff/empiq.toml BENCH --corner typical` runs one testbench at one corner while designing.
-`.ci/run` installs the packages, checks for the tools and runs `make test`, then prints signoff/pending.
+`.ci/run` installs the system packages, checks for the tools, runs `make typ` and then `make test`, and prints
+signoff/pending.
 
 ## Tools
 
@@ -120,7 +129,8 @@ The project needs, on the PATH:
 - Magic, Netgen and KLayout for the layout and its sign-off;
 - OpenROAD, OpenSTA (sta) and OpenROAD-flow-scripts at $FLOW_HOME for the sequencer's flow;
 - the SKY130 kit (sky130A) at $PDK_ROOT, including sky130_fd_sc_hd;
-- Python 3 with numpy, scipy and pytest, and matplotlib for `make model` and `make datasheet`.
+- Python 3 with pip. The packages in requirements.txt (numpy, scipy, pytest, matplotlib) are installed by every
+  make target that runs Python, so on a fresh machine `make typ` and `make test` are the whole set-up.
 
 ## Ports
 
@@ -135,14 +145,15 @@ The project needs, on the PATH:
 | VCM | output | 0.45 V | no DC load, at most 5 pF |
 | VCARCM | output | about VC - Vsg | buffered, no DC load, at most 5 pF |
 | DEMOD | output | VCM + filtered vo | no DC load, at most 1 pF |
-| FLAG | output | CMOS | low in power-down and for the mask of 32 clocks |
+| FLAG | output | CMOS | low in power-down and for the mask of 32 clocks, held while the carrier is inverted and for 128 clocks after |
+| CPOL | input | CMOS, high = inverted carrier | synchronised to CLK with two flip-flops, cleared by PD |
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells drawn with wires: otra, core, adder, bias, lpf and comparator |
-| netlist/ | hand-written SPICE above the leaf cells: demod (bias and one channel), empiq (demod, sequencer and boundary cells), empiq_iq (the I/Q pair on one bias), the sequencer's d_cosim wrapper |
+| xschem/ | leaf cells drawn with wires: otra, core, adder, bias, lpf, comparator and carrier_switch |
+| netlist/ | hand-written SPICE above the leaf cells: demod (bias and one channel), empiq (demod, sequencer and boundary cells), empiq_iq (the I/Q pair on one bias), the sequencer's d_cosim wrapper, which takes the RTL or the gate netlist |
 | model/ | the behavioural model (Python with numpy and scipy), its fit to block runs, the model bench and `make model` |
 | flow/ | the sequencer's stock OpenROAD flow on sky130hd and its timing at the slow and fast libraries |
 | rtl/ | the wake-up sequencer in SystemVerilog |
