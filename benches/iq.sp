@@ -1,4 +1,4 @@
-I/Q pair at 1 MHz: v1 at zero, then in phase with the I carrier, then in phase with the Q carrier
+I/Q pair at 1 MHz: v1 at zero, then in phase with the I carrier, then in phase with the Q carrier, 10 us each
 
 .include netlist/demod.spice
 .include netlist/empiq_iq.spice
@@ -6,7 +6,7 @@ I/Q pair at 1 MHz: v1 at zero, then in phase with the I carrier, then in phase w
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param fcar=1e6 v1=0.1 v2=0.1
-.param tpor=0.2u tpd=2u tin=302u tquad=602.375u tstop=902.375u
+.param tpor=0.2u tpd=2u tin=12u tquad=22.375u tstop=32.375u
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -55,17 +55,20 @@ cdemod_q demod_q 0 1p
 xflag_i_load flag_raw_i 0 0 vdd vdd flag_i sky130_fd_sc_hd__buf_2
 xflag_q_load flag_raw_q 0 0 vdd vdd flag_q sky130_fd_sc_hd__buf_2
 
-.save v(demod_i) v(demod_q) v(vcm) i(vdd) i(viref)
-.tran 20n {tstop} 0 20n
+.save v(xdut.xi.vo) v(xdut.xq.vo) v(vcm) i(vdd) i(viref)
+* A 2 ns step, because the mean of VO with its 2 MHz ripple is read from the simulator's points:
+* at 20 ns the Q channel's crosstalk read 0.25 mV high.
+.tran 2n {tstop} 0 2n
 
 * OUTPUTS
-* Each is averaged over the last ten carrier periods of its segment, 290 us after the segment starts.
-.meas tran i_zero avg par('v(demod_i)-v(vcm)') from={tin-10u} to={tin}
-.meas tran q_zero avg par('v(demod_q)-v(vcm)') from={tin-10u} to={tin}
-.meas tran i_on_i avg par('v(demod_i)-v(vcm)') from={tquad-10u} to={tquad}
-.meas tran q_on_i avg par('v(demod_q)-v(vcm)') from={tquad-10u} to={tquad}
-.meas tran i_on_q avg par('v(demod_i)-v(vcm)') from={tstop-10u} to={tstop}
-.meas tran q_on_q avg par('v(demod_q)-v(vcm)') from={tstop-10u} to={tstop}
+* DEMOD's DC value is VO's mean, because the low-pass is passive, so each output is read as VO - VCM
+* averaged over the last five carrier periods of its segment, once the loop has settled.
+.meas tran i_zero avg par('v(xdut.xi.vo)-v(vcm)') from={tin-5u} to={tin}
+.meas tran q_zero avg par('v(xdut.xq.vo)-v(vcm)') from={tin-5u} to={tin}
+.meas tran i_on_i avg par('v(xdut.xi.vo)-v(vcm)') from={tquad-5u} to={tquad}
+.meas tran q_on_i avg par('v(xdut.xq.vo)-v(vcm)') from={tquad-5u} to={tquad}
+.meas tran i_on_q avg par('v(xdut.xi.vo)-v(vcm)') from={tstop-5u} to={tstop}
+.meas tran q_on_q avg par('v(xdut.xq.vo)-v(vcm)') from={tstop-5u} to={tstop}
 .meas tran i_in_phase_mv param='1000*i_on_i'
 .meas tran q_in_phase_mv param='1000*q_on_q'
 .meas tran i_crosstalk_mv param='1000*abs(i_on_q-i_zero)'
@@ -76,12 +79,12 @@ xflag_q_load flag_raw_q 0 0 vdd vdd flag_q sky130_fd_sc_hd__buf_2
 .meas tran q_gain_mv param='1000*(q_on_q-q_zero)'
 
 * VCM RIPPLE WITH BOTH CHANNELS RUNNING
-.meas tran vcm_peak_to_peak pp v(vcm) from={tquad-40u} to={tquad}
+.meas tran vcm_peak_to_peak pp v(vcm) from={tquad-5u} to={tquad}
 .meas tran vcm_ripple_mv param='1000*vcm_peak_to_peak'
 
 * ACTIVE CURRENT OF THE PAIR
-.meas tran iact_vdd avg i(vdd) from={tquad-10u} to={tquad}
-.meas tran iact_ref avg i(viref) from={tquad-10u} to={tquad}
+.meas tran iact_vdd avg i(vdd) from={tquad-5u} to={tquad}
+.meas tran iact_ref avg i(viref) from={tquad-5u} to={tquad}
 .meas tran iact_ua param='1e6*(abs(iact_vdd)+abs(iact_ref))'
 
 .end
