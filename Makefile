@@ -123,11 +123,11 @@ model: build drawn
 	python3 -m model.report $(CORNER)
 
 # DATASHEET
-# Plots from named runs: the model bench at the five corners, and system and
-# comparator at typical. The carrier sweep comes from make model CORNER=tt.
+# Plots from named runs: the model bench at its rows' corners (all five), and system,
+# comparator and polarity_flag at typical. The carrier sweep comes from make model CORNER=tt.
 .PHONY: datasheet
 datasheet: build drawn
-	signoff sim signoff/empiq.toml model --corner typical,slow_cold,slow_hot,fast_hot,slow_cold_lowrc --out build/datasheet/model
-	signoff sim signoff/empiq.toml system comparator --corner typical --samples 0 --out build/datasheet/typical
+	signoff sim signoff/empiq.toml model --out build/datasheet/model
+	signoff sim signoff/empiq.toml system comparator polarity_flag --corner typical --samples 0 --out build/datasheet/typical
 	python3 scripts/datasheet_plots.py build/datasheet/model build/datasheet/typical
 	$(MAKE) model CORNER=tt

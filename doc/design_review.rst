@@ -253,10 +253,12 @@ runs outside CI, recorded in doc/crossings.rst by `make crossings`.
        shift of the carrier: a switch that never swaps and an offset that does not cancel both read zero.
      - medium
      - The residual is read at v1 = 5 mV in phase: 3 sigma about the mean of (D0 - D1) / 2 over 30 samples at
-       most 1 mV, and every sample within 3.2 to 4.8 mV. VO's mean is read once the loop has settled, which
+       most 1 mV (held as a sigma of at most 0.333 mV, because signoff's 3sigma statistic judges mean ± 3
+       sigma), and every sample within 3.2 to 4.8 mV. VO's mean is read once the loop has settled, which
        keeps each sample at 60 us of simulated time.
      - polarity (rows chopped_offset and chopped_small_signal, 30 samples at typical); planted fault
-       fault_switch (a gate label of the switch on the wrong line), caught by chopped_small_signal.
+       fault_switch (a gate label of the switch on the wrong line), caught by chopped_function, and in a
+       run of eight samples outside CI by chopped_small_signal too.
    * - 33
      - LVS of the drawn macro against the hand-written netlists fails, because they hold estimated wire loads
        and the bias and comparator schematics hold ideal capacitors, and the routed sequencer has more cells

@@ -6,8 +6,9 @@ import time
 
 CONFIG = "crossings/crossings.toml"
 CROSSINGS = ["ff_1v7_hot", "ff_1v7_cold_lowrc", "ff_1v9_cold_lowrc", "ss_1v9_cold", "sf_1v7_cold", "fs_1v7_cold"]
-BLOCK_BENCHES = ["otra", "bias", "adder", "lpf", "comparator", "dc_v1", "loop", "bw"]
+BLOCK_BENCHES = ["otra", "bias", "adder", "carrier_switch", "lpf", "comparator", "dc_v1", "loop", "bw"]
 SYSTEM_RUNS = [
+    ["polarity", "--corner", ",".join(CROSSINGS), "--samples", "0"],
     ["system", "--corner", "fast_hot", "--at", "fcar=1e4"],
     ["system", "--corner", "fast_hot", "--samples", "8"],
     ["system", "--corner", "fast_hot", "--at", "square=1", "--samples", "8"],

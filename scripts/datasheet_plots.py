@@ -69,28 +69,41 @@ def bandwidth(run):
     save(figure, "datasheet-bandwidth.png")
 
 
-# WAKE-UP
+# WAKE-UP AND POLARITY
+def timing(t, digital_traces, analog_traces, analog_unit, title, name):
+    """Logic levels over analog traces on one time axis; each trace is (label, values)."""
+    figure, (digital, analog) = pyplot.subplots(2, 1, figsize=(6, 4.4), sharex=True,
+                                                gridspec_kw={"height_ratios": [1, 2]})
+    for label, values in digital_traces:
+        digital.plot(t, values, label=label)
+    for label, values in analog_traces:
+        analog.plot(t, values, label=label)
+    digital.set_ylabel("V")
+    digital.set_title(title, fontsize=9)
+    analog.set_ylabel(analog_unit)
+    analog.set_xlabel("time (us)")
+    for axes in (digital, analog):
+        axes.legend(fontsize=8, loc="center right")
+        axes.grid(True, alpha=0.3)
+    save(figure, name)
+
+
 def wakeup(run, start=650e-6, stop=720e-6):
     table = read_table(os.path.join(run_folder(run, "system", "typical"), "system.txt"))
     time = column(table, "time")
     inside = (time >= start) & (time <= stop)
-    t = 1e6 * time[inside]
-    figure, (digital, analog) = pyplot.subplots(2, 1, figsize=(6, 4.4), sharex=True,
-                                                gridspec_kw={"height_ratios": [1, 2]})
-    digital.plot(t, column(table, "pd")[inside], label="PD")
-    digital.plot(t, column(table, "flag")[inside], label="FLAG")
-    digital.set_ylabel("V")
-    digital.legend(fontsize=8, loc="center right")
-    digital.set_title("Wake-up with the electrode off (v1 = 400 mV), typical", fontsize=9)
-    analog.plot(t, column(table, "vo")[inside], label="VO")
-    analog.plot(t, column(table, "demod")[inside], label="DEMOD")
-    analog.plot(t, column(table, "vcm")[inside], label="VCM")
-    analog.set_ylabel("V")
-    analog.set_xlabel("time (us)")
-    analog.legend(fontsize=8, loc="center right")
-    for axes in (digital, analog):
-        axes.grid(True, alpha=0.3)
-    save(figure, "datasheet-wakeup.png")
+    timing(1e6 * time[inside],
+           [(name, column(table, name.lower())[inside]) for name in ("PD", "FLAG")],
+           [(name, column(table, name.lower())[inside]) for name in ("VO", "DEMOD", "VCM")],
+           "V", "Wake-up with the electrode off (v1 = 400 mV), typical", "datasheet-wakeup.png")
+
+
+def polarity(run):
+    table = read_table(os.path.join(run_folder(run, "polarity_flag", "typical"), "polarity_flag.txt"))
+    timing(1e6 * column(table, "time"),
+           [("polarity (CPOL synchronised)", column(table, "polarity")), ("FLAG", column(table, "flag"))],
+           [("DEMOD - VCM", 1000 * (column(table, "demod") - column(table, "vcm")))],
+           "mV", "Polarity changes, electrode off from 260 us, typical", "datasheet-polarity.png")
 
 
 # HYSTERESIS
@@ -136,6 +149,7 @@ def main(argv):
     dc_transfer(model_run)
     bandwidth(model_run)
     wakeup(typical_run)
+    polarity(typical_run)
     hysteresis(typical_run)
 
 

@@ -207,3 +207,89 @@ def test_crossing_interpolates_in_both_directions():
     assert measure.crossing(t, y, 0.5, False, 0.0) == pytest.approx(3.5, abs=1e-9)
     with pytest.raises(measure.MeasureError):
         measure.crossing(t, y, 3.0, True, 0.0)
+
+
+# POLARITY AND POWER-UP RECORDS
+def polarity_record(t):
+    """A clean polarity_flag record: polarity one clock behind CPOL, FLAG high 131 clocks after the return at 360 us."""
+    polarity = np.zeros_like(t)
+    for rise, fall in ((41.25e-6, 101.25e-6), (251.25e-6, 361.25e-6), (521.25e-6, 591.25e-6)):
+        polarity[(t > rise) & (t < fall)] = 1.8
+    flag = np.where(t > 490.25e-6, 1.8, 0.0)
+    vcm = np.full_like(t, 0.45)
+    return {"time": t, "demod": vcm + 0.08, "vcm": vcm, "flag": flag, "bridge": flag.copy(), "polarity": polarity}
+
+
+def run_command(folder, bench):
+    script = os.path.join(HERE, "..", "scripts", "measure.py")
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8")
+    return subprocess.run([sys.executable, script, bench], env=environment, capture_output=True, text=True)
+
+
+def figures_of(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def test_polarity_flag_clean_record(tmp_path):
+    t = np.linspace(0, 740e-6, 74001)
+    write_table(tmp_path / "polarity_flag.txt", polarity_record(t))
+    figures = figures_of(run_command(tmp_path, "polarity_flag"))
+    assert figures == {"flag_errors": 0, "polarity_errors": 0}
+
+
+def test_polarity_flag_counts_a_short_hold_and_an_early_rise(tmp_path):
+    t = np.linspace(0, 740e-6, 74001)
+    record = polarity_record(t)
+    record["flag"][(t > 595e-6) & (t < 650e-6)] = 0.0     # FLAG falls after a short hold
+    record["flag"][(t > 420e-6) & (t < 490.25e-6)] = 1.8  # and rose before the hold ended
+    record["bridge"] = record["flag"].copy()
+    write_table(tmp_path / "polarity_flag.txt", record)
+    assert figures_of(run_command(tmp_path, "polarity_flag"))["flag_errors"] == 2
+
+
+def test_polarity_flag_counts_a_polarity_that_never_moves(tmp_path):
+    t = np.linspace(0, 740e-6, 74001)
+    record = polarity_record(t)
+    record["polarity"][:] = 0.0
+    write_table(tmp_path / "polarity_flag.txt", record)
+    figures = figures_of(run_command(tmp_path, "polarity_flag"))
+    assert figures == {"flag_errors": 0, "polarity_errors": 6}
+
+
+def test_polarity_flag_counts_a_mid_level_bridge_and_needs_its_columns(tmp_path):
+    t = np.linspace(0, 740e-6, 74001)
+    record = polarity_record(t)
+    record["bridge"][t > 600e-6] = 0.9
+    write_table(tmp_path / "polarity_flag.txt", record)
+    assert figures_of(run_command(tmp_path, "polarity_flag"))["flag_errors"] == 4
+    del record["polarity"]
+    write_table(tmp_path / "polarity_flag.txt", record)
+    assert run_command(tmp_path, "polarity_flag").returncode != 0
+
+
+def pd_from_zero_record(t, rise):
+    flag = np.where(t > rise, 1.8, 0.0)
+    vcm = np.full_like(t, 0.45)
+    return {"time": t, "demod": vcm, "vcm": vcm, "flag": flag, "bridge": flag.copy(), "polarity": np.zeros_like(t)}
+
+
+def test_pd_from_zero_clean_record_and_a_flag_that_never_rises(tmp_path):
+    t = np.linspace(0, 135e-6, 13501)
+    write_table(tmp_path / "pd_from_zero.txt", pd_from_zero_record(t, 44.25e-6))
+    assert figures_of(run_command(tmp_path, "pd_from_zero")) == {"flag_errors": 0, "polarity_errors": 0}
+    write_table(tmp_path / "pd_from_zero.txt", pd_from_zero_record(t, 1.0))
+    assert figures_of(run_command(tmp_path, "pd_from_zero"))["flag_errors"] == 3
+    (tmp_path / "pd_from_zero.txt").unlink()
+    assert run_command(tmp_path, "pd_from_zero").returncode != 0
+
+
+def test_polarity_samples_follow_the_deck():
+    deck = measure.deck_parameters(os.path.join(HERE, "..", "benches", "polarity_flag.sp"))
+    names = ("tpd", "tinvert", "tnormal", "tpulse", "tinvert_off", "toff", "tnormal_off", "tinvert_again",
+             "tnormal_again", "tstop")
+    samples = measure.polarity_samples(**{name: deck[name] for name in names})
+    # low until the hold after the return with the electrode off ends, high from then on
+    assert [level for when, level in samples if when < deck["tnormal_off"] + 125e-6] == [0] * 14
+    assert all(level == 1 for when, level in samples if when > deck["tnormal_off"] + 135e-6)
+    assert all(0 < when < deck["tstop"] for when, _ in samples)

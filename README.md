@@ -40,63 +40,76 @@ transistors on the filtered output at 1 MHz.
 
 ## Results
 
-All figures are from the `signoff run signoff/empiq.toml` inside one `.ci/run` on a clean clone of this circuit
-(verdict SIGNOFF PASS: 32 of 32 spec items and 3 of 3 planted faults), taken from the table that signoff writes
-(spec/table.md in its run folder). In every macro testbench the drawn cells (core, adder, otra) are simulated from their extracted
-layouts (Magic, capacitance only), and bias, lpf and comparator from their schematics with junction areas and
-estimated wire loads, so signoff labels the rows "on the schematic". The model rows come from the Python model,
-fitted at each corner to block runs of the same circuit. Worst case over the corners that each row names
-(typical, slow_cold, slow_hot, fast_hot, slow_cold_lowrc).
+All figures are from `signoff run signoff/empiq.toml` on this circuit (verdict SIGNOFF PASS: 40 of 40 spec
+items and 6 of 6 planted faults), taken from the table that signoff writes (spec/table.md in its run folder),
+and the same run inside `.ci/run` on a clean clone gave the same table (see doc/datasheet.md for the run). In
+every macro testbench the drawn cells (core, adder, otra) are simulated from their extracted layouts (Magic,
+capacitance only), and bias, lpf, comparator and carrier_switch from their schematics with junction areas and
+estimated wire loads, so signoff labels the rows "on the schematic". The model rows come from the Python
+model, fitted at each corner to block runs of the same circuit. Worst case over the corners that each row
+names (typical, slow_cold, slow_hot, fast_hot, slow_cold_lowrc).
 
 | Row | Limit | Worst | Corner | Margin | Range over corners | Status |
 |---|---|---|---|---|---|---|
 | bandwidth (bw_mhz) | >= 4 MHz | 6.44 MHz | fast_hot | 2.44 MHz | 6.44 to 16.9 | met, core, adder and otra extracted |
 | linearity (nonlin_pct) | <= 3 % | 1.66 % | fast_hot | 1.34 % | 0.18 to 1.66 | met, core, adder and otra extracted |
-| offset (vos_mv, 3 sigma of 30) | -20 to 20 mV | -12.9 mV | typical | 7.1 mV | -12.9 to 9.4 | met |
+| offset (vos_mv, mean ± 3 sigma of 30) | -20 to 20 mV | 16.2 mV | typical | 3.8 mV | -15.8 to 16.2 | met |
 | headroom (headroom_mv) | >= 50 mV | 69.6 mV | slow_cold | 19.6 mV | 69.6 to 88.6 | met |
 | stability (pm_deg) | >= 45 deg | 60.1 deg | slow_cold_lowrc | 15.1 deg | 60.1 to 72.8 | met |
 | function_typical (demod_mv) | 72 to 88 mV | 75.5 mV | typical | 3.5 mV | | met |
 | function (demod_mv) | 60 to 100 mV | 64.6 mV | slow_hot | 4.6 mV | 64.6 to 92.7 | met |
 | flag (flag_errors) | 0 | 0 | every corner | | | met |
-| wakeup (wake_us) | <= 2 us | 1.06 us | slow_cold_lowrc | 0.94 us | 0.98 to 1.06 | met |
-| pd_current (ipd_na) | <= 200 nA | 79.5 nA | fast_hot | 120 nA | | met |
+| wakeup (wake_us) | <= 2 us | 1.04 us | slow_cold_lowrc | 0.96 us | 0.98 to 1.04 | met |
+| pd_current (ipd_na) | <= 200 nA | 81.7 nA | fast_hot | 118 nA | | met |
 | active_current (iact_ua) | <= 650 uA | 436 uA | typical | 214 uA | | met |
-| hysteresis (hyst_mv) | 15 to 35 mV | 27.6 mV | slow_hot | 7.4 mV | 24.2 to 27.6 | met |
+| hysteresis (hyst_mv) | 15 to 35 mV | 27.8 mV | slow_hot | 7.2 mV | 24.0 to 27.8 | met |
 | model_agreement (error_pct) | <= 5 % | 0.34 % | slow_cold | 4.66 % | 0.11 to 0.34 | met, model against extracted |
 | logic_bench (failures) | 0 | 0 | typical | | | met |
-| logic_bench_checks (checks) | >= 200 | 32005 | typical | | | met |
+| logic_bench_checks (checks) | >= 200 | 66506 | typical | | | met |
 | logic_reset (unknown_outputs) | 0 | 0 | typical | | | met |
 | logic_route (route_violations) | 0 | 0 | typical | | | met |
-| logic_setup (setup_slack_ns) | >= 0 ns | 797.6 ns | typical | | | met, slow and fast libraries, 5 % derate |
-| logic_hold (hold_slack_ns) | >= 0 ns | 0.079 ns | typical | | | met, slow and fast libraries, 5 % derate |
+| logic_setup (setup_slack_ns) | >= 0 ns | 796.9 ns | typical | | | met, slow and fast libraries, 5 % derate |
+| logic_hold (hold_slack_ns) | >= 0 ns | 0.089 ns | typical | | | met, slow and fast libraries, 5 % derate |
 | bandwidth_stretch | >= 8 MHz at typical | 10.2 MHz | typical | 2.2 MHz | | met (stretch), core, adder and otra extracted |
 | thd_stretch (thd_pct) | <= 0.5 % | 0.53 % | fast_hot | -0.03 % | 0.16 to 0.53 | missed (stretch, gates nothing), model |
 | flag_square (project) | 0 | 0 | fast_hot, square waves | | | met |
+| switch_ron (project) | <= 300 ohm | 148 ohm | slow_hot | 152 ohm | 62 to 148 | met, schematic |
 | otra_rin (project) | <= 300 ohm | 247 ohm | fast_hot | 53 ohm | 172 to 247 | met |
 | otra_inner_stability (project) | >= 45 deg | 62.2 deg | slow_hot | 17.2 deg | 62.2 to 65.4 | met |
-| wakeup_vo (project) | <= 2 us | 1.06 us | slow_cold_lowrc | 0.94 us | 0.98 to 1.06 | met |
-| hysteresis_mismatch (project, 30 samples) | 15 to 35 mV | 30.2 mV | typical | 4.8 mV | 20.6 to 30.2 | met |
-| gain_mismatch (project, sigma/mean of 30) | <= 0.02 | 0.0144 | typical | 0.0056 | | met |
+| wakeup_vo (project) | <= 2 us | 1.08 us | slow_cold_lowrc | 0.92 us | 0.98 to 1.08 | met |
+| hysteresis_mismatch (project, 30 samples) | 15 to 35 mV | 28.0 mV | typical | 7.0 mV | 22.7 to 28.0 | met |
+| gain_mismatch (project, sigma/mean of 30) | <= 0.02 | 0.0163 | typical | 0.0037 | | met |
 | vcm_ripple (project) | <= 1 mV | 0.56 mV | fast_hot | 0.44 mV | 0.30 to 0.56 | met |
 | vcm_driver_stability (project) | >= 45 deg | 103.7 deg | slow_cold | 58.7 deg | 103.7 to 104.4 | met |
 | lpf_corner (project) | 3.5 to 7 kHz | 6.64 kHz | slow_cold_lowrc | 0.36 kHz | 3.98 to 6.64 | met, model bench's AC run |
+| lpf_corner_typical (project) | 4.5 to 5.5 kHz | 4.97 kHz | typical | 0.47 kHz | | met, model bench's AC run |
 | iq_in_phase_i (project) | 60 to 100 mV | 64.0 mV | slow_hot | 4.0 mV | 64.0 to 91.5 | met, I/Q pair |
 | iq_in_phase_q (project) | 60 to 100 mV | 63.6 mV | slow_hot | 3.6 mV | 63.6 to 90.8 | met, I/Q pair |
-| iq_crosstalk_i (project) | <= 5 mV | 1.31 mV | fast_hot | 3.69 mV | 0.99 to 1.31 | met, I/Q pair |
-| iq_crosstalk_q (project) | <= 5 mV | 0.98 mV | slow_cold_lowrc | 4.02 mV | 0.57 to 0.98 | met, I/Q pair |
+| iq_crosstalk_i (project) | <= 5 mV | 1.34 mV | slow_cold_lowrc | 3.66 mV | 0.94 to 1.34 | met, I/Q pair |
+| iq_crosstalk_q (project) | <= 5 mV | 1.06 mV | slow_cold_lowrc | 3.94 mV | 0.66 to 1.06 | met, I/Q pair |
+| chopped_offset (project, sigma of 30) | <= 0.333 mV (3 sigma <= 1 mV) | 0.090 mV | typical | 0.243 mV | | met, 3 sigma 0.27 mV against the 0.5 mV aim |
+| chopped_small_signal (project, 30 samples) | 3.2 to 4.8 mV | 3.68 mV | typical | 0.48 mV | 3.68 to 4.04 | met |
+| chopped_function (project) | 60 to 100 mV | 66.2 mV | slow_hot | 6.2 mV | 66.2 to 93.7 | met |
+| polarity_gain_match (project) | <= 1 % | 0.45 % | slow_hot | 0.55 % | 0.17 to 0.45 | met |
+| flag_polarity (project) | 0 | 0 | every corner | | | met, sequencer as RTL |
+| flag_pd_from_zero (project) | 0 | 0 | typical | | | met, sequencer as gate netlist |
 
 The planted faults are caught: fault_circuit (comparator cross-coupled loads 32 um wide for 23) by hysteresis,
-fault_circuit_model (low-pass segments at W=1.41 for 0.69) by lpf_corner on the model bench, fault_logic (a mask
-one clock short) by logic_bench, and fault_layout (a unit of M3 on the wrong electrode bus) by the core's LVS.
-Each drawn cell is also signed off alone by `make layout` (signoff/core.toml, signoff/adder.toml and
-signoff/otra.toml, each SIGNOFF PASS with zero DRC errors, an LVS match and one row of its own).
+fault_circuit_model (low-pass segments at W=1.41 for 0.69) by lpf_corner_typical on the model bench,
+fault_switch (a gate label of the carrier switch on CPOL_P for CPOL_N) by chopped_function, fault_logic (a mask
+one clock short) and fault_logic_hold (a hold one clock short) by logic_bench, and fault_layout (a unit of M3 on
+the wrong electrode bus) by the core's LVS. Each drawn cell is also signed off alone by `make layout`
+(signoff/core.toml, signoff/adder.toml and signoff/otra.toml, each SIGNOFF PASS with zero DRC errors, an LVS
+match and one row of its own).
 
-The whole of `.ci/run` on a clean clone took 11.1 minutes on 8 cores. The longest testbenches are system (one run of its deck
-at one corner takes about 3.3 minutes on one thread) and iq (about 3 minutes). The filtered
-output at slow_hot (64.6 mV, and 63.6 mV in the I/Q pair) sits under 5 mV above its limit, because the gain
-follows res_high_po and the resistors are high there. The crossings outside CI are recorded in
-doc/crossings.rst and summarised in doc/notes/crossings.md. doc/datasheet.md is the macro's datasheet, with its
-curves.
+The longest testbenches are polarity_flag (one run of its deck at one corner takes about 3 minutes on one
+thread) and system (about 3.3 minutes). The filtered output at slow_hot (64.6 mV, and 63.6 mV in the I/Q pair)
+sits under 5 mV above its limit, because the gain follows res_high_po and the resistors are high there. The
+offset row moved from -12.9 to 9.4 mV to -15.8 to 16.2 mV when the carrier switch and its inverters were added,
+because their devices take mismatch draws that went to other devices before; with them removed from a scratch
+copy the earlier figures came back exactly (doc/notes/carrier-polarity.md). The crossings outside CI are recorded
+in doc/crossings.rst and summarised in doc/notes/crossings.md. doc/datasheet.md is the macro's datasheet, with
+its curves.
 
 Every row that is not met, and every part of the specification that is not built yet, is listed in
 signoff/pending with its reason. Only a final line of SIGNOFF PASS from `signoff run` is a sign-off.
@@ -112,7 +125,7 @@ On a fresh machine with the tools below:
 | `make test` | builds everything and the layout, runs the project's tests (pytest, a short RTL run) and `signoff run signoff/empiq.toml` |
 | `make crossings` | runs each block's testbench at the crossings outside CI, and the long system and offset runs, and writes doc/crossings.rst |
 | `make model CORNER=ss` | runs the model bench at every locked corner of the process named, and prints the demodulated output and ripple for carriers from 10 kHz to 1 MHz (with transistor points at 10 kHz, 100 kHz and 1 MHz), THD and the noise estimate, and writes doc/datasheet-carrier-ss.png |
-| `make datasheet` | makes the datasheet's plots from named runs (the model bench at the five corners, system and comparator at typical, and `make model CORNER=tt`) |
+| `make datasheet` | makes the datasheet's plots from named runs (the model bench at the five corners, system, comparator and polarity_flag at typical, and `make model CORNER=tt`) |
 | `make logic` | runs the sequencer's self-checking testbench, its reset test and the stock flow on sky130hd outside signoff |
 
 `signoff sim signoff/empiq.toml BENCH --corner typical` runs one testbench at one corner while designing.
@@ -162,7 +175,7 @@ The project needs, on the PATH:
 | crossings/ | the scratch corners of the crossings, used only by `make crossings` |
 | benches/ | ngspice testbenches |
 | signoff/ | sign-off configurations (empiq, and one for each drawn cell), the locked limits and the pending list |
-| tests/ | pytest cases for the measurements, the model and the schematics, the sequencer's testbenches, inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | pytest cases for the measurements, the model, the schematics and the Python imports, the sequencer's testbenches, inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet with its plots, design review table, crossings record, layout views and engineering notes, one for each design failure |
 
 The core has two ports that the architecture's port list leaves out: VCM, the body of its isolated p-well, and

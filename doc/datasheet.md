@@ -4,12 +4,13 @@ Empiq is a synchronous demodulator for a wearable bioimpedance and ECG chip, bui
 1.8 V devices. The electrode voltage v1 is multiplied by a carrier v2 of 10 kHz to 1 MHz in a single-OTRA
 four-quadrant multiplier, so that vo = VO - VCM = 4 v1 v2 / (VC2 - VC1), with a full scale of 160 mV at
 v1 = v2 = 100 mV. The product is low-pass filtered at about 5 kHz to DEMOD, and a comparator with hysteresis
-raises an electrode-off flag, which a small sequencer masks for 32 clock periods after each wake-up. A second
-channel on the same bias cell gives an I/Q pair.
+raises an electrode-off flag, which a small sequencer masks for 32 clock periods after each wake-up. A polarity
+input CPOL swaps the carrier in front of the multiplier, so that the difference of two readings cancels the
+macro's own offset. A second channel on the same bias cell gives an I/Q pair.
 
 The multiplier core, the carrier adders and the OTRA are drawn in Magic and simulated from their extracted
-layouts (capacitance only). The bias, the low-pass and the comparator are simulated from their schematics, with
-junction areas and estimated wire loads.
+layouts (capacitance only). The bias, the low-pass, the comparator and the carrier switch are simulated from
+their schematics, with junction areas and estimated wire loads.
 
 ## Ports
 
@@ -24,10 +25,12 @@ junction areas and estimated wire loads.
 | VCM | output | 0.45 V at typical | no DC load, at most 5 pF |
 | VCARCM | output | about VC - Vsg | buffered, no DC load, at most 5 pF |
 | DEMOD | output | VCM + filtered vo | no DC load, at most 1 pF |
-| FLAG | output | CMOS | low in power-down and for the mask of 32 clocks |
+| FLAG | output | CMOS | low in power-down and for the mask of 32 clocks, held while the carrier is inverted and for 128 clocks after |
+| CPOL | input | CMOS, high = inverted carrier | synchronised to CLK with two flip-flops, cleared by PD |
 
 The I/Q pair (netlist/empiq_iq.spice) has one V1P/V1N pair, the carrier pairs CARP_I/CARN_I and CARP_Q/CARN_Q,
-and DEMOD_I, DEMOD_Q, FLAG_RAW_I and FLAG_RAW_Q.
+the polarity inputs CPOL_I and CPOL_Q, and DEMOD_I, DEMOD_Q, FLAG_RAW_I and FLAG_RAW_Q. It has no sequencer, so
+CPOL_I and CPOL_Q are logic levels that the integrator synchronises.
 
 ## Operating conditions
 
@@ -54,8 +57,11 @@ is a schematic). "Schematic" means that the block measured is a schematic. "Mode
 fitted at each corner to block runs of the same circuit.
 
 Run A is the full sign-off, the `signoff run signoff/empiq.toml` inside `.ci/run` on a clean clone of the circuit
-of this datasheet (verdict SIGNOFF PASS, 32 of 32 spec items, 3 of 3 planted faults caught). Every figure in the
-table comes from run A.
+of this datasheet (verdict SIGNOFF PASS, 40 of 40 spec items, 5 of 5 planted faults caught). Every figure in the
+table comes from run A, except the chopped residual of DC errors, which comes from run C, the polarity
+testbench alone with those errors applied (`signoff sim signoff/empiq.toml polarity --corner
+typical,slow_cold,slow_hot,fast_hot,slow_cold_lowrc --samples 0 --at v1dc=0.01 --at v2dc=0.005`), less run A's
+chopped output at the same corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -63,25 +69,32 @@ table comes from run A.
 | Nonlinearity | v1 over ±100 mV, v2 = 100 mV, share of 160 mV | 0.18 | 0.18 | 1.66 | % | extracted |
 | Demodulated output DEMOD - VCM | v1 = v2 = 100 mV in phase, 1 MHz | 64.6 | 75.5 | 92.7 | mV | extracted |
 | Gain against 4 v1 v2 / (VC2 - VC1) | DC sweep of v1 | -6.0 | -5.1 | -4.4 | % | model |
-| Output offset, 3 sigma | v1 = v2 = 0, 30 mismatch samples | -12.9 | | 9.4 | mV | extracted, typical only |
-| Gain spread, sigma over mean | 30 mismatch samples, exact 10 uA IREF | | 0.0144 | | | extracted, typical only |
+| Output offset, mean ± 3 sigma | v1 = v2 = 0, 30 mismatch samples | -15.8 | | 16.2 | mV | extracted, typical only |
+| Gain spread, sigma over mean | 30 mismatch samples, exact 10 uA IREF | | 0.0163 | | | extracted, typical only |
 | OTRA loop phase margin | | 60.1 | 66.7 | 72.8 | deg | extracted |
 | Triode headroom, least Vgs - Vt - Vds | slow corners, v1 over ±100 mV | 69.6 | | 88.6 | mV | extracted |
 | OTRA input resistance | 2 MHz | 172 | 187 | 247 | ohm | extracted |
 | OTRA pole (closed loop) | | 6.43 | 10.15 | 16.9 | MHz | model |
 | Low-pass corner, -3 dB | DEMOD over VO | 3.98 | 4.97 | 6.64 | kHz | schematic |
-| Wake-up, PD falling to VO within 1.6 mV | DC inputs, slow corners | 0.98 | | 1.06 | us | extracted |
-| Power-down supply current | fast_hot, with IREF's pin current | | | 79.5 | nA | extracted, sequencer on transistors |
+| Wake-up, PD falling to VO within 1.6 mV | DC inputs, slow corners | 0.98 | | 1.08 | us | extracted |
+| Power-down supply current | fast_hot, with IREF's pin current | | | 81.7 | nA | extracted, sequencer on transistors |
 | Active supply current | typical, carrier and v1 applied | | 436 | | uA | extracted |
-| Comparator hysteresis | on its real sources | 24.2 | 25.6 | 27.6 | mV | schematic |
-| Comparator hysteresis, mismatch | 30 samples | 20.6 | | 30.2 | mV | schematic, typical only |
+| Comparator hysteresis | on its real sources | 24.0 | 25.7 | 27.8 | mV | schematic |
+| Comparator hysteresis, mismatch | 30 samples | 22.7 | | 28.0 | mV | schematic, typical only |
 | VCM ripple, peak to peak | 1 MHz carrier, 5 pF on VCM | 0.30 | 0.45 | 0.56 | mV | extracted |
 | VCM follower phase margin | 5 pF and no user capacitor | 103.7 | 103.8 | 104.4 | deg | schematic |
 | THD of vo | v1 = 100 mV at 100 kHz, v2 = 100 mV | 0.16 | 0.16 | 0.53 | % | model |
 | Input noise density, estimate | referred to v1, v2 = 100 mV DC, 1 kHz | 330 | 420 | 531 | nV/rtHz | model, from .noise |
 | Output noise at DEMOD, estimate | 10 Hz to 5 kHz | 36.5 | 43.5 | 56.3 | uV rms | model, from .noise |
-| Model against transistors | demodulated output, 1 MHz | 0.11 | 0.24 | 0.34 | % | model and extracted |
+| Model against transistors | demodulated output, 1 MHz | 0.11 | 0.25 | 0.34 | % | model and extracted |
 | Electrode-off mask | from PD falling | | 32 | | CLK periods | RTL |
+| Carrier switch on-resistance | worst path at VCARCM ± 100 mV | 61.7 | 66.6 | 148 | ohm | schematic |
+| Chopped output (D0 - D1) / 2 | v1 = 5 mV in phase, v2 = 100 mV, 1 MHz | 3.30 | 3.84 | 4.65 | mV | extracted |
+| Chopped output, 3 sigma about the mean | as above, 30 mismatch samples | | 0.27 | | mV | extracted, typical only |
+| Chopped output (D0 - D1) / 2 | v1 = v2 = 100 mV in phase, 1 MHz | 66.2 | 77.1 | 93.7 | mV | extracted |
+| Gain match of the two polarities | abs((D0 - Dz) + (D1 - Dz)) / (D0 - D1), v1 = v2 = 100 mV | 0.17 | 0.17 | 0.45 | % | extracted |
+| Chopped residual of DC errors | electrode offset 10 mV, carrier pair imbalance 5 mV, single-sided | 0.67 | 0.77 | 0.94 | mV | extracted, run C |
+| FLAG hold after CPOL returns to 0 | | | 128 | | CLK periods | RTL |
 
 THD meets the specification's stretch aim of 0.5 % at four corners and misses it at fast_hot (0.53 %), where the
 cubic term of the quad is largest. It gates nothing.
@@ -97,23 +110,64 @@ make 14 % to 17 % of the output noise in that run.
 |---|---|---|---|---|---|---|
 | In-phase output, I channel | v1 in phase with the I carrier, 1 MHz | 64.0 | 74.6 | 91.5 | mV | extracted |
 | In-phase output, Q channel | v1 in phase with the Q carrier, 1 MHz | 63.6 | 74.1 | 90.8 | mV | extracted |
-| Crosstalk, I channel | v1 in phase with the Q carrier | 0.99 | 1.07 | 1.31 | mV | extracted |
-| Crosstalk, Q channel | v1 in phase with the I carrier | 0.57 | 0.82 | 0.98 | mV | extracted |
+| Crosstalk, I channel | v1 in phase with the Q carrier | 0.94 | 1.08 | 1.34 | mV | extracted |
+| Crosstalk, Q channel | v1 in phase with the I carrier | 0.66 | 0.90 | 1.06 | mV | extracted |
 | VCM ripple, both channels running | 5 pF on VCM | 0.41 | 0.60 | 0.73 | mV | extracted |
 | Active supply current of the pair | | 716 | 741 | 754 | uA | extracted |
+
+### Carrier polarity
+
+With CPOL low the carrier reaches the adder as applied, and with CPOL high CARP and CARN are swapped. The
+product changes sign and the macro's offset does not, so a reading is taken in each polarity and
+
+    signal = (DEMOD(CPOL = 0) - DEMOD(CPOL = 1)) / 2
+
+which removes the offset, the quad's v1² term and the adders' DC error. In the I/Q pair, CPOL_I and CPOL_Q give
+the four quadrants 0, 90, 180 and 270 degrees.
+
+A two-phase measurement runs as follows:
+
+1. Set CPOL low. The sequencer takes it at the second rising CLK edge. DEMOD then settles with the low-pass
+   time constant, 24 to 40 us over the corners (lpf_corner, 3.98 to 6.64 kHz), and is within 0.1 % of its step
+   seven time constants later. Read D0 at least 290 us after the CPOL edge.
+2. Set CPOL high and read D1 after the same wait.
+3. Form (D0 - D1) / 2.
+
+The 290 us wait comes from the filter's time constant and the 0.1 % settling, not from a run of its own. The
+testbenches read VO's mean instead, which is DEMOD's DC value, once the loop has settled.
+
+Chopping keeps a DC product of an electrode offset v1dc and a DC imbalance v2dc of the carrier pair,
+4 v1dc v2dc / (VC2 - VC1), because the switch swaps the imbalance with the carrier. For an electrode offset of
+10 mV and an imbalance of 5 mV (single-sided) it is 0.8 mV on paper and 0.67 to 0.94 mV in run C, as large as a
+0.9 mV electrode signal. It must be kept small at the electrode amplifier or in the carrier source.
+
+FLAG is judged only in the normal polarity. The sequencer holds it while the synchronised CPOL is high and for
+128 CLK periods after it returns to 0, because DEMOD slews back through the low-pass. FLAG rises at the 131st
+rising CLK edge after CPOL falls if the electrode came off while CPOL was high, so the electrode-off latency in
+the inverted polarity is the time CPOL stays high plus 131 us at 1 MHz. A CPOL pulse shorter than a clock is
+taken only if it spans a rising edge, and then gives one clock of inverted carrier and a full hold. With CLK
+stopped, the polarity and FLAG both hold.
 
 ### Sequencer
 
 FLAG rises at the 35th rising CLK edge after PD falls when the electrode is off at wake-up: two edges for the
 release synchroniser, 32 counted periods and the flag register. Afterwards FLAG follows FLAG_RAW two edges after
-each sample. The self-checking testbench makes 32005 checks with no failure, no output is unknown after reset,
-and the stock flow on sky130hd routes with no violation, with 797.6 ns of setup slack and 0.079 ns of hold slack
-at the worse of the slow and fast libraries with a 5 % derate.
+each sample, except in the polarity hold above. The self-checking testbench makes 66506 checks with no failure,
+no output is unknown after reset on the RTL or the gate netlist, and the stock flow on sky130hd routes 102 cells
+with no violation, with 796.9 ns of setup slack and 0.089 ns of hold slack at the worse of the slow and fast
+libraries with a 5 % derate.
+
+Two Verilog views of the sequencer can run under d_cosim. The RTL clears its registers on the rising edge of
+PD, so a simulation that holds PD high from time zero must give it an edge after time zero, as a power-on reset
+does. Without one the RTL's registers stay unknown and FLAG never rises with the electrode off. The gate netlist
+on the kit's cell models (build/rtl/wake_sequencer_gates.vvp) clears at the level of PD and needs no edge. Row
+flag_pd_from_zero runs that case on the gate netlist with no wrong or unknown sample. On silicon PD clears the
+registers at its level.
 
 ## Curves
 
 The plots come from `make datasheet` (scripts/datasheet_plots.py): the model bench at the five corners
-(`--out build/datasheet/model`), system and comparator at typical (`--out build/datasheet/typical`), and
+(`--out build/datasheet/model`), system, comparator and polarity_flag at typical (`--out build/datasheet/typical`), and
 `make model CORNER=tt`.
 
 DC transfer at typical, from the model bench's DC sweeps (extracted):
@@ -135,6 +189,13 @@ rises 35 CLK edges after PD falls:
 
 ![Wake-up](datasheet-wakeup.png)
 
+Polarity changes at typical, from the polarity_flag testbench (extracted, sequencer as its RTL). CPOL is high
+from 40 to 100 us with the electrode on, pulses for 300 ns across a clock edge at 240 us, is high from 250 to
+360 us while the electrode comes off at 260 us, and is high again from 520 to 590 us. FLAG holds through each
+inversion and the 128 clocks after it, and rises 130 us after the return at 360 us:
+
+![Polarity](datasheet-polarity.png)
+
 Comparator hysteresis at typical, from the comparator testbench on its real sources (schematic):
 
 ![Hysteresis](datasheet-hysteresis.png)
@@ -150,6 +211,10 @@ Drawn cells, rendered from the GDS that `make layout` writes:
 - The filtered output at slow_hot (64.6 mV) sits 4.6 mV above its lower limit, because the gain follows
   res_high_po and the resistors are high there. A mismatch sample can take a channel of the I/Q pair under
   60 mV at slow_hot (design review case 27).
-- Offset, gain spread and hysteresis spread are sampled at typical only.
+- Offset, gain spread, hysteresis spread and the chopped output's spread are sampled at typical only.
+- The offset moved from -12.9 to 9.4 mV to -15.8 to 16.2 mV (mean ± 3 sigma of 30 samples) when the carrier
+  switch was added, because its devices take mismatch draws that went to other devices before. It is inside
+  20 mV but above the 15 mV that the offset budget aims at.
+- The I/Q pair has no sequencer, so its FLAG_RAW outputs are not masked or held.
 - No RC extraction was run. The extracted figures carry capacitance only.
 - The noise figures are estimates, as above.

@@ -45,6 +45,6 @@ At slow_hot the operating point gives the follower (80 um x 0.5 um) a gate capac
 
 ## Not checked
 
-- No transient was run. Charge injection at a polarity change is not simulated, nor is the short time in which both pairs are on when CPOL falls, because CPOL_P follows CPOL_N by one inverter delay.
-- The cell has no layout, so wiring from the switch to the adder is not in the bench.
+- This testbench runs no transient. The channel's polarity testbenches (polarity and polarity_flag) switch CPOL during a transient with the switch in place, at every corner, but they read only settled outputs and FLAG, so the charge injection at a change and the short time in which both pairs are on when CPOL falls are not measured on their own.
+- The cell has no layout, so wiring from the switch to the adder is an estimate in the channel netlist.
 - Mismatch was sampled at typical only, over ten samples.

@@ -52,3 +52,21 @@ The record predates the I/Q pair, which added three sinks to the bias cell and s
 channel. The single-channel figures at the five corners came out the same after that change, and `make
 crossings` was not run again. The pair itself was run at the six crossings only in its review's shortened runs
 (doc/notes/iq-pair.md).
+
+The carrier switch and the polarity testbench were run once at the six crossings, not through `make crossings`
+(which now includes them), with `signoff sim crossings/crossings.toml carrier_switch polarity --corner
+ff_1v7_hot,ff_1v7_cold_lowrc,ff_1v9_cold_lowrc,ss_1v9_cold,sf_1v7_cold,fs_1v7_cold --samples 0`:
+
+| Crossing | ron_ohm | chopped_mv | chopped_full_mv | gain_match_pct |
+|---|---|---|---|---|
+| ff_1v7_hot | 94.5 | 4.30 | 85.7 | 0.57 |
+| ff_1v7_cold_lowrc | 43.7 | 4.54 | 91.6 | 0.77 |
+| ff_1v9_cold_lowrc | 37.8 | 4.53 | 91.2 | 0.74 |
+| ss_1v9_cold | 57.7 | 3.49 | 70.2 | 0.27 |
+| sf_1v7_cold | 49.9 | 3.94 | 79.3 | 0.65 |
+| fs_1v7_cold | 69.0 | 3.93 | 79.2 | 0.35 |
+
+Every figure holds its row (switch_ron at most 300 ohm, chopped_function 60 to 100 mV, polarity_gain_match at
+most 1 %). The gain match is closest to its limit with fast transistors, cold and low passives. The
+polarity_flag and iq testbenches were not run at the crossings, and the rest of doc/crossings.rst was not run
+again after the switch was added.

@@ -6,12 +6,25 @@ The bias cell has three more 10 uA sinks on NC (MNOQ, MNAQ and MNCQ), copies of 
 
 ## Bench
 
-benches/iq.sp starts with a PD edge, holds v1 at zero until 302 us, drives v1 = 100 mV in phase with the I carrier until 602 us, then in phase with the Q carrier until 902 us, all at 1 MHz. Each output is averaged over the last ten carrier periods of its segment, 290 us after the segment starts, which is seven slow_hot filter time constants. The crosstalk of a channel is the move of its DEMOD from its own zero-input level while v1 is in phase with the other carrier.
+benches/iq.sp starts with a PD edge, holds v1 at zero until 12 us, drives v1 = 100 mV in phase with the I carrier until 22.375 us, then in phase with the Q carrier until 32.375 us, all at 1 MHz. Each output is VO - VCM of its channel averaged over the last five carrier periods of its segment, because DEMOD's DC value is VO's mean and the loop settles within a few microseconds. The crosstalk of a channel is the move of its output from its own zero-input level while v1 is in phase with the other carrier. Each channel's CPOL pin is held low.
+
+The testbench first read DEMOD 290 us after each segment start (seven slow_hot filter time constants), 902 us in all, which took about 166 s a corner. It was cut to its present form to keep CI within its time once the polarity testbenches were added. Segments of 30 us gave the same figures to four digits. The mean of VO, which carries the 2 MHz product at up to 80 mV, depends on the time step where DEMOD does not: the Q channel's crosstalk at typical read 1.14 mV at 20 ns, 0.94 mV at 5 ns and 0.90 mV at 2 ns, against 0.87 mV from DEMOD in the long deck. The testbench runs at 2 ns, about 51 s a corner.
 
 ## Results
 
-From the iq bench in `signoff run signoff/empiq.toml -j 6` (core, adder and otra extracted, bias, lpf and
-comparator from their schematics):
+From the short testbench with the carrier switch in each channel (`signoff sim signoff/empiq.toml iq --corner
+typical,slow_cold,slow_hot,fast_hot,slow_cold_lowrc`, core, adder and otra extracted, the rest schematics):
+
+| Corner | I in phase (mV) | Q in phase (mV) | I crosstalk (mV) | Q crosstalk (mV) | VCM ripple (mV) | Pair current (uA) |
+|---|---|---|---|---|---|---|
+| typical | 74.6 | 74.1 | 1.08 | 0.90 | 0.60 | 741 |
+| slow_cold | 69.7 | 69.3 | 1.02 | 0.66 | 0.48 | 723 |
+| slow_hot | 64.0 | 63.6 | 0.94 | 0.90 | 0.41 | 740 |
+| fast_hot | 80.9 | 80.3 | 1.33 | 1.02 | 0.73 | 754 |
+| slow_cold_lowrc | 91.5 | 90.8 | 1.34 | 1.06 | 0.62 | 716 |
+
+The long testbench before the switch was added, from the iq bench in `signoff run signoff/empiq.toml -j 6`
+(core, adder and otra extracted, bias, lpf and comparator from their schematics):
 
 | Corner | I in phase (mV) | Q in phase (mV) | I crosstalk (mV) | Q crosstalk (mV) | VCM ripple (mV) | Pair current (uA) |
 |---|---|---|---|---|---|---|
