@@ -40,9 +40,9 @@ transistors on the filtered output at 1 MHz.
 
 ## Results
 
-All figures are from `signoff run signoff/empiq.toml` on this circuit (verdict SIGNOFF PASS: 40 of 40 spec
-items and 6 of 6 planted faults), taken from the table that signoff writes (spec/table.md in its run folder),
-and the same run inside `.ci/run` on a clean clone gave the same table (see doc/datasheet.md for the run). In
+All figures are from the `signoff run signoff/empiq.toml` inside one `.ci/run` on a clean clone of this circuit
+(verdict SIGNOFF PASS: 40 of 40 spec items and 5 of 5 planted faults), taken from the table that signoff writes
+(spec/table.md in its run folder). In
 every macro testbench the drawn cells (core, adder, otra) are simulated from their extracted layouts (Magic,
 capacitance only), and bias, lpf, comparator and carrier_switch from their schematics with junction areas and
 estimated wire loads, so signoff labels the rows "on the schematic". The model rows come from the Python
@@ -102,8 +102,9 @@ the wrong electrode bus) by the core's LVS. Each drawn cell is also signed off a
 (signoff/core.toml, signoff/adder.toml and signoff/otra.toml, each SIGNOFF PASS with zero DRC errors, an LVS
 match and one row of its own).
 
-The longest testbenches are polarity_flag (one run of its deck at one corner takes about 3 minutes on one
-thread) and system (about 3.3 minutes). The filtered output at slow_hot (64.6 mV, and 63.6 mV in the I/Q pair)
+The whole of `.ci/run` on a clean clone took 13.9 minutes on 8 cores, `make typ` included. The longest
+testbenches are polarity_flag (one run of its deck at one corner takes about 3 minutes on one thread) and
+system (about 3.3 minutes). The filtered output at slow_hot (64.6 mV, and 63.6 mV in the I/Q pair)
 sits under 5 mV above its limit, because the gain follows res_high_po and the resistors are high there. The
 offset row moved from -12.9 to 9.4 mV to -15.8 to 16.2 mV when the carrier switch and its inverters were added,
 because their devices take mismatch draws that went to other devices before; with them removed from a scratch
