@@ -21,3 +21,5 @@ export CORE_AREA = 7.36 8.16 62.56 62.56
 export PLACE_DENSITY = 0.35
 
 export TNS_END_PERCENT = 100
+export IO_CONSTRAINTS = $(EMPIQ_ROOT)/flow/io.tcl
+export PLACE_PINS_ARGS = -min_distance 5

@@ -5,13 +5,10 @@
 xbias IREF PD VCM VC VC1 VC2 VCARCM VTH IB_OTRA IB_ADDER IB_COMP VSS VSS VSS VDD VSS bias
 xchannel V1P V1N CARP CARN CPOL PD VCM VC1 VC2 VTH IB_OTRA IB_ADDER IB_COMP DEMOD FLAG_RAW VDD VSS channel
 
-* BIAS LINE WIRE LOADS
-* Rough estimates for a placement with the adder and core beside the OTRA and the
-* bias ladder and comparator further off. The cells are drawn, but no macro floorplan exists yet.
-cw_vc1 VC1 VSS 20f
-cw_vc2 VC2 VSS 20f
-cw_vcm VCM VSS 40f
-cw_vth VTH VSS 30f
+* WIRE LOADS
+* Defined by the benches' include netlist/wire_loads.spice, from the macro's extraction;
+* the macro's LVS netlist leaves these lines out.
+xwires IREF PD VCM VC1 VC2 VCARCM VTH IB_OTRA IB_ADDER IB_COMP VSS demod_wire_loads
 .ends demod
 
 * One channel on the bias lines: carrier switch, adder, core, OTRA, low-pass and comparator
@@ -30,16 +27,5 @@ xlpf VO DEMOD VSS lpf
 xcomp DEMOD VTH FLAG_RAW IB_COMP PD VDD VSS comparator
 
 * WIRE LOADS
-cw_cpol CPOL VSS 10f
-cw_cpol_n CPOL_N VSS 5f
-cw_cpol_p CPOL_P VSS 5f
-cw_carp_sw CARP_SW VSS 10f
-cw_carn_sw CARN_SW VSS 10f
-cw_gp GP VSS 15f
-cw_gn GN VSS 15f
-cw_inp INP VSS 10f
-cw_inn INN VSS 10f
-cw_vo VO VSS 20f
-cw_demod DEMOD VSS 20f
-cw_flag FLAG_RAW VSS 10f
+xwires V1P V1N CARP CARN CPOL CPOL_N CPOL_P CARP_SW CARN_SW GP GN INP INN VO DEMOD FLAG_RAW VSS channel_wire_loads
 .ends channel

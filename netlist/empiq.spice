@@ -8,7 +8,6 @@ xflag_raw_buffer FLAG_RAW VSS VSS VDD VDD flag_raw_digital sky130_fd_sc_hd__buf_
 xsequencer CLK PD flag_raw_digital CPOL flag_digital polarity_digital VDD VSS wake_sequencer
 xflag_buffer flag_digital VSS VSS VDD VDD FLAG sky130_fd_sc_hd__buf_4
 
-cw_flag_raw flag_raw_digital VSS 10f
-cw_flag_digital flag_digital VSS 10f
-cw_polarity_digital polarity_digital VSS 10f
+* WIRE LOADS
+xwires CLK CPOL flag_raw_digital flag_digital FLAG VSS empiq_wire_loads
 .ends empiq
