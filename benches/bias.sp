@@ -39,8 +39,18 @@ XLO ibo_s ibo_s vibs vibs sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 mult=1
 XLA iba_s iba_s vibs vibs sky130_fd_pr__pfet_01v8 W=40 L=1 nf=1 mult=1
 XLC ibc_s ibc_s vibs vibs sky130_fd_pr__pfet_01v8 W=16 L=1 nf=1 mult=1
 
+* REPLICAS
+* Copies of XMREP and XMPL on the cell's nets, read for vth and vdsat, since the extracted
+* cell keeps no device names.
+ERVC2 rvc2 0 vc2 0 1
+ERVCM rvcm 0 vcm 0 1
+ERPB rpb 0 xdut.pb 0 1
+ERVDD rvdd 0 vdd 0 1
+XRREP rvc2 rvc2 rvcm rvcm sky130_fd_pr__nfet_01v8_lvt W=3.3 L=6 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 mult=1
+XRPL rvc2 rpb rvdd rvdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 mult=1
+
 .control
-save v(vdd) @m.xdut.xmrep.msky130_fd_pr__nfet_01v8_lvt[vth] v(vcm) v(vc) v(vc1) v(vc2) v(vcarcm) v(vth) i(vdd) i(viref) i(vibo) i(viba) i(vibc) @m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vdsat]
+save v(vdd) @m.xrrep.msky130_fd_pr__nfet_01v8_lvt[vth] v(vcm) v(vc) v(vc1) v(vc2) v(vcarcm) v(vth) i(vdd) i(viref) i(vibo) i(viba) i(vibc) @m.xrpl.msky130_fd_pr__pfet_01v8[vdsat]
 tran 2n 6u
 
 * TAPS
@@ -53,13 +63,13 @@ meas tran vth_v find v(vth) at=5.9u
 let dvc_mv = 1000 * (vc2_v - vc1_v)
 let vth_vcm_mv = 1000 * (vth_v - vcm_v)
 print dvc_mv vth_vcm_mv
-meas tran vt_rep find @m.xdut.xmrep.msky130_fd_pr__nfet_01v8_lvt[vth] at=5.9u
+meas tran vt_rep find @m.xrrep.msky130_fd_pr__nfet_01v8_lvt[vth] at=5.9u
 let vc1_ov_mv = 1000 * (vc1_v - vcm_v - vt_rep)
 print vc1_ov_mv
 
 * LADDER FEED MARGIN
 meas tran vdd_v find v(vdd) at=5.9u
-meas tran feed_vdsat find @m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vdsat] at=5.9u
+meas tran feed_vdsat find @m.xrpl.msky130_fd_pr__pfet_01v8[vdsat] at=5.9u
 let feed_margin_mv = 1000 * (vdd_v - vc2_v - abs(feed_vdsat))
 print feed_margin_mv
 

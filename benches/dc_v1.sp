@@ -70,9 +70,14 @@ esvdd rsvdd 0 vdd 0 1
 xrsp rsgp rsib rsvdd rsvdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1
 xrsn rsgn rsib rsvdd rsvdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 mult=1
 
+* LADDER FEED REPLICA
+* A copy of the bias block's XMPL on its gate and drain (rvc2 above), for Vdsat.
+erpb rpb 0 xdut.xbias.pb 0 1
+xrpl rvc2 rpb rsvdd rsvdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 mult=1
+
 .control
 save all @m.xr1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr2.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr3.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr4.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr5.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr6.msky130_fd_pr__nfet_01v8_lvt[vth]
-save @m.xdut.xbias.xmpl.msky130_fd_pr__pfet_01v8[vdsat] @m.xrsp.msky130_fd_pr__pfet_01v8[vdsat] @m.xrsn.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xrpl.msky130_fd_pr__pfet_01v8[vdsat] @m.xrsp.msky130_fd_pr__pfet_01v8[vdsat] @m.xrsn.msky130_fd_pr__pfet_01v8[vdsat]
 dc vone -0.1 0.1 0.005
 
 * HEADROOM
@@ -93,7 +98,7 @@ wrdata dc_v1.txt electrode vo headroom1 headroom2 headroom3 headroom4 headroom5 
 
 * BIAS MARGINS
 * Vds - Vdsat of the ladder feed and the two follower sources
-let feed = v(vdd) - v(xdut.vc2) - abs(@m.xdut.xbias.xmpl.msky130_fd_pr__pfet_01v8[vdsat])
+let feed = v(vdd) - v(xdut.vc2) - abs(@m.xrpl.msky130_fd_pr__pfet_01v8[vdsat])
 let source_p = v(vdd) - v(xdut.xchannel.gp) - abs(@m.xrsp.msky130_fd_pr__pfet_01v8[vdsat])
 let source_n = v(vdd) - v(xdut.xchannel.gn) - abs(@m.xrsn.msky130_fd_pr__pfet_01v8[vdsat])
 let feed_margin_mv = vecmin(feed) * 1000

@@ -64,10 +64,8 @@ N 4800 300 4980 300 {lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8.sym} 100 40 0 0 {name=MINVP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MINVN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {capa.sym} 230 200 0 0 {name=CPDB value=5f m=1}
 T {PD inverter} 130 75 0 0 0.2 0.2 {}
 T {PD inverter} 130 235 0 0 0.2 0.2 {}
-T {wire load} 240 245 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -20 0 1 {name=l1 lab=VDD}
 N 120 10 120 -20 {lab=VDD}
 N 120 40 130 40 {lab=VDD}
@@ -84,23 +82,19 @@ N 60 120 60 200 {lab=PD}
 N 60 200 80 200 {lab=PD}
 N 120 70 120 120 {lab=PDB}
 N 120 120 120 170 {lab=PDB}
-N 120 120 230 120 {lab=PDB}
-N 230 120 230 170 {lab=PDB}
-N 230 230 230 300 {lab=VSS}
+N 120 120 170 120 {lab=PDB}
 C {lab_wire.sym} 170 120 0 0 {name=l2 lab=PDB}
 
 C {sky130_fd_pr/pfet_01v8.sym} 460 -800 0 1 {name=MPB W=40 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 440 -100 0 0 {name=RPB W=1 L=183.6 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 1 {name=MNP W=20 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -800 0 0 {name=MPUPB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {capa.sym} 600 -600 0 0 {name=CPB value=10f m=1}
 T {pfet master, 10 uA
 Vdsat 0.1 V} 330 -765 0 0 0.2 0.2 {}
 T {drops master Vds
 to the feeds' level} 300 -60 0 0 0.2 0.2 {}
 T {feeds pfet master} 340 235 0 0 0.2 0.2 {}
 T {PD pull-up} 670 -772 0 0 0.2 0.2 {}
-T {wire load} 660 -595 0 0 0.2 0.2 {}
 T {Every PB copy keeps the master's width per microampere.} 240 340 0 0 0.2 0.2 {}
 N 440 -900 440 -830 {lab=VDD}
 N 440 -800 430 -800 {lab=VDD}
@@ -114,10 +108,6 @@ N 440 -40 440 170 {lab=PB}
 N 440 -40 540 -40 {lab=PB}
 N 540 -40 540 -660 {lab=PB}
 N 540 -660 540 -720 {lab=PB}
-N 540 -660 600 -660 {lab=PB}
-N 600 -660 600 -630 {lab=PB}
-N 600 -570 600 -550 {lab=VSS}
-C {lab_pin.sym} 600 -550 0 1 {name=l5 lab=VSS}
 N 480 -800 480 -720 {lab=PB}
 N 480 -720 540 -720 {lab=PB}
 N 540 -720 660 -720 {lab=PB}
@@ -138,12 +128,10 @@ N 440 230 440 300 {lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8.sym} 760 80 0 0 {name=MSWREF W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MPDNG W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {capa.sym} 740 200 0 0 {name=CNG value=5f m=1}
 C {sky130_fd_pr/nfet_01v8.sym} 860 200 0 0 {name=MREF W=20 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MSINK W=20 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {opens IREF in PD} 790 110 0 0 0.2 0.2 {}
 T {PD pull-down} 630 235 0 0 0.2 0.2 {}
-T {wire load} 750 245 0 0 0.2 0.2 {}
 T {10 uA, Vov 0.15 V} 890 235 0 0 0.2 0.2 {}
 T {ladder current, matched to MREF} 1030 235 0 0 0.2 0.2 {}
 T {MREF and MSINK set VC2 - VC1 alone, so they are one large pair at one length.} 600 340 0 0 0.2 0.2 {}
@@ -158,7 +146,6 @@ N 480 200 480 140 {lab=NG}
 N 480 140 620 140 {lab=NG}
 N 620 140 620 170 {lab=NG}
 N 620 140 740 140 {lab=NG}
-N 740 140 740 170 {lab=NG}
 N 740 140 780 140 {lab=NG}
 N 780 140 840 140 {lab=NG}
 N 840 200 840 140 {lab=NG}
@@ -171,7 +158,6 @@ N 620 200 630 200 {lab=VSS}
 N 630 200 630 230 {lab=VSS}
 N 630 230 620 230 {lab=VSS}
 N 620 230 620 300 {lab=VSS}
-N 740 230 740 300 {lab=VSS}
 N 880 200 890 200 {lab=VSS}
 N 890 200 890 230 {lab=VSS}
 N 890 230 880 230 {lab=VSS}
@@ -447,7 +433,6 @@ N 3040 140 3040 300 {lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3220 -800 0 0 {name=MPN W=40 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3220 200 0 0 {name=MNCD W=5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 200 0 0 {name=MPDNC W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {capa.sym} 3460 200 0 0 {name=CNC value=5f m=1}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 200 0 0 {name=MNO W=5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3780 200 0 0 {name=MNA W=5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3960 200 0 0 {name=MNC W=5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -455,7 +440,6 @@ T {feeds the unit diode} 3250 -772 0 0 0.2 0.2 {}
 T {unit diode,
 small gate load} 3250 235 0 0 0.2 0.2 {}
 T {PD pull-down} 3370 235 0 0 0.2 0.2 {}
-T {wire load} 3470 245 0 0 0.2 0.2 {}
 T {10 uA sink} 3630 235 0 0 0.2 0.2 {}
 T {10 uA sink} 3810 235 0 0 0.2 0.2 {}
 T {10 uA sink} 3990 235 0 0 0.2 0.2 {}
@@ -472,7 +456,6 @@ N 3200 140 3240 140 {lab=NC}
 N 3240 140 3360 140 {lab=NC}
 N 3360 140 3360 170 {lab=NC}
 N 3360 140 3460 140 {lab=NC}
-N 3460 140 3460 170 {lab=NC}
 N 3460 140 3580 140 {lab=NC}
 N 3580 140 3580 200 {lab=NC}
 N 3580 140 3760 140 {lab=NC}
@@ -490,7 +473,6 @@ N 3360 200 3370 200 {lab=VSS}
 N 3370 200 3370 230 {lab=VSS}
 N 3370 230 3360 230 {lab=VSS}
 N 3360 230 3360 300 {lab=VSS}
-N 3460 230 3460 300 {lab=VSS}
 N 3620 170 3620 60 {lab=IB_OTRA}
 N 3620 60 3680 60 {lab=IB_OTRA}
 N 3620 200 3630 200 {lab=VSS}
