@@ -46,8 +46,8 @@ ERVC2 rvc2 0 vc2 0 1
 ERVCM rvcm 0 vcm 0 1
 ERPB rpb 0 xdut.pb 0 1
 ERVDD rvdd 0 vdd 0 1
-XRREP rvc2 rvc2 rvcm rvcm sky130_fd_pr__nfet_01v8_lvt W=3.3 L=6 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 mult=1
-XRPL rvc2 rpb rvdd rvdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 mult=1
+XRREP rvc2 rvc2 rvcm rvcm sky130_fd_pr__nfet_01v8_lvt W=3.3 L=6 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 nrd=0.0879 nrs=0.0879 mult=1
+XRPL rvc2 rpb rvdd rvdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 nrd=0.00227 nrs=0.00227 mult=1
 
 .control
 save v(vdd) @m.xrrep.msky130_fd_pr__nfet_01v8_lvt[vth] v(vcm) v(vc) v(vc1) v(vc2) v(vcarcm) v(vth) i(vdd) i(viref) i(vibo) i(viba) i(vibc) @m.xrpl.msky130_fd_pr__pfet_01v8[vdsat]

@@ -73,7 +73,7 @@ xrsn rsgn rsib rsvdd rsvdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6
 * LADDER FEED REPLICA
 * A copy of the bias block's XMPL on its gate and drain (rvc2 above), for Vdsat.
 erpb rpb 0 xdut.xbias.pb 0 1
-xrpl rvc2 rpb rsvdd rsvdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 mult=1
+xrpl rvc2 rpb rsvdd rsvdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 nrd=0.00227 nrs=0.00227 mult=1
 
 .control
 save all @m.xr1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr2.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr3.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr4.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr5.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xr6.msky130_fd_pr__nfet_01v8_lvt[vth]
