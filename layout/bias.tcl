@@ -284,25 +284,22 @@ set band {}
 set row_box {}
 
 # PB MIRROR
-# pfet_01v8 L = 1 copies of PB, all at 20 um of width per finger except XMPL, with the
-# master XMPB in the middle. The PD switches sit at the left end. An n-tap strip above the
-# row keeps the 20 um fingers within the latch-up distance.
+# pfet_01v8 L = 1 copies of PB in 8 um fingers, the width that divides both 40 and 128, so
+# that the copies keep the master's ratio whatever the model does with finger width. The
+# master XMPB sits in the middle and the PD switches at the left end.
 set y_nwell 0.0
-set y -1.2
+set y -0.5
 set units [list \
     [u XMPUPIR pfet_01v8 1 1 0.15 {PIR VDD} PDB] \
     [u XMPUPB pfet_01v8 1 1 0.15 {PB VDD} PDB] \
     [u XMINVP pfet_01v8 1 1 0.15 {PDB VDD} PD] \
-    [u XMPG pfet_01v8 2 20 1 {VDD VG VDD} PB] \
-    [u XMPN pfet_01v8 2 20 1 {VDD NC VDD} PB] \
-    [u XMPL_1 pfet_01v8 4 16 1 {VDD VC2 VDD VC2 VDD} PB] \
-    [u XMPB pfet_01v8 2 20 1 {VDD PBD VDD} PB] \
-    [u XMPL_2 pfet_01v8 4 16 1 {VDD VC2 VDD VC2 VDD} PB] \
-    [u XMPTAIL pfet_01v8 2 20 1 {VDD TAIL VDD} PB]]
+    [u XMPG pfet_01v8 5 8 1 {VDD VG VDD VG VDD VG} PB] \
+    [u XMPN pfet_01v8 5 8 1 {VDD NC VDD NC VDD NC} PB] \
+    [u XMPL_1 pfet_01v8 8 8 1 {VDD VC2 VDD VC2 VDD VC2 VDD VC2 VDD} PB] \
+    [u XMPB pfet_01v8 5 8 1 {VDD PBD VDD PBD VDD PBD} PB] \
+    [u XMPL_2 pfet_01v8 8 8 1 {VDD VC2 VDD VC2 VDD VC2 VDD VC2 VDD} PB] \
+    [u XMPTAIL pfet_01v8 5 8 1 {TAIL VDD TAIL VDD TAIL VDD} PB]]
 set y [row $units {PB PDB PD} {VDD PBD VC2 VG NC TAIL PB PDB PIR} {VDD n} $y]
-lassign $row_box x1 y1 x2 y2
-ntap $x1 $x2 -0.6
-tap_track VDD $x1 $x2 -0.6
 set y_nwell_low [expr {$y + 0.05}]
 
 # OWN-WELL PFETS
