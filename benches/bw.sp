@@ -1,6 +1,7 @@
 Multiplier bandwidth at the carrier port, v1 = 100 mV DC
 
 .include netlist/demod.spice
+.include netlist/wire_loads.spice
 .include build/rtl/standard_cells.spice
 .include benches/reference.spice
 .param v1=0.1

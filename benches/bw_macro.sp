@@ -14,6 +14,7 @@ xreference iref refsup bench_reference
 vpd pd 0 0
 vclk clk 0 0
 vcpol cpol 0 0
+.nodeset v(xdut.polarity_digital)=0
 
 * ELECTRODE, 100 MV DC
 evcm vcm_sense 0 vcm 0 1
@@ -36,9 +37,17 @@ cdemod demod 0 1p
 xflag_load flag 0 0 vdd vdd flag_load sky130_fd_sc_hd__buf_2
 
 .control
-save xdut.VO xdut.polarity_digital
+save xdut.xdemod_xchannel_vo xdut.polarity_digital xdut.xdemod_xchannel_cpol_n
+
+* SEQUENCER STATE
+* The straight carrier path is on when the polarity output stands at 0 and CPOL_N at VDD.
+op
+let polarity_v = v(xdut.polarity_digital)
+let cpol_n_v = v(xdut.xdemod_xchannel_cpol_n)
+print polarity_v cpol_n_v
+
 ac dec 40 10k 200meg
-let gain = mag(v(xdut.VO))
+let gain = mag(v(xdut.xdemod_xchannel_vo))
 meas ac gain_lf find gain at=10k
 let gain_rel = gain / gain_lf
 meas ac f3db when gain_rel=0.70711 fall=1

@@ -1,6 +1,7 @@
 Comparator hysteresis on its real sources: bias cell VTH and current, OTRA driving the low-pass
 
 .include netlist/demod.spice
+.include netlist/wire_loads.spice
 .include benches/reference.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param v2=0.1 v1low=0.05 v1high=0.35 tpd=2u tup=1600u tdown=3200u

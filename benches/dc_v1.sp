@@ -1,6 +1,7 @@
 Multiplier DC transfer in v1 on the whole analog path: linearity, triode headroom, bias margins
 
 .include netlist/demod.spice
+.include netlist/wire_loads.spice
 .include build/rtl/standard_cells.spice
 .include benches/reference.spice
 .param v2=0.1

@@ -1,6 +1,7 @@
 Multiplier gain at v2 = 100 mV from vo at v1 = +100 mV and -100 mV, offset removed
 
 .include netlist/demod.spice
+.include netlist/wire_loads.spice
 .include build/rtl/standard_cells.spice
 .param v2=0.1
 

@@ -1,6 +1,7 @@
 I/Q pair at 1 MHz: v1 at zero, then in phase with the I carrier, then in phase with the Q carrier, 10 us each
 
 .include netlist/demod.spice
+.include netlist/wire_loads.spice
 .include netlist/empiq_iq.spice
 .include benches/reference.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -1,6 +1,7 @@
 Multiplier output offset at v1 = v2 = 0, one mismatch sample a run
 
 .include netlist/demod.spice
+.include netlist/wire_loads.spice
 .include build/rtl/standard_cells.spice
 .include benches/reference.spice
 

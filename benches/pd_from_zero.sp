@@ -1,6 +1,7 @@
 Empiq wake-up with PD high from time zero and no edge, electrode off, sequencer as its gate-level view
 
 .include netlist/demod.spice
+.include netlist/wire_loads.spice
 .include netlist/empiq.spice
 .include netlist/wake_sequencer_cosim.spice
 .include build/rtl/standard_cells.spice

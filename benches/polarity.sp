@@ -1,6 +1,7 @@
 Carrier polarity at 1 MHz: both polarities at v1 = 5 mV and 100 mV in phase, then v1 at zero
 
 .include netlist/demod.spice
+.include netlist/wire_loads.spice
 .include build/rtl/standard_cells.spice
 .include benches/reference.spice
 

@@ -1,6 +1,7 @@
 Empiq FLAG through carrier polarity changes: 1 MHz carrier, electrode on in both polarities, then off while inverted
 
 .include netlist/demod.spice
+.include netlist/wire_loads.spice
 .include netlist/empiq.spice
 .include netlist/wake_sequencer_cosim.spice
 .include build/rtl/standard_cells.spice

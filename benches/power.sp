@@ -1,8 +1,9 @@
 Empiq power testbench: power-down, wake-up with DC inputs, active current with the carrier
 
 .include netlist/demod.spice
+.include netlist/wire_loads.spice
 .include netlist/empiq.spice
-.include build/rtl/wake_sequencer.spice
+.include build/rtl/wake_sequencer_routed.spice
 .include build/rtl/standard_cells.spice
 .include benches/reference.spice
 

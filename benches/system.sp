@@ -1,6 +1,7 @@
 Empiq system testbench: 1 MHz carrier, electrode on, off and back on, then a wake-up with the electrode off
 
 .include netlist/demod.spice
+.include netlist/wire_loads.spice
 .include netlist/empiq.spice
 .include netlist/wake_sequencer_cosim.spice
 .include build/rtl/standard_cells.spice

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write the benches' inter-cell wire loads from the drawn macro's extraction.
 
-Usage: wire_loads.py EXTRACTED_DIR TOP.spice NETLIST.spice [NETLIST.spice ...] > wire_loads.spice
+Usage: wire_loads.py EXTRACTED_DIR NETLIST.spice [NETLIST.spice ...] > wire_loads.spice
 
 EXTRACTED_DIR holds Magic's flat extraction of the macro (empiq.spice) and of each
 drawn leaf cell (CELL.spice). The netlists are the hand-written ones above the leaf
@@ -86,7 +86,7 @@ def net_capacitance(path):
 
 
 def main(argv):
-    if len(argv) < 4:
+    if len(argv) < 3:
         sys.exit(__doc__.strip().splitlines()[2])
     folder, netlists = argv[1], argv[2:]
     subckts = read_subckts(netlists)

@@ -3,6 +3,7 @@ Model parameters of the demodulator: DC sweeps of v1, carrier-port AC and noise
 .include ${header}
 .include ${cells}
 .include ${root}/netlist/demod.spice
+.include ${root}/netlist/wire_loads.spice
 .include ${root}/build/rtl/standard_cells.spice
 .include ${root}/benches/reference.spice
 

@@ -3,6 +3,7 @@ Demodulated output on transistors: in-phase sines, v1 = v2 = ${amplitude} V at $
 .include ${header}
 .include ${cells}
 .include ${root}/netlist/demod.spice
+.include ${root}/netlist/wire_loads.spice
 .include ${root}/build/rtl/standard_cells.spice
 .include ${root}/benches/reference.spice
 
