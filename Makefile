@@ -99,7 +99,7 @@ crossings: build layout
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-LAYOUT_CELLS := core adder otra bias
+LAYOUT_CELLS := core adder otra bias carrier_switch lpf
 
 drawn: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
