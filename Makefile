@@ -98,6 +98,8 @@ crossings: build layout
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+comma := ,
+space := $(subst ,, )
 PYTHON_EXE ?= python3
 LAYOUT_CELLS := core adder otra bias carrier_switch lpf
 
@@ -152,7 +154,7 @@ build/lvs/empiq.spice: $(LEAF_NETLISTS) netlist/demod.spice netlist/empiq.spice 
 build/layout/wire_loads.spice: build/layout/empiq.gds build/lvs/empiq.spice $(LAYOUT_CELLS:%=build/layout/%.gds) scripts/wire_loads.py netlist/demod.spice netlist/empiq.spice
 	signoff extract signoff/empiq_macro.toml empiq
 	signoff extract signoff/empiq.toml $(LAYOUT_CELLS)
-	python3 scripts/wire_loads.py build/extracted netlist/empiq.spice netlist/demod.spice > $@.new
+	python3 scripts/wire_loads.py build/extracted $(subst $(space),$(comma),$(LAYOUT_CELLS)) netlist/empiq.spice netlist/demod.spice > $@.new
 	mv $@.new $@
 
 .PHONY: macro wire-loads

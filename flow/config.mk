@@ -21,5 +21,11 @@ export CORE_AREA = 7.36 8.16 62.56 62.56
 export PLACE_DENSITY = 0.35
 
 export TNS_END_PERCENT = 100
+
+# CELLS
+# The flow buffers the inputs with clkdlybuf4s cells, whose drawn views don't serve the macro's
+# sign-off: Magic's full rules misread the contacts of clkdlybuf4s15_1 in the GDS, and the GDS
+# of clkdlybuf4s25_1 has L = 0.25 where its SPICE has 0.15. The platform's list is appended.
+export DONT_USE_CELLS = $(foreach size,15 18 25 50,$(foreach drive,1 2,sky130_fd_sc_hd__clkdlybuf4s$(size)_$(drive)))
 export IO_CONSTRAINTS = $(EMPIQ_ROOT)/flow/io.tcl
 export PLACE_PINS_ARGS = -min_distance 5

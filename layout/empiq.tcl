@@ -22,20 +22,21 @@ set ring_space 2.0
 set ring_margin 4.0      ;# cells to the inner ring
 
 # CELLS
-# The kit's standard cells come from its Magic views, so the sequencer's GDS brings only
-# its own top cell; Magic's rules misread some of those cells when they come from GDS.
+# The routed sequencer is read first and kept exactly as the flow wrote it, standard cells
+# included, because Magic redraws their implants where cells abut and misreads some contacts.
+# The boundary cells take the same library, the flow's copy of the kit's cells.
 set built [file normalize ..]
-set parts {bias lpf comparator carrier_switch adder core otra wake_sequencer}
-set standard_cells {sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4}
+set parts {wake_sequencer bias lpf comparator carrier_switch adder core otra}
 foreach cell $parts {
     source $built/$cell.pins.tcl
 }
-addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
-foreach cell [lsort -unique $standard_cells] {
-    load $cell
-}
+gds readonly true
+gds read $built/wake_sequencer.gds
 gds noduplicates true
-foreach cell $parts {
+gds read $::env(FLOW_HOME)/platforms/sky130hd/gds/sky130_fd_sc_hd.gds
+gds readonly false
+gds noduplicates false
+foreach cell [lrange $parts 1 end] {
     gds read $built/$cell.gds
 }
 
@@ -267,11 +268,12 @@ foreach {net instance port x_access leave} $access {
     reach $net $x $y
 }
 
-# Sequencer pins: met2 on the die's bottom edge, carried 1.5 um out of the die before the stack
+# Sequencer pins: met2 on the die's bottom edge, drawn over again on the drawing layer, since
+# the flow writes them on the pin layer alone, and carried 1.5 um out of the die before the stack
 foreach {port net} {cpol CPOL polarity polarity_digital pd PD clk CLK flag_raw flag_raw_digital flag flag_digital} {
     lassign [pin_point xsequencer $port ""] layer x y
     set y_pad [expr {$channel_top + $row_gap - 1.5}]
-    r metal2 [expr {$x - 0.07}] [expr {$y_pad + 0.3}] [expr {$x + 0.07}] $y
+    r metal2 [expr {$x - 0.07}] [expr {$y_pad + 0.3}] [expr {$x + 0.07}] [expr {$y + 0.243}]
     r metal2 [expr {$x - 0.2}] [expr {$y_pad - 0.3}] [expr {$x + 0.2}] [expr {$y_pad + 0.3}]
     stack metal2 metal4 $x $y_pad
     stub $net $x $y_pad $track_y($net)

@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
 """Write the benches' inter-cell wire loads from the drawn macro's extraction.
 
-Usage: wire_loads.py EXTRACTED_DIR NETLIST.spice [NETLIST.spice ...] > wire_loads.spice
+Usage: wire_loads.py EXTRACTED_DIR CELL,CELL,... NETLIST.spice [NETLIST.spice ...] > wire_loads.spice
 
 EXTRACTED_DIR holds Magic's flat extraction of the macro (empiq.spice) and of each
-drawn leaf cell (CELL.spice). The netlists are the hand-written ones above the leaf
-cells, whose lines 'xNAME NET ... VSS LEVEL_wire_loads' name the nets that carry a
-load at each level. A net's load is its capacitance in the macro, less what the
-extractions of the leaf cells on it already hold, so the benches, which simulate the
-leaf extractions, see the wiring between the cells once. Kit cells keep their share.
+drawn leaf cell named (CELL.spice). The netlists are the hand-written ones above the
+leaf cells, whose lines 'xNAME NET ... VSS LEVEL_wire_loads' name the nets that carry
+a load at each level. A net's load is its capacitance in the macro, less what the
+extractions of the named cells on it already hold, so the benches, which simulate
+those extractions, see the wiring between the cells once. Any other cell (the kit's
+cells, the routed sequencer, which the benches simulate without wires) keeps its share.
 """
 import collections
 import re
@@ -86,9 +87,9 @@ def net_capacitance(path):
 
 
 def main(argv):
-    if len(argv) < 3:
+    if len(argv) < 4:
         sys.exit(__doc__.strip().splitlines()[2])
-    folder, netlists = argv[1], argv[2:]
+    folder, drawn, netlists = argv[1], argv[2].split(","), argv[3:]
     subckts = read_subckts(netlists)
     if TOP not in subckts:
         sys.exit(f"no subcircuit {TOP} in {netlists}")
@@ -111,7 +112,7 @@ def main(argv):
                 sys.exit(f"net {flat_net} of {level} is not in the macro's extraction")
             held = 0.0
             for cell, position in leaves[flat_net.lower()]:
-                if cell.startswith("sky130_fd_sc_hd__"):
+                if cell not in drawn:
                     continue
                 if cell not in cells:
                     cells[cell] = net_capacitance(f"{folder}/{cell}.spice")

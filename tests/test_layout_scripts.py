@@ -39,7 +39,7 @@ def wire_loads(tmp_path, macro_caps):
     lines = ["* empiq, extracted by Magic", ".subckt empiq A B VSS"]
     lines += [f"Cw{index} {a} {b} {value}" for index, (a, b, value) in enumerate(macro_caps)]
     (tmp_path / "empiq.spice").write_text("\n".join(lines + [".ends", ""]))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "wire_loads.py"), str(tmp_path),
+    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "wire_loads.py"), str(tmp_path), "leaf",
                            str(tmp_path / "netlist.spice")], capture_output=True, text=True)
 
 
@@ -64,9 +64,26 @@ def test_wire_load_below_the_cells_fails(tmp_path):
     assert "more than the macro" in result.stderr
 
 
+def test_a_cell_that_is_not_drawn_keeps_its_share(tmp_path):
+    (tmp_path / "netlist.spice").write_text(NETLIST)
+    (tmp_path / "empiq.spice").write_text(".subckt empiq A B VSS\nCw0 xblock_mid VSS 10e-15\n.ends\n")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "wire_loads.py"), str(tmp_path), "other",
+                             str(tmp_path / "netlist.spice")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "c_mid MID VSS 10.00f" in result.stdout
+
+
+def test_a_drawn_cell_without_its_extraction_fails(tmp_path):
+    (tmp_path / "netlist.spice").write_text(NETLIST)
+    (tmp_path / "empiq.spice").write_text(".subckt empiq A B VSS\nCw0 xblock_mid VSS 10e-15\n.ends\n")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "wire_loads.py"), str(tmp_path), "leaf",
+                             str(tmp_path / "netlist.spice")], capture_output=True, text=True)
+    assert result.returncode != 0
+
+
 def test_wire_loads_without_the_macro_fail(tmp_path):
     (tmp_path / "netlist.spice").write_text(NETLIST)
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "wire_loads.py"), str(tmp_path),
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "wire_loads.py"), str(tmp_path), "leaf",
                              str(tmp_path / "netlist.spice")], capture_output=True, text=True)
     assert result.returncode != 0
 
