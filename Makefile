@@ -101,7 +101,7 @@ crossings: build layout
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := core adder otra
+LAYOUT_CELLS := core adder otra comparator
 
 drawn: $(LAYOUT_CELLS:%=build/layout/%.gds)
 

@@ -33,7 +33,6 @@ T {PD clamp} 400 380 0 0 0.2 0.2 {}
 T {2x, tail 3.3 uA} 800 380 0 0 0.2 0.2 {}
 T {PD clamp} 1300 380 0 0 0.2 0.2 {}
 T {mirror, 1:1} 1560 380 0 0 0.2 0.2 {}
-T {C1 to C8 are wire loads.} -200 440 0 0 0.2 0.2 {}
 N -200 -320 -40 -320 {lab=VDD}
 N -40 -320 120 -320 {lab=VDD}
 N 120 -320 280 -320 {lab=VDD}
@@ -60,7 +59,6 @@ N 1520 360 1720 360 {lab=VSS}
 N 1720 360 1940 360 {lab=VSS}
 N 1940 360 2060 360 {lab=VSS}
 N 2060 360 2520 360 {lab=VSS}
-N 2520 360 2600 360 {lab=VSS}
 N -40 -260 -40 -320 {lab=VDD}
 N 120 -260 120 -320 {lab=VDD}
 N 280 -260 280 -320 {lab=VDD}
@@ -77,17 +75,12 @@ N 2060 -260 2060 -320 {lab=VDD}
 N 2520 -260 2520 -320 {lab=VDD}
 N 280 310 280 360 {lab=VSS}
 N 440 310 440 360 {lab=VSS}
-N 560 310 560 360 {lab=VSS}
 N 860 310 860 360 {lab=VSS}
-N 960 320 960 360 {lab=VSS}
 N 1360 310 1360 360 {lab=VSS}
-N 1440 270 1440 360 {lab=VSS}
 N 1520 310 1520 360 {lab=VSS}
 N 1720 310 1720 360 {lab=VSS}
-N 1940 130 1940 360 {lab=VSS}
 N 2060 310 2060 360 {lab=VSS}
 N 2520 310 2520 360 {lab=VSS}
-N 2600 130 2600 360 {lab=VSS}
 N -200 -150 -40 -150 {lab=IBIAS}
 N -40 -150 60 -150 {lab=IBIAS}
 N 60 -150 120 -150 {lab=IBIAS}
@@ -99,7 +92,6 @@ N 80 -230 60 -230 {lab=IBIAS}
 N 60 -230 60 -150 {lab=IBIAS}
 N 220 -150 220 -230 {lab=IBIAS}
 N 220 -230 240 -230 {lab=IBIAS}
-N 160 -150 160 -120 {lab=IBIAS}
 N -40 -230 -20 -230 {lab=VDD}
 N 120 -230 140 -230 {lab=VDD}
 N 280 -230 300 -230 {lab=VDD}
@@ -156,8 +148,6 @@ N 1120 50 1120 70 {lab=RIGHT}
 N 1260 -200 1260 -130 {lab=RIGHT}
 N 1260 -130 1120 -130 {lab=RIGHT}
 N 1260 -230 1240 -230 {lab=VDD}
-N 540 -80 600 -80 {lab=LEFT}
-N 1180 -80 1120 -80 {lab=RIGHT}
 N 600 100 620 100 {lab=VSS}
 N 1120 100 1100 100 {lab=VSS}
 N 600 130 600 160 {lab=TAIL}
@@ -166,8 +156,6 @@ N 600 160 860 160 {lab=TAIL}
 N 860 160 1120 160 {lab=TAIL}
 N 860 160 860 230 {lab=TAIL}
 N 860 230 860 250 {lab=TAIL}
-N 860 230 960 230 {lab=TAIL}
-N 960 230 960 260 {lab=TAIL}
 N 480 100 560 100 {lab=INP}
 N 480 200 1180 200 {lab=INN}
 N 1180 200 1180 100 {lab=INN}
@@ -190,7 +178,6 @@ N 1620 220 1520 220 {lab=MIRROR}
 N 1360 250 1360 180 {lab=MIRROR}
 N 1360 180 1440 180 {lab=MIRROR}
 N 1440 180 1520 180 {lab=MIRROR}
-N 1440 180 1440 210 {lab=MIRROR}
 N 1520 280 1500 280 {lab=VSS}
 N 1720 280 1740 280 {lab=VSS}
 N 1360 280 1380 280 {lab=VSS}
@@ -200,7 +187,6 @@ N 1880 -200 1880 30 {lab=STAGE2}
 N 1720 30 1880 30 {lab=STAGE2}
 N 1880 30 1940 30 {lab=STAGE2}
 N 1940 30 2000 30 {lab=STAGE2}
-N 1940 30 1940 70 {lab=STAGE2}
 N 1880 -230 1900 -230 {lab=VDD}
 N 2020 -230 2000 -230 {lab=STAGE2}
 N 2000 -230 2000 30 {lab=STAGE2}
@@ -222,7 +208,6 @@ N 2520 -200 2520 30 {lab=PDB}
 N 2520 30 2520 250 {lab=PDB}
 N 2520 30 2600 30 {lab=PDB}
 N 2600 30 2660 30 {lab=PDB}
-N 2600 30 2600 70 {lab=PDB}
 C {iopin.sym} 480 100 0 1 {name=p1 lab=INP}
 C {iopin.sym} 480 200 0 1 {name=p2 lab=INN}
 C {iopin.sym} 2200 30 0 0 {name=p3 lab=OUT}
@@ -254,19 +239,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 1280 -230 0 1 {name=MP7 L=0.15 W=0.5 nf=1 mult=1 
 C {sky130_fd_pr/pfet_01v8.sym} 1860 -230 0 0 {name=MP13 L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 420 280 0 0 {name=MN8 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1340 280 0 0 {name=MN9 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {capa.sym} 160 -90 0 0 {name=C1 m=1 value=5f}
-C {capa.sym} 560 280 0 0 {name=C2 m=1 value=3f}
-C {capa.sym} 960 290 0 0 {name=C3 m=1 value=3f}
-C {capa.sym} 540 -50 0 0 {name=C4 m=1 value=3f}
-C {capa.sym} 1180 -50 0 0 {name=C5 m=1 value=3f}
-C {capa.sym} 1440 240 0 0 {name=C6 m=1 value=2f}
-C {capa.sym} 1940 100 0 0 {name=C7 m=1 value=2f}
-C {capa.sym} 2600 100 0 0 {name=C8 m=1 value=3f}
 C {lab_pin.sym} -80 -230 0 0 {name=l1 lab=PDB}
 C {lab_pin.sym} -20 -230 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 140 -230 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 300 -230 0 1 {name=l4 lab=VDD}
-C {lab_pin.sym} 160 -60 0 0 {name=l5 lab=VSS}
 C {lab_pin.sym} 300 280 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 400 280 0 0 {name=l7 lab=PD}
 C {lab_pin.sym} 460 280 0 1 {name=l8 lab=VSS}
@@ -277,8 +253,6 @@ C {lab_pin.sym} 680 -230 0 0 {name=l12 lab=VDD}
 C {lab_pin.sym} 1040 -230 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 1300 -230 0 1 {name=l14 lab=PDB}
 C {lab_pin.sym} 1240 -230 0 0 {name=l15 lab=VDD}
-C {lab_pin.sym} 540 -20 0 0 {name=l16 lab=VSS}
-C {lab_pin.sym} 1180 -20 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 620 100 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 1100 100 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 1540 -230 0 1 {name=l20 lab=VDD}
