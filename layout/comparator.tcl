@@ -7,12 +7,16 @@ set diode_w 16           ;# MP2, MP3, each as two units
 set cross_w 23           ;# MP4, MP5, each as two units
 set copy_w 16            ;# MP8, MP9, two fingers
 set reference_w 10       ;# MP0, two fingers
-set first_l 2
+set first_l 2            ;# and MP1, MN4, MN5
+set narrow_w 1           ;# MP1, MN4, MN5
+set bias_w 4             ;# MN0
 set tail_w 8             ;# MN1
-set tail_l 4
+set tail_l 4             ;# MN0, MN1
+set inverter_pw 1        ;# MP10, MP11
+set inverter_nw 0.5      ;# MN6, MN7
 set switch_pw 0.5        ;# MP6, MP7, MP12, MP13
-set switch_nw 0.5        ;# MN7, MN8, MN9
-set switch_l 0.15
+set switch_nw 0.5        ;# MN8, MN9
+set switch_l 0.15        ;# and the inverters
 
 # HELPERS
 source [file join [file dirname [info script]] wiring.tcl]
@@ -178,15 +182,15 @@ set y_nwell [expr {$y + 0.3}]
 set units [list \
     [u XMP12 pfet_01v8 1 $switch_pw $switch_l {VDD IBIAS} PDB] \
     [u XMP0 pfet_01v8 2 [expr {$reference_w / 2.0}] $first_l {VDD IBIAS VDD} IBIAS] \
-    [u XMP1 pfet_01v8 1 1 $first_l {VDD VBN} IBIAS] \
+    [u XMP1 pfet_01v8 1 $narrow_w $first_l {VDD VBN} IBIAS] \
     [u XMP6 pfet_01v8 1 $switch_pw $switch_l {VDD LEFT} PDB] \
     [u XMP8 pfet_01v8_lvt 2 [expr {$copy_w / 2.0}] $first_l {VDD MIRROR VDD} LEFT] \
     [u XMP9 pfet_01v8_lvt 2 [expr {$copy_w / 2.0}] $first_l {VDD STAGE2 VDD} RIGHT] \
     [u XMP7 pfet_01v8 1 $switch_pw $switch_l {RIGHT VDD} PDB] \
     [u XMP13 pfet_01v8 1 $switch_pw $switch_l {STAGE2 VDD} PDB] \
-    [u XMP10 pfet_01v8_hvt 1 1 0.15 {OUT VDD} STAGE2] \
-    [u XMP11 pfet_01v8_hvt 1 1 0.15 {PDB VDD} PD]]
-set y [row $units {PD STAGE2 RIGHT LEFT PDB IBIAS} {IBIAS VBN LEFT VDD MIRROR STAGE2 RIGHT OUT PDB} {VDD n} $y]
+    [u XMP10 pfet_01v8_hvt 1 $inverter_pw $switch_l {OUT VDD} STAGE2] \
+    [u XMP11 pfet_01v8_hvt 1 $inverter_pw $switch_l {PDB VDD} PD]]
+set y [row $units {STAGE2 PD LEFT IBIAS RIGHT PDB} {OUT STAGE2 PDB LEFT VDD RIGHT IBIAS MIRROR VBN} {VDD n} $y]
 
 # FIRST-STAGE LOADS
 # Diodes MP2, MP3 and cross pair MP4, MP5 in two units each, nested about the centre so that
@@ -222,13 +226,13 @@ set y [row $units {INP VSS INN} {LEFT - TAIL VSS RIGHT} {VSS p} $y]
 # TAIL, MIRROR AND SWITCHES
 set units [list \
     [u XMN8 nfet_01v8 1 $switch_nw $switch_l {VBN VSS} PD] \
-    [u XMN0 nfet_01v8 1 4 $tail_l {VBN VSS} VBN] \
+    [u XMN0 nfet_01v8 1 $bias_w $tail_l {VBN VSS} VBN] \
     [u XMN1 nfet_01v8 1 $tail_w $tail_l {VSS TAIL} VBN] \
     [u XMN9 nfet_01v8 1 $switch_nw $switch_l {MIRROR VSS} PD] \
-    [u XMN4 nfet_01v8 1 1 $first_l {MIRROR VSS} MIRROR] \
-    [u XMN5 nfet_01v8 1 1 $first_l {VSS STAGE2} MIRROR] \
-    [u XMN6 nfet_01v8 1 0.5 0.15 {VSS OUT} STAGE2] \
-    [u XMN7 nfet_01v8 1 $switch_nw $switch_l {VSS PDB} PD]]
+    [u XMN4 nfet_01v8 1 $narrow_w $first_l {MIRROR VSS} MIRROR] \
+    [u XMN5 nfet_01v8 1 $narrow_w $first_l {VSS STAGE2} MIRROR] \
+    [u XMN6 nfet_01v8 1 $inverter_nw $switch_l {VSS OUT} STAGE2] \
+    [u XMN7 nfet_01v8 1 $inverter_nw $switch_l {VSS PDB} PD]]
 set y [row $units {VBN PD MIRROR STAGE2} {TAIL VBN VSS MIRROR STAGE2 OUT PDB} {VSS p} $y]
 set y_vss [expr {$y + 0.5}]
 
@@ -236,8 +240,8 @@ set y_vss [expr {$y + 0.5}]
 # Spines run on met3 in a channel at each side, LEFT and INP on the left and RIGHT and INN on
 # the right at mirrored places. Port spines sit three places apart, so that their pads on the
 # top edge are 2.4 um apart.
-set left {INP LEFT TAIL IBIAS VBN PDB PD VSS}
-set right {INN RIGHT STAGE2 OUT MIRROR - VDD}
+set left {INP LEFT TAIL IBIAS PDB - PD VSS}
+set right {INN RIGHT VBN OUT MIRROR STAGE2 VDD}
 set x_left [expr {-$widest / 2.0 - 1.5}]
 set x_right [expr {$widest / 2.0 + 1.5}]
 set pads {INP INN OUT IBIAS PD VDD}
