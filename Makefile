@@ -101,7 +101,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 comma := ,
 space := $(subst ,, )
 PYTHON_EXE ?= python3
-LAYOUT_CELLS := core adder otra bias carrier_switch lpf
+LAYOUT_CELLS := core adder otra bias carrier_switch lpf comparator
 
 drawn: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
