@@ -1,47 +1,9 @@
-# Empiq macro top: the leaf cells, the boundary cells and the routed sequencer in two rows
-# about one routing channel, with the supplies as a ring. Run from build/layout/empiq with the
-# kit's magicrc; reads the drawn cells and their pin files from build/layout, writes ../empiq.gds.
-#
-# The channel holds one horizontal met3 track a net. Every pin reaches its track by a vertical
-# met4 stub; a pin inside a cell first climbs a via stack at a point chosen below, and leaves the
-# cell on met4, or on met3 where the cell has met4 shields (core). Nothing is routed by search:
-# the script only checks that no two stubs come too close.
+# Empiq macro top: the leaf cells, the boundary cells and the routed sequencer in two rows about
+# one routing channel, with the supplies as a ring. Run from build/layout/empiq with the kit's
+# magicrc; reads the drawn cells and their pin files from build/layout, writes ../empiq.gds.
 
-source [file join [file dirname [info script]] wiring.tcl]
-
-# SIZES
-set row_gap 2.0          ;# cell edge to channel
-set cell_gap 8.0         ;# between cells in a row
-set track_pitch 1.2
-set track_width 0.5
-set stub_width 0.4
-set supply_width 2.0     ;# VDD and VSS tracks
-set supply_stub 0.8
-set ring_width 3.0
-set ring_space 2.0
-set ring_margin 4.0      ;# cells to the inner ring
-
-# CELLS
-# The routed sequencer is read first and kept exactly as the flow wrote it, standard cells
-# included, because Magic redraws their implants where cells abut and misreads some contacts.
-# The boundary cells take the same library, the flow's copy of the kit's cells.
-set built [file normalize ..]
+set top empiq
 set parts {wake_sequencer bias lpf comparator carrier_switch adder core otra}
-foreach cell $parts {
-    source $built/$cell.pins.tcl
-}
-gds readonly true
-gds read $built/wake_sequencer.gds
-gds noduplicates true
-gds read $::env(FLOW_HOME)/platforms/sky130hd/gds/sky130_fd_sc_hd.gds
-gds readonly false
-gds noduplicates false
-foreach cell [lrange $parts 1 end] {
-    gds read $built/$cell.gds
-}
-
-foreach old [glob -nocomplain empiq.mag] { file delete $old }
-load empiq
 
 # CHANNEL TRACKS
 # Bottom to top. The carrier lines sit low, next to the switch and the adder, and VO and
@@ -51,376 +13,36 @@ set tracks {
     VCM VC1 VC2 IREF VCARCM VTH IB_COMP CPOL CLK polarity_digital flag_raw_digital
     flag_digital FLAG FLAG_RAW VO DEMOD
 }
-set y 0.0
-set y [expr {$y + 1.0 + $supply_width / 2.0}]
-set track_y(VSS) $y
-set y [expr {$y + $supply_width / 2.0 + 1.0}]
-foreach net $tracks {
-    set y [expr {$y + $track_pitch}]
-    set track_y($net) $y
-}
-set y [expr {$y + 1.0 + $supply_width / 2.0}]
-set track_y(VDD) $y
-set channel_top [expr {$y + $supply_width / 2.0 + 1.0}]
 
-# PLACEMENT
-# A row is a list of {instance cell orientation}; bottom-row cells hang below the channel
-# with their top edges on one line, top-row cells stand on it. Orientation v mirrors a cell
-# top to bottom, so that its pads face the channel.
-proc place {instance cell orient left bottom_row} {
-    global bbox placed row_gap channel_top
-    lassign $bbox($cell) llx lly urx ury
-    set height [expr {$ury - $lly}]
-    set x [expr {$left - $llx}]
-    if {$bottom_row} {
-        set bottom [expr {-$row_gap - $height}]
-    } else {
-        set bottom [expr {$channel_top + $row_gap}]
-    }
-    if {$orient eq "v"} {
-        set y [expr {$bottom + $ury}]
-    } else {
-        set y [expr {$bottom - $lly}]
-    }
-    box 0 0 0 0
-    if {$orient eq "v"} {
-        getcell $cell v child 0 0 parent ${x}um ${y}um
-    } else {
-        getcell $cell child 0 0 parent ${x}um ${y}um
-    }
-    identify $instance
-    select clear
-    set placed($instance) [list $cell $orient $x $y $bottom_row]
-    return [expr {$left + $urx - $llx}]
+# ROWS
+# {instance cell orientation}, left to right; "boundary" stands for the kit cells below
+set bottom_row {xswitch carrier_switch r0 xadder adder r0 xcore core r0 xotra otra r0}
+set top_row {xbias bias v xlpf lpf v xcomp comparator v boundary - - xsequencer wake_sequencer r0}
+set boundary {
+    xpolarity_n sky130_fd_sc_hd__inv_1 {A polarity_digital Y CPOL_N}
+    xpolarity_p sky130_fd_sc_hd__inv_1 {A CPOL_N Y CPOL_P}
+    xflag_raw_buffer sky130_fd_sc_hd__buf_2 {A FLAG_RAW X flag_raw_digital}
+    xflag_buffer sky130_fd_sc_hd__buf_4 {A flag_digital X FLAG}
 }
 
-proc at {instance x y} {
-    global placed
-    lassign $placed($instance) cell orient dx dy
-    if {$orient eq "v"} {
-        return [list [expr {$x + $dx}] [expr {$dy - $y}]]
-    }
-    return [list [expr {$x + $dx}] [expr {$y + $dy}]]
+# NETS
+# Each instance's pins and the nets they join
+set nets(xswitch) {CARP CARP CARN CARN CPOL_N CPOL_N CPOL_P CPOL_P CARP_SW CARP_SW CARN_SW CARN_SW VSS VSS}
+set nets(xadder) {CARP CARP_SW CARN CARN_SW GP GP GN GN IBIAS IB_ADDER PD PD VDD VDD VSS VSS}
+set nets(xcore) {V1P V1P V1N V1N INP INP INN INN OUT VO GP GP GN GN VC1 VC1 VC2 VC2 VCM VCM VDD VDD VSS VSS}
+set nets(xotra) {INP INP INN INN VCM VCM IBIAS IB_OTRA PD PD VDD VDD VSS VSS OUT VO}
+set nets(xbias) {
+    IREF IREF PD PD VCM VCM VC1 VC1 VC2 VC2 VCARCM VCARCM VTH VTH IB_OTRA IB_OTRA IB_ADDER IB_ADDER
+    IB_COMP IB_COMP IB_OTRA_Q VSS IB_ADDER_Q VSS IB_COMP_Q VSS VDD VDD VSS VSS
 }
+set nets(xlpf) {IN VO OUT DEMOD VSS VSS}
+set nets(xcomp) {INP DEMOD INN VTH OUT FLAG_RAW IBIAS IB_COMP PD PD VDD VDD VSS VSS}
+set nets(xsequencer) {cpol CPOL polarity polarity_digital pd PD clk CLK flag_raw flag_raw_digital flag flag_digital}
 
-set left 0.0
-foreach {instance cell orient} {xswitch carrier_switch r0 xadder adder r0 xcore core r0 xotra otra r0} {
-    set left [expr {[place $instance $cell $orient $left 1] + $cell_gap}]
-}
-set bottom_right [expr {$left - $cell_gap}]
-
-set left 0.0
-foreach {instance cell orient} {xbias bias v xlpf lpf v xcomp comparator v} {
-    set left [expr {[place $instance $cell $orient $left 0] + $cell_gap}]
-}
-
-# BOUNDARY CELLS
-# Each kit cell stands between two tap cells on shared rails, four such groups in a row
-# with gaps for the pin jogs.
-set cell_width {sky130_fd_sc_hd__inv_1 1.38 sky130_fd_sc_hd__buf_2 1.84 sky130_fd_sc_hd__buf_4 2.76}
-set tap_width 0.46
-set group_gap 5.0
-set boundary_left [expr {$left + 3.0}]
-set boundary_y [expr {$channel_top + $row_gap + 0.24}]
-set x $boundary_left
-foreach {instance cell} {xpolarity_n sky130_fd_sc_hd__inv_1 xpolarity_p sky130_fd_sc_hd__inv_1
-        xflag_raw_buffer sky130_fd_sc_hd__buf_2 xflag_buffer sky130_fd_sc_hd__buf_4} {
-    foreach {part part_cell} [list ${instance}_tap_left sky130_fd_sc_hd__tapvpwrvgnd_1 \
-            $instance $cell ${instance}_tap_right sky130_fd_sc_hd__tapvpwrvgnd_1] {
-        box 0 0 0 0
-        getcell $part_cell child 0 0 parent ${x}um ${boundary_y}um
-        identify $part
-        select clear
-        set placed($part) [list $part_cell r0 $x $boundary_y 0]
-        if {$part_cell eq "sky130_fd_sc_hd__tapvpwrvgnd_1"} {
-            set x [expr {$x + $tap_width}]
-        } else {
-            set x [expr {$x + [dict get $cell_width $cell]}]
-        }
-    }
-    set x [expr {$x + $group_gap}]
-}
-set boundary_right [expr {$x - $group_gap}]
-r metal1 [expr {$boundary_left - 3.0}] [expr {$boundary_y - 0.24}] [expr {$boundary_right + 3.0}] [expr {$boundary_y + 0.24}]
-r metal1 [expr {$boundary_left - 3.0}] [expr {$boundary_y + 2.48}] [expr {$boundary_right + 3.0}] [expr {$boundary_y + 2.96}]
-r nwell [expr {$boundary_left - 0.19}] [expr {$boundary_y + 1.305}] [expr {$boundary_right + 0.19}] [expr {$boundary_y + 2.91}]
-
-set left [expr {$boundary_right + $cell_gap + 4.0}]
-set sequencer_left $left
-set top_right [place xsequencer wake_sequencer r0 $left 0]
-
-# PIN ACCESS
-# Each entry: net, instance, pin, access x in the cell's own frame ("" for the pad or label
-# point), and the layer that leaves the cell (met3 only over the core's met4 shields).
-set access {
-    V1P xcore V1P -26.0 metal3    V1N xcore V1N -24.0 metal3
-    INP xcore INP -34.0 metal3    INN xcore INN -32.0 metal3
-    VO xcore OUT -20.0 metal3     GP xcore GP -18.0 metal3
-    GN xcore GN -16.0 metal3      VC1 xcore VC1 -14.0 metal3
-    VC2 xcore VC2 -12.0 metal3    VCM xcore VCM 34.8 metal3
-    VDD xcore VDD 30.0 metal3     VSS xcore VSS 6.0 metal3
-
-    CARP_SW xadder CARP "" metal4  CARN_SW xadder CARN "" metal4
-    GP xadder GP -1.0 metal4       GN xadder GN 1.0 metal4
-    IB_ADDER xadder IBIAS 3.0 metal4  PD xadder PD -2.5 metal4
-    VDD xadder VDD "" metal4       VSS xadder VSS 6.5 metal4
-
-    INP xotra INP -40.0 metal4     INN xotra INN 40.0 metal4
-    VCM xotra VCM -38.0 metal4     IB_OTRA xotra IBIAS -36.0 metal4
-    PD xotra PD -34.0 metal4       VDD xotra VDD -30.0 metal4
-    VSS xotra VSS -28.0 metal4     VO xotra OUT 38.0 metal4
-}
-
-# Pads on the channel side of the drawn leaf cells
-foreach {instance cell nets} {
-    xswitch carrier_switch {CARP CARP CARN CARN CPOL_N CPOL_N CPOL_P CPOL_P CARP_SW CARP_SW CARN_SW CARN_SW}
-    xbias bias {IREF IREF PD PD VCM VCM VC1 VC1 VC2 VC2 VCARCM VCARCM VTH VTH IB_OTRA IB_OTRA
-                IB_ADDER IB_ADDER IB_COMP IB_COMP IB_OTRA_Q VSS IB_ADDER_Q VSS IB_COMP_Q VSS VDD VDD VSS VSS}
-    xlpf lpf {IN VO OUT DEMOD}
-    xcomp comparator {INP DEMOD INN VTH OUT FLAG_RAW IBIAS IB_COMP PD PD VDD VDD}
-} {
-    foreach {port net} $nets {
-        lappend access $net $instance $port "" pad
-    }
-}
-
-# LAYERS AND VIAS
-set above {li metal1 metal1 metal2 metal2 metal3 metal3 metal4}
-
-proc via_up {layer x y} {
-    switch $layer {
-        li {
-            box [expr {$x - 0.085}]um [expr {$y - 0.085}]um [expr {$x + 0.085}]um [expr {$y + 0.085}]um
-            sky130::mcon_draw
-        }
-        metal1 { v1 $x $y }
-        metal2 {
-            # met2 enclosure along the track, since the OTRA's tracks are only 0.5 um apart
-            box [expr {$x - 0.14}]um [expr {$y - 0.14}]um [expr {$x + 0.14}]um [expr {$y + 0.14}]um
-            paint via2
-            box [expr {$x - 0.19}]um [expr {$y - 0.14}]um [expr {$x + 0.19}]um [expr {$y + 0.14}]um
-            paint metal2
-            r metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-        }
-        metal3 { v3 $x $y }
-    }
-}
-
-# Vias from a layer up to another at one point, with pads that meet the area rules
-proc stack {from to x y} {
-    global above
-    set layer $from
-    while {$layer ne $to} {
-        via_up $layer $x $y
-        set layer [dict get $above $layer]
-    }
-}
-
-# STUBS
-# Every vertical met4 piece is recorded, so that two of different nets never come closer
-# than the met4 rules allow.
-set stubs {}
-proc stub {net x y1 y2 {width 0.4}} {
-    global stubs
-    set lo [expr {min($y1, $y2)}]
-    set hi [expr {max($y1, $y2)}]
-    foreach item $stubs {
-        lassign $item other ox olo ohi owidth
-        if {$other eq $net} continue
-        if {$hi < $olo - 0.5 || $lo > $ohi + 0.5} continue
-        if {abs($x - $ox) < ($width + $owidth) / 2.0 + 0.4} {
-            error "stubs of $net and $other too close at x = $x and $ox"
-        }
-    }
-    lappend stubs [list $net $x $lo $hi $width]
-    r metal4 [expr {$x - $width / 2.0}] $lo [expr {$x + $width / 2.0}] $hi
-}
-
-proc pin_point {instance port x_access} {
-    global placed pins
-    set cell [lindex $placed($instance) 0]
-    lassign $pins($cell,$port) layer px py
-    if {$x_access ne ""} { set px $x_access }
-    return [list $layer {*}[at $instance $px $py]]
-}
-
-set reach {}
-proc reach {net x y} {
-    global reach
-    dict lappend reach $net $x
-}
-
-foreach {net instance port x_access leave} $access {
-    lassign [pin_point $instance $port $x_access] layer x y
-    set bottom_row [lindex $placed($instance) 4]
-    set edge [expr {$bottom_row ? 0.0 : $channel_top}]
-    set width [expr {$net eq "VDD" || $net eq "VSS" ? $supply_stub : $stub_width}]
-    if {$leave eq "metal3"} {
-        stack $layer metal3 $x $y
-        r metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$edge - 1.0}]
-        v3 $x [expr {$edge - 1.0}]
-        set y [expr {$edge - 1.0}]
-    } else {
-        stack $layer metal4 $x $y
-    }
-    stub $net $x $y $track_y($net) $width
-    v3 $x $track_y($net)
-    reach $net $x $y
-}
-
-# Sequencer pins: met2 on the die's bottom edge, drawn over again on the drawing layer, since
-# the flow writes them on the pin layer alone, and carried 1.5 um out of the die before the stack
-foreach {port net} {cpol CPOL polarity polarity_digital pd PD clk CLK flag_raw flag_raw_digital flag flag_digital} {
-    lassign [pin_point xsequencer $port ""] layer x y
-    set y_pad [expr {$channel_top + $row_gap - 1.5}]
-    r metal2 [expr {$x - 0.07}] [expr {$y_pad + 0.3}] [expr {$x + 0.07}] [expr {$y + 0.243}]
-    r metal2 [expr {$x - 0.2}] [expr {$y_pad - 0.3}] [expr {$x + 0.2}] [expr {$y_pad + 0.3}]
-    stack metal2 metal4 $x $y_pad
-    stub $net $x $y_pad $track_y($net)
-    v3 $x $track_y($net)
-    reach $net $x $y_pad
-}
-
-# Boundary cell pins: li, brought sideways on met2 past the tap cells before the stack
-set boundary_pins {
-    xpolarity_n {A 0.485 1.195 -1 polarity_digital Y 0.885 1.9 1 CPOL_N}
-    xpolarity_p {A 0.485 1.195 -1 CPOL_N Y 0.885 1.9 1 CPOL_P}
-    xflag_raw_buffer {A 0.26 1.17 -1 FLAG_RAW X 1.19 2.0 1 flag_raw_digital}
-    xflag_buffer {A 0.28 1.195 -1 flag_digital X 1.6 1.53 1 FLAG}
-}
-foreach {instance cell_pins} $boundary_pins {
-    lassign $placed($instance) cell orient cell_x cell_y
-    set width [dict get $cell_width $cell]
-    foreach {port px py dir net} $cell_pins {
-        lassign [at $instance $px $py] x y
-        stack li metal2 $x $y
-        set x_jog [expr {$dir < 0 ? $cell_x - $tap_width - 1.2 : $cell_x + $width + $tap_width + 1.2}]
-        r metal2 $x [expr {$y - 0.15}] $x_jog [expr {$y + 0.15}]
-        stack metal2 metal4 $x_jog $y
-        stub $net $x_jog $y $track_y($net)
-        v3 $x_jog $track_y($net)
-        reach $net $x_jog $y
-    }
-}
-foreach {net rail_y x} [list VSS $boundary_y [expr {$boundary_right + 2.6}] \
-        VDD [expr {$boundary_y + 2.72}] [expr {$boundary_right + 3.9}]] {
-    stack metal1 metal4 $x $rail_y
-    stub $net $x $rail_y $track_y($net) $supply_stub
-    v3 $x $track_y($net)
-    reach $net $x $rail_y
-}
-r metal1 $boundary_right [expr {$boundary_y - 0.24}] [expr {$boundary_right + 4.5}] [expr {$boundary_y + 0.24}]
-r metal1 $boundary_right [expr {$boundary_y + 2.48}] [expr {$boundary_right + 4.5}] [expr {$boundary_y + 2.96}]
-
-# OUTLINE AND RING
-set content_left -0.5
-set content_right [expr {max($bottom_right, $top_right)}]
-set content_bottom 0.0
-set content_top $channel_top
-foreach instance [array names placed] {
-    lassign $placed($instance) cell orient dx dy bottom_row
-    if {![info exists bbox($cell)]} continue
-    lassign $bbox($cell) llx lly urx ury
-    set height [expr {$ury - $lly}]
-    if {$bottom_row} {
-        set content_bottom [expr {min($content_bottom, -$row_gap - $height)}]
-    } else {
-        set content_top [expr {max($content_top, $channel_top + $row_gap + $height)}]
-    }
-}
-
-# VSS inside, VDD outside; sides on met4, top and bottom on met3, joined by via arrays
-proc via3_array {x1 y1 x2 y2} {
-    for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.4} {set x [expr {$x + 0.8}]} {
-        for {set y [expr {$y1 + 0.5}]} {$y < $y2 - 0.4} {set y [expr {$y + 0.8}]} {
-            v3 $x $y
-        }
-    }
-}
-
-set ring_inner(VSS) [list [expr {$content_left - $ring_margin}] [expr {$content_bottom - $ring_margin}] \
-    [expr {$content_right + $ring_margin}] [expr {$content_top + $ring_margin}]]
-set step [expr {$ring_width + $ring_space}]
-lassign $ring_inner(VSS) a b c d
-set ring_inner(VDD) [list [expr {$a - $step}] [expr {$b - $step}] [expr {$c + $step}] [expr {$d + $step}]]
-foreach net {VSS VDD} {
-    lassign $ring_inner($net) x1 y1 x2 y2
-    set w $ring_width
-    r metal4 [expr {$x1 - $w}] [expr {$y1 - $w}] $x1 [expr {$y2 + $w}]
-    r metal4 $x2 [expr {$y1 - $w}] [expr {$x2 + $w}] [expr {$y2 + $w}]
-    r metal3 [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] $y1
-    r metal3 [expr {$x1 - $w}] $y2 [expr {$x2 + $w}] [expr {$y2 + $w}]
-    foreach {cx cy} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2] {
-        set sx [expr {$cx == $x1 ? $x1 - $w : $x2}]
-        set sy [expr {$cy == $y1 ? $y1 - $w : $y2}]
-        via3_array $sx $sy [expr {$sx + $w}] [expr {$sy + $w}]
-    }
-    set ring_left($net) [expr {$x1 - $w}]
-    set ring_right($net) [expr {$x2 + $w}]
-}
-set edge_left [expr {$ring_left(VDD) - 1.0}]
-set edge_right [expr {$ring_right(VDD) + 1.0}]
-set edge_bottom [expr {[lindex $ring_inner(VDD) 1] - $ring_width - 1.0}]
-set edge_top [expr {[lindex $ring_inner(VDD) 3] + $ring_width + 1.0}]
-
-# VSS pads on the far side of a cell go straight out to the ring on met3
-foreach instance {xswitch xlpf xcomp} {
-    lassign [pin_point $instance VSS ""] layer x y
-    stack $layer metal3 $x $y
-    lassign $ring_inner(VSS) x1 y1 x2 y2
-    set ring_y [expr {[lindex $placed($instance) 4] ? $y1 - $ring_width / 2.0 : $y2 + $ring_width / 2.0}]
-    r metal3 [expr {$x - 0.4}] $y [expr {$x + 0.4}] $ring_y
-}
-
-# Channel supply tracks into their ring sides; VSS goes on to the edge for its pin
-foreach net {VSS VDD} {
-    set y1 [expr {$track_y($net) - $supply_width / 2.0}]
-    set y2 [expr {$track_y($net) + $supply_width / 2.0}]
-    set x1 [expr {$net eq "VSS" ? $edge_left : $ring_left($net)}]
-    r metal3 $x1 $y1 $ring_right($net) $y2
-    via3_array $ring_left($net) $y1 [expr {$ring_left($net) + $ring_width}] $y2
-    via3_array [expr {$ring_right($net) - $ring_width}] $y1 $ring_right($net) $y2
-}
-
-# Sequencer straps on met5, carried to their ring sides
-foreach {net strap_y} {VDD 62.56 VDD 35.36 VSS 48.96 VSS 21.76} {
-    lassign [at xsequencer 62.56 $strap_y] x y
-    set x2 $ring_right($net)
-    box [expr {$x - 0.1}]um [expr {$y - 0.8}]um ${x2}um [expr {$y + 0.8}]um
-    paint metal5
-    box [expr {$x2 - $ring_width / 2.0 - 0.59}]um [expr {$y - 0.59}]um [expr {$x2 - $ring_width / 2.0 + 0.59}]um [expr {$y + 0.59}]um
-    sky130::via4_draw
-}
-
-# SIGNAL TRACKS
+# PINS
+# Left and right edges of the channel; the schematic's port order
 set left_pins {V1P V1N CARP CARN IREF VCM VCARCM}
 set right_pins {CPOL PD CLK DEMOD FLAG}
-foreach net $tracks {
-    if {![dict exists $reach $net]} { error "net $net reaches no pin" }
-    set xs [lsort -real [dict get $reach $net]]
-    set x1 [expr {[lindex $xs 0] - 0.3}]
-    set x2 [expr {[lindex $xs end] + 0.3}]
-    if {$net in $left_pins} { set x1 $edge_left }
-    if {$net in $right_pins} { set x2 $edge_right }
-    set y $track_y($net)
-    r metal3 $x1 [expr {$y - $track_width / 2.0}] $x2 [expr {$y + $track_width / 2.0}]
-}
+set ports {V1P V1N CARP CARN CPOL IREF PD CLK VCM VCARCM DEMOD FLAG VDD VSS}
 
-# PORTS
-# In the order of the schematic's ports
-foreach net {V1P V1N CARP CARN CPOL IREF PD CLK VCM VCARCM DEMOD FLAG VDD VSS} {
-    if {$net eq "VDD"} {
-        lab VDD metal4 [expr {$ring_left(VDD) + $ring_width / 2.0}] $track_y(VDD)
-    } elseif {$net in $right_pins} {
-        lab $net metal3 [expr {$edge_right - 0.3}] $track_y($net)
-    } else {
-        lab $net metal3 [expr {$edge_left + 0.3}] $track_y($net)
-    }
-}
-
-# OUTPUT
-puts "macro size: [format %.2f [expr {$edge_right - $edge_left}]] x [format %.2f [expr {$edge_top - $edge_bottom}]] um"
-select top cell
-writeall force
-gds write ../empiq.gds
-quit -noprompt
+source [file join [file dirname [info script]] macro.tcl]
