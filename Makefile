@@ -105,10 +105,14 @@ LAYOUT_CELLS := core adder otra bias carrier_switch lpf comparator
 
 drawn: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-# Each drawn cell is signed off alone (DRC, LVS, extraction and its own row), then the macro
-layout: drawn
-	for cell in $(LAYOUT_CELLS); do signoff run -j 2 signoff/$$cell.toml || exit 1; done
-	$(MAKE) macro
+# Each drawn cell is signed off alone (DRC, LVS, extraction and its own row), and so are the
+# macro and the I/Q pair; the runs have folders of their own, so four go at a time.
+SIGNOFF_LAYOUTS := $(LAYOUT_CELLS) empiq_macro empiq_iq_macro
+layout: drawn macro-views
+	$(MAKE) -j 4 --output-sync=target $(SIGNOFF_LAYOUTS:%=signoff-%)
+
+signoff-%:
+	signoff run -j 2 signoff/$*.toml
 
 build/layout/%.gds: layout/%.tcl layout/wiring.tcl
 	@mkdir -p build/layout/$*
@@ -169,10 +173,10 @@ build/layout/wire_loads.spice: build/layout/empiq.gds build/lvs/empiq.spice $(LA
 	python3 scripts/wire_loads.py build/extracted $(subst $(space),$(comma),$(LAYOUT_CELLS)) netlist/empiq.spice netlist/demod.spice > $@.new
 	mv $@.new $@
 
-.PHONY: macro wire-loads
-macro: build/layout/empiq.gds build/lvs/empiq.spice build/layout/wire_loads.spice build/layout/demod_iq.gds build/lvs/demod_iq.spice
-	signoff run -j 2 signoff/empiq_macro.toml
-	signoff run -j 2 signoff/empiq_iq_macro.toml
+.PHONY: macro macro-views wire-loads
+macro-views: build/layout/empiq.gds build/lvs/empiq.spice build/layout/wire_loads.spice build/layout/demod_iq.gds build/lvs/demod_iq.spice
+
+macro: macro-views signoff-empiq_macro signoff-empiq_iq_macro
 
 wire-loads: build/layout/wire_loads.spice
 	cp $< netlist/wire_loads.spice

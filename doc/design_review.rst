@@ -12,8 +12,8 @@ of the I/Q pair by a reviewer who had no part in it, made by hand calculation an
 power-down, wake-up, the VCM driver and the comparators' kickback on VTH). Cases 30 to 34 come from a review of
 the carrier polarity and the whole-macro layout by a reviewer who had no part in them, made against the built
 netlists and the sign-off logs by hand calculation and single-device runs of the nfet_01v8 on-resistance,
-before either was built. Cases 33 and 34 belong to the whole-macro layout, which is not built yet, so their
-tests stand in signoff/pending.
+before either was built. Cases 33 and 34 belong to the whole-macro layout, and their tests are the macro
+configuration's checks.
 Each row names the failing case, its severity, the fix and the bench or run that covers it. Crossings are
 runs outside CI, recorded in doc/crossings.rst by `make crossings`.
 
@@ -265,8 +265,13 @@ runs outside CI, recorded in doc/crossings.rst by `make crossings`.
        (clock-tree and hold buffers) than the synthesised one.
      - medium
      - An LVS netlist with no wire loads, which move to a bench-only include, and the flow's routed netlist as
-       the sequencer.
-     - Not built yet: the macro configuration's LVS, listed in signoff/pending.
+       the sequencer. The netlists above the leaf cells instantiate the loads as subcircuits that only the
+       benches' include (netlist/wire_loads.spice) defines, and the build leaves those lines out of the LVS
+       netlist (build/lvs/empiq.spice). The bias and comparator schematics lost their ideal capacitors when
+       the cells were drawn.
+     - signoff/empiq_macro.toml, check lvs (the flattened macro against that netlist, with the routed
+       sequencer of 102 cells); signoff/empiq_iq_macro.toml, check lvs, for the I/Q pair; the power bench
+       runs the routed netlist (rows pd_current, wakeup, active_current).
    * - 34
      - A transient row on the whole extracted macro runs the sequencer on transistors, which needs reltol 1e-4
        and a 0.5 ns step to count, far past CI's time. Wire loads copied from an extraction are compared with
@@ -274,5 +279,6 @@ runs outside CI, recorded in doc/crossings.rst by `make crossings`.
      - medium
      - The macro's row is the bandwidth at typical with the sequencer static, and the wire-load include is
        written by the build and compared with the committed copy.
-     - Not built yet: the macro configuration's bandwidth row and its rebuilt check, listed in
-       signoff/pending.
+     - signoff/empiq_macro.toml: row macro_bandwidth (bw_macro on the extracted macro at typical, which also
+       prints the sequencer's polarity output and CPOL_N, so a wrong static state shows) and check rebuilt
+       (netlist/wire_loads.spice against the one scripts/wire_loads.py writes from this extraction).

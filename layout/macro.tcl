@@ -343,8 +343,8 @@ foreach net {VSS VDD} {
 }
 set edge_left [expr {$ring_left(VDD) - 1.0}]
 set edge_right [expr {$ring_right(VDD) + 1.0}]
-set edge_bottom [expr {[lindex $ring_inner(VDD) 1] - $ring_width - 1.0}]
-set edge_top [expr {[lindex $ring_inner(VDD) 3] + $ring_width + 1.0}]
+set edge_bottom [expr {[lindex $ring_inner(VDD) 1] - $ring_width}]
+set edge_top [expr {[lindex $ring_inner(VDD) 3] + $ring_width}]
 
 # VSS pads on the far side of a cell go straight out to the ring on met3
 foreach {instance port x y layer} $far_side {

@@ -9,5 +9,8 @@ xsequencer CLK PD flag_raw_digital CPOL flag_digital polarity_digital VDD VSS wa
 xflag_buffer flag_digital VSS VSS VDD VDD FLAG sky130_fd_sc_hd__buf_4
 
 * WIRE LOADS
-xwires CLK CPOL flag_raw_digital flag_digital FLAG VSS empiq_wire_loads
+* CLK and CPOL feed only the sequencer, which the benches run as a Verilog view, so their
+* wires would load nothing but the bench's sources; left out, because a 2 ps RC at the
+* clock bridge's input costs a quarter of a system run.
+xwires flag_raw_digital flag_digital FLAG VSS empiq_wire_loads
 .ends empiq

@@ -8,9 +8,11 @@ raises an electrode-off flag, which a small sequencer masks for 32 clock periods
 input CPOL swaps the carrier in front of the multiplier, so that the difference of two readings cancels the
 macro's own offset. A second channel on the same bias cell gives an I/Q pair.
 
-The multiplier core, the carrier adders and the OTRA are drawn in Magic and simulated from their extracted
-layouts (capacitance only). The bias, the low-pass, the comparator and the carrier switch are simulated from
-their schematics, with junction areas and estimated wire loads.
+Every cell is drawn in Magic: the multiplier core, the carrier adders, the OTRA, the bias, the low-pass, the
+comparator and the carrier switch, each signed off alone, and the macro top with the boundary cells and the
+sequencer's routed GDS. Every testbench simulates the leaf cells from their extracted layouts (capacitance only),
+with the wiring between them added from the macro's extraction. The I/Q pair is drawn as a second top from the
+same cells.
 
 ## Ports
 
@@ -31,6 +33,28 @@ their schematics, with junction areas and estimated wire loads.
 The I/Q pair (netlist/empiq_iq.spice) has one V1P/V1N pair, the carrier pairs CARP_I/CARN_I and CARP_Q/CARN_Q,
 the polarity inputs CPOL_I and CPOL_Q, and DEMOD_I, DEMOD_Q, FLAG_RAW_I and FLAG_RAW_Q. It has no sequencer, so
 CPOL_I and CPOL_Q are logic levels that the integrator synchronises.
+
+## Layout
+
+The macro measures 429.7 um by 527.4 um (226,644 um²). Every pin is labelled on metal at its edge. Heights are
+from the macro's lower-left corner.
+
+| Pin | Edge | Layer | Height (um) |
+|---|---|---|---|
+| VSS | left | met3, 2 um wide | 222.75 |
+| CARP, CARN | left | met3 | 225.95, 227.15 |
+| V1P, V1N | left | met3 | 235.55, 236.75 |
+| VCM | left | met3 | 243.95 |
+| IREF | left | met3 | 247.55 |
+| VCARCM | left | met3 | 248.75 |
+| VDD | left | met4, the supply ring's outer side, 3 um wide | whole height |
+| PD | right | met3 | 242.75 |
+| CPOL, CLK | right | met3 | 252.35, 253.55 |
+| FLAG | right | met3 | 258.35 |
+| DEMOD | right | met3 | 261.95 |
+
+The supplies form a ring around the macro, VSS inside and VDD outside, on met3 and met4. The macro uses met1 to
+met4 and, over the sequencer, met5. The I/Q pair's top measures 581.0 um by 541.8 um (314,765 um²).
 
 ## Operating conditions
 
@@ -202,9 +226,17 @@ Comparator hysteresis at typical, from the comparator testbench on its real sour
 
 Drawn cells, rendered from the GDS that `make layout` writes:
 
-| Core | Adder | OTRA |
+| Core | Adder | OTRA | Carrier switch |
+|---|---|---|---|
+| ![core](layout-core.png) | ![adder](layout-adder.png) | ![otra](layout-otra.png) | ![carrier switch](layout-carrier_switch.png) |
+
+| Bias | Low-pass | Comparator |
 |---|---|---|
-| ![core](layout-core.png) | ![adder](layout-adder.png) | ![otra](layout-otra.png) |
+| ![bias](layout-bias.png) | ![low-pass](layout-lpf.png) | ![comparator](layout-comparator.png) |
+
+The macro, with the routing channel between its two rows (met4 and the ring's sides are not shown):
+
+![macro](layout-empiq.png)
 
 ## Limits of this datasheet
 
@@ -215,6 +247,10 @@ Drawn cells, rendered from the GDS that `make layout` writes:
 - The offset moved from -12.9 to 9.4 mV to -15.8 to 16.2 mV (mean ± 3 sigma of 30 samples) when the carrier
   switch was added, because its devices take mismatch draws that went to other devices before. It is inside
   20 mV but above the 15 mV that the offset budget aims at.
-- The I/Q pair has no sequencer, so its FLAG_RAW outputs are not masked or held.
+- The I/Q pair has no sequencer, so its FLAG_RAW outputs are not masked or held. Its testbenches take the single
+  macro's wire loads for each channel and twice its bias lines' loads, not loads from the drawn pair.
+- No transient runs on the whole extracted macro: its sequencer on transistors needs a 0.5 ns step to count.
+  The macro's own row is its bandwidth at typical with the sequencer static, and every other figure comes from
+  the leaf extractions with the macro's wire loads.
 - No RC extraction was run. The extracted figures carry capacitance only.
 - The noise figures are estimates, as above.

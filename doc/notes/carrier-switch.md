@@ -46,5 +46,5 @@ At slow_hot the operating point gives the follower (80 um x 0.5 um) a gate capac
 ## Not checked
 
 - This testbench runs no transient. The channel's polarity testbenches (polarity and polarity_flag) switch CPOL during a transient with the switch in place, at every corner, but they read only settled outputs and FLAG, so the charge injection at a change and the short time in which both pairs are on when CPOL falls are not measured on their own.
-- The cell has no layout, so wiring from the switch to the adder is an estimate in the channel netlist.
+- These figures were taken before the cell was drawn, with the switch on its schematic and an estimated wire to the adder. The drawn cell and its wiring are in layout-carrier_switch.md and layout-macro.md.
 - Mismatch was sampled at typical only, over ten samples.

@@ -38,7 +38,7 @@ The second stage compares copies of the two diode currents. Outside the transiti
 | MP12, MP6, MP7, MP13 | pfet_01v8 | 0.5/0.15 | PD clamps of IBIAS, LEFT, RIGHT, STAGE2 to VDD |
 | MN8, MN9 | nfet_01v8 | 0.5/0.15 | PD clamps of VBN, MIRROR to VSS |
 
-Matched pairs (MN2/MN3, MP2/MP3, MP4/MP5) are separate instances. Wire loads of 2 to 5 fF are placed on every internal net.
+Matched pairs (MN2/MN3, MP2/MP3, MP4/MP5) are separate instances. The sheet held wire loads of 2 to 5 fF on every internal net until the cell was drawn, and its extraction carries the real ones now (layout-comparator.md).
 
 ## Power-down
 

@@ -7,7 +7,7 @@ The bias and adder sheets in xschem/ are now drawn with wires, in place of the g
 Both sheets have the VDD rail at the top and VSS at the bottom, and read from the reference side on the left to the outputs on the right.
 
 - The adder has the power-down inverter and MPUB on the left, then the MBIAS diode, then the GP half and the GN half drawn alike. Each half has its two unit sources side by side on the IBIAS gate line, the follower below them with its n-well tied to its source, and its PD pull-down.
-- The bias has power down on the left, then the reference and pfet master (MNP, MPB, RPB, MPUPB, CPB, MSWREF, MREF), the ladder column above MSINK (MPL, RA1 to RB3, MCAS), MREP and the VTH divider in three columns, the VCM driver, the nfet units with the IB_OTRA, IB_ADDER and IB_COMP outputs, the replica current return, and the VCARCM replica and buffer. MREF and MSINK sit side by side, as do MPINP and MPINN (mirrored) and MNMIR and MNOUT.
+- The bias has power down on the left, then the reference and pfet master (MNP, MPB, RPB, MPUPB, MSWREF, MREF; CPB, a wire load, left the sheet when the cell was drawn), the ladder column above MSINK (MPL, RA1 to RB3, MCAS), MREP and the VTH divider in three columns, the VCM driver, the nfet units with the IB_OTRA, IB_ADDER and IB_COMP outputs, the replica current return, and the VCARCM replica and buffer. MREF and MSINK sit side by side, as do MPINP and MPINN (mirrored) and MNMIR and MNOUT.
 
 To spread the VTH divider columns, the right-hand part of the bias sheet was shifted once by a one-off coordinate move, as a selection move in the editor would. The three sinks for a second channel (MNOQ, MNAQ and MNCQ, for the I/Q pair) were added afterwards above the nfet row, on a branch of NC.
 
