@@ -1,6 +1,6 @@
 # Macro top layout
 
-layout/empiq.tcl draws the whole macro from the seven drawn leaf cells, the four boundary cells and the sequencer's routed GDS from the stock flow. It places no device and routes nothing by search. Every coordinate follows from the cells' bounding boxes and pin pads, which layout/pins.py reads from each cell's GDS into a small Tcl file at build time.
+layout/empiq.tcl draws the whole macro from the seven drawn leaf cells, the four boundary cells and the sequencer's routed GDS from the stock flow. It places no device and routes nothing by search. Every coordinate follows from the cells' bounding boxes and pin pads, which layout/pins.py reads from each cell's GDS into a small Tcl file at build time. The script holds the macro's own tables (tracks, rows, the nets of each instance's pins, the pin sides) and sources layout/macro.tcl, which draws any such top. layout/empiq_iq.tcl draws the I/Q pair with the same body.
 
 ![macro](../layout-empiq.png)
 
@@ -72,8 +72,25 @@ The benches simulate the leaf cells from their own extractions, so the wiring be
 | DEMOD | 20 | 38.5 |
 | GP, GN | 15, 15 | 16.3, 16.3 |
 | CPOL_N, CPOL_P | 5, 5 | 47.1, 44.4 |
+| sequencer's polarity output, flag_raw_digital, flag_digital | 10, 10, 10 | 14.2, 13.0, 13.2 |
 
-Nets that carried no estimate before (PD, IREF, VCARCM, the bias currents, the carrier and electrode pins, CLK and the flag lines) now carry their extracted loads too.
+Nets that carried no estimate before (PD, IREF, VCARCM, the bias currents, the carrier and electrode pins and FLAG) now carry their extracted loads too. CPOL_N and CPOL_P include the kit inverters' own wiring, since the benches simulate those cells without it. CLK and CPOL are left out: they feed only the sequencer, which the benches run as a Verilog view, and their loads cost time without acting on any block (sequencer-bridge-threshold.md).
+
+INP and INN differ by 8 fF because INN's track runs from the core to the far side of the OTRA.
+
+## I/Q pair
+
+layout/empiq_iq.tcl draws one bias cell and two channels of the same cells, with the two channels' polarity inverters as boundary cells and no sequencer. Its configuration, signoff/empiq_iq_macro.toml, runs DRC, LVS of the flattened pair against build/lvs/demod_iq.spice and extraction, and holds each channel's bandwidth at typical (bw_iq_macro drives both carriers in one AC run).
+
+| Check | Result |
+|---|---|
+| drc | no violation (KLayout deck and Magic full rules) |
+| lvs | 333 devices and 18 ports match |
+| pex | 11653 fF of capacitance |
+| size | 581.0 um by 541.8 um (314,765 um²) |
+| iq_macro_bandwidth_i, iq_macro_bandwidth_q (typical) | 10.18 and 10.21 MHz, against 8 MHz |
+
+The I/Q benches in the main configuration still take the single macro's loads (each channel its own, the bias lines twice), not loads written from the pair's extraction.
 
 ## Failures met
 
