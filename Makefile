@@ -102,8 +102,9 @@ comma := ,
 space := $(subst ,, )
 PYTHON_EXE ?= python3
 LAYOUT_CELLS := core adder otra bias carrier_switch lpf comparator
+MERGED_CELLS := core adder otra bias carrier_switch comparator
 
-drawn: $(LAYOUT_CELLS:%=build/layout/%.gds)
+drawn: $(LAYOUT_CELLS:%=build/layout/%.gds) $(MERGED_CELLS:%=build/merged/%.spice)
 
 # Each drawn cell is signed off alone (DRC, LVS, extraction and its own row), and so are the
 # macro and the I/Q pair; the runs have folders of their own, so four go at a time.
@@ -113,6 +114,16 @@ layout: drawn macro-views
 
 signoff-%:
 	signoff run -j 2 signoff/$*.toml
+
+# The netlists that signoff/empiq.toml simulates: Magic's extraction of each drawn cell with the
+# fingers of one transistor merged into one device, which ngspice evaluates once (a third to a half
+# of the devices). signoff holds them to the schematic (LVS) and to Magic's capacitance. The lpf has
+# no transistor and is simulated as Magic wrote it.
+build/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml scripts/merge_fingers.py
+	@mkdir -p build/merged/magic
+	signoff extract signoff/$*.toml $* --to build/merged/magic
+	python3 scripts/merge_fingers.py build/merged/magic/$*.spice > $@.new
+	mv $@.new $@
 
 build/layout/%.gds: layout/%.tcl layout/wiring.tcl
 	@mkdir -p build/layout/$*

@@ -142,3 +142,50 @@ def test_pin_file_refuses_a_label_on_no_metal(tmp_path):
                              str(tmp_path / "block.tcl")], capture_output=True, text=True)
     assert result.returncode != 0
     assert "stands on no metal2" in result.stderr
+
+
+# MERGED FINGERS
+import merge_fingers  # noqa: E402
+
+FINGERS = """\
+* pair, extracted by Magic
+.subckt pair A B G VDD VSS
+X0 A G VSS VSS sky130_fd_pr__nfet_01v8 ad=2 pd=9 as=1 ps=5 w=4 l=1
+X1 VSS G A VSS sky130_fd_pr__nfet_01v8 ad=1 pd=5 as=4 ps=13 w=4 l=1
+X2 B G VSS VSS sky130_fd_pr__nfet_01v8 ad=2 pd=9 as=1 ps=5 w=4 l=1
+X3 A G VSS VSS sky130_fd_pr__nfet_01v8 ad=2 pd=9 as=1 ps=5 w=2 l=1
+X4 A B sky130_fd_pr__res_high_po w=1 l=10
+X5 A B sky130_fd_pr__res_high_po w=1 l=10
+C0 A VSS 2e-15
+.ends
+"""
+
+
+def merged_devices(text):
+    return [line.split() for line in merge_fingers.merge(text.splitlines(keepends=True)) if line.startswith("X")]
+
+
+def test_merge_fingers_joins_one_transistor_with_its_drain_side_kept():
+    devices = merged_devices(FINGERS)
+    first = devices[0]
+    assert first[:6] == ["X0", "A", "G", "VSS", "VSS", "sky130_fd_pr__nfet_01v8"]
+    params = dict(token.split("=") for token in first[6:])
+    # X1 is the same finger turned round: its source area is on net A, the kept drain
+    assert float(params["ad"]) == pytest.approx(3.0) and float(params["as"]) == pytest.approx(1.0)
+    assert float(params["pd"]) == pytest.approx(11.0) and float(params["ps"]) == pytest.approx(5.0)
+    assert params["m"] == "2" and params["mult"] == "2"
+
+
+def test_merge_fingers_keeps_other_nets_widths_and_non_transistors():
+    devices = merged_devices(FINGERS)
+    names = [device[0] for device in devices]
+    assert names == ["X0", "X2", "X3", "X4", "X5"]
+    for device in devices[1:]:
+        assert not any(token.startswith(("m=", "mult=")) for token in device)
+    lines = merge_fingers.merge(FINGERS.splitlines(keepends=True))
+    assert "C0 A VSS 2e-15\n" in lines and lines[-1] == ".ends\n"
+
+
+def test_merge_fingers_refuses_a_device_with_a_multiplier():
+    with pytest.raises(ValueError):
+        merge_fingers.merge(["X0 A G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=2\n"])
