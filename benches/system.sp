@@ -25,7 +25,10 @@ vpd pd_source 0 pwl(0 0 {tpor} 0 {tpor+2n} {vdd} {tpd} {vdd} {tpd+2n} 0
 + {tsleep} 0 {tsleep+2n} {vdd} {twake} {vdd} {twake+2n} 0)
 rpd pd_source pd 100
 vcpol cpol 0 0
-vclk clk_source 0 pulse(0 {vdd} 250n 2n 2n 498n 1u)
+* CLK, 1 MHz from 250 ns, as a behavioural square wave: it feeds only the sequencer view's input
+* bridge, which reads it at every time point (20 ns apart at most), so its edges need no
+* time-step breakpoints, which would cost a fifth of the run's time points.
+bclk clk_source 0 v = {vdd} * (time > 250n) * ((time - 250n) - 1u * floor((time - 250n) / 1u) < 500n)
 rclk clk_source clk 100
 
 * WAVEFORM

@@ -26,9 +26,10 @@ number() {
 
 # STOCK FLOW
 # Old results are removed first, so a step that fails cannot leave a report behind from an earlier run.
+# The stock flow runs serially: a parent make's -j, passed down in MAKEFLAGS, breaks its step order.
 rm -rf "$work"
 mkdir -p "$work"
-make -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+MAKEFLAGS= MFLAGS= make -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
   WORK_HOME="$work" EMPIQ_ROOT="$root" NUM_CORES="$cores" > "$work/flow.log" 2>&1 \
   || { tail -30 "$work/flow.log" >&2; fail "flow failed, see $work/flow.log"; }
 
