@@ -77,7 +77,13 @@ typ: build drawn
 	signoff sim signoff/empiq.toml system --corner typical
 
 # TESTS
-test: build layout pytest rtl-test
+# The main sign-off runs beside the unit tests and the drawn cells' and tops' own sign-offs, which
+# need none of its results.
+test: build drawn macro-views
+	$(MAKE) -j 6 --output-sync=target pytest rtl-test spec-run $(SIGNOFF_LAYOUTS:%=signoff-%)
+
+.PHONY: spec-run
+spec-run: build drawn
 	signoff run signoff/empiq.toml
 
 pytest: $(PYTHON_PACKAGES)
@@ -178,7 +184,7 @@ build/lvs/demod_iq.spice: $(LEAF_NETLISTS) netlist/demod.spice netlist/empiq_iq.
 
 # The benches' wire loads, from the macro's extraction less the leaf cells' own; signoff's
 # rebuilt check holds the committed copy to this one, and make wire-loads renews it.
-build/layout/wire_loads.spice: build/layout/empiq.gds build/lvs/empiq.spice $(LAYOUT_CELLS:%=build/layout/%.gds) scripts/wire_loads.py netlist/demod.spice netlist/empiq.spice
+build/layout/wire_loads.spice: build/layout/empiq.gds build/lvs/empiq.spice $(LAYOUT_CELLS:%=build/layout/%.gds) $(MERGED_CELLS:%=build/merged/%.spice) scripts/wire_loads.py netlist/demod.spice netlist/empiq.spice
 	signoff extract signoff/empiq_macro.toml empiq
 	signoff extract signoff/empiq.toml $(LAYOUT_CELLS)
 	python3 scripts/wire_loads.py build/extracted $(subst $(space),$(comma),$(LAYOUT_CELLS)) netlist/empiq.spice netlist/demod.spice > $@.new

@@ -5,6 +5,8 @@ I/Q pair at 1 MHz: v1 at zero, then in phase with the I carrier, then in phase w
 .include netlist/empiq_iq.spice
 .include benches/reference.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* KLU, ngspice's other sparse solver: the same figures in less time (transient only)
+.option klu
 
 .param fcar=1e6 v1=0.1 v2=0.1
 .param tpor=0.2u tpd=2u tin=12u tquad=22.375u tstop=32.375u

@@ -8,6 +8,8 @@ Empiq wake-up with PD high from time zero and no edge, electrode off, sequencer 
 .include benches/reference.spice
 * The gate-level view's cell models clear at the level of PD. The RTL's clear acts only on an edge.
 .model sequencer_view d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer_gates.vvp"]
+* KLU, ngspice's other sparse solver: the same figures in less time (transient only)
+.option klu
 
 .param fcar=1e6 v1off=0.4 v2=0.1
 .param tpd=10u tstop=135u

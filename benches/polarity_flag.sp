@@ -7,6 +7,8 @@ Empiq FLAG through carrier polarity changes: 1 MHz carrier, electrode on in both
 .include build/rtl/standard_cells.spice
 .include benches/reference.spice
 .model sequencer_view d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
+* KLU, ngspice's other sparse solver: the same figures in less time (transient only)
+.option klu
 
 .param fcar=1e6 v1on=0.1 v1off=0.4 v2=0.1
 .param tpor=0.2u tpd=2u

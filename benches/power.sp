@@ -6,6 +6,8 @@ Empiq power testbench: power-down, wake-up with DC inputs, active current with t
 .include build/rtl/wake_sequencer_routed.spice
 .include build/rtl/standard_cells.spice
 .include benches/reference.spice
+* KLU, ngspice's other sparse solver: the same figures in less time (transient only)
+.option klu
 
 .param fcar=1e6 v1=0.1 v2=0.1
 .param tpor=0.2u tpd=20u tsettled=34u tcarrier=36u

@@ -7,6 +7,8 @@ Empiq system testbench: 1 MHz carrier, electrode on, off and back on, then a wak
 .include build/rtl/standard_cells.spice
 .include benches/reference.spice
 .model sequencer_view d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
+* KLU, ngspice's other sparse solver: the same figures in less time (transient only)
+.option klu
 
 .param fcar=1e6 v1on=0.1 v1off=0.4 v2=0.1 square=0
 .param tpor=0.2u tpd=2u toff=302u ton=452u tsleep=650u twake=660u
