@@ -35,82 +35,107 @@ slews back through the low-pass.
 
 A second channel on the same bias cell forms an I/Q pair (netlist/empiq_iq.spice), whose Q channel takes its
 own carrier pair 90 degrees behind the I carrier. A Python model (model/), fitted at each corner to block runs
-of the same circuit, carries the carrier sweep, THD and a noise estimate, and lies within 0.34 % of the
+of the same circuit, carries the carrier sweep, THD and a noise estimate, and lies within 0.36 % of the
 transistors on the filtered output at 1 MHz.
 
 ## Results
 
 All figures are from the `signoff run signoff/empiq.toml` inside one `.ci/run` on a clean clone of this circuit
-(verdict SIGNOFF PASS: 40 of 40 spec items and 5 of 5 planted faults), taken from the table that signoff writes
-(spec/table.md in its run folder). In
-every macro testbench the drawn cells (core, adder, otra) are simulated from their extracted layouts (Magic,
-capacitance only), and bias, lpf, comparator and carrier_switch from their schematics with junction areas and
-estimated wire loads, so signoff labels the rows "on the schematic". The model rows come from the Python
-model, fitted at each corner to block runs of the same circuit. Worst case over the corners that each row
-names (typical, slow_cold, slow_hot, fast_hot, slow_cold_lowrc).
+(verdict SIGNOFF PASS: RUN_SPEC spec items and RUN_FAULTS planted faults), taken from the table that signoff writes
+(spec/table.md in its run folder). Every cell is drawn. In every testbench the seven leaf cells (core, adder, otra,
+bias, carrier_switch, lpf, comparator) are simulated from their extracted layouts (Magic, capacitance only), each
+transistor's fingers merged into one device, and the wires between the cells add the loads that the build writes
+from the macro's extraction (netlist/wire_loads.spice). signoff still labels the rows "on the schematic", because
+the kit's standard cells (the polarity inverters, the boundary buffers and, in the power testbench, the routed
+sequencer) are simulated from the kit's SPICE netlists. What stays estimated: the I/Q pair's testbenches take the
+single macro's wire loads, not loads from the drawn pair; the standard cells are not extracted; and no extraction
+carries resistance. The model rows come from the Python model, fitted at each corner to block runs of the same
+circuit. Worst case over the corners that each row names (typical, slow_cold, slow_hot, fast_hot,
+slow_cold_lowrc).
 
 | Row | Limit | Worst | Corner | Margin | Range over corners | Status |
 |---|---|---|---|---|---|---|
-| bandwidth (bw_mhz) | >= 4 MHz | 6.44 MHz | fast_hot | 2.44 MHz | 6.44 to 16.9 | met, core, adder and otra extracted |
-| linearity (nonlin_pct) | <= 3 % | 1.66 % | fast_hot | 1.34 % | 0.18 to 1.66 | met, core, adder and otra extracted |
-| offset (vos_mv, mean ± 3 sigma of 30) | -20 to 20 mV | 16.2 mV | typical | 3.8 mV | -15.8 to 16.2 | met |
-| headroom (headroom_mv) | >= 50 mV | 69.6 mV | slow_cold | 19.6 mV | 69.6 to 88.6 | met |
-| stability (pm_deg) | >= 45 deg | 60.1 deg | slow_cold_lowrc | 15.1 deg | 60.1 to 72.8 | met |
-| function_typical (demod_mv) | 72 to 88 mV | 75.5 mV | typical | 3.5 mV | | met |
-| function (demod_mv) | 60 to 100 mV | 64.6 mV | slow_hot | 4.6 mV | 64.6 to 92.7 | met |
-| flag (flag_errors) | 0 | 0 | every corner | | | met |
-| wakeup (wake_us) | <= 2 us | 1.04 us | slow_cold_lowrc | 0.96 us | 0.98 to 1.04 | met |
-| pd_current (ipd_na) | <= 200 nA | 81.7 nA | fast_hot | 118 nA | | met |
-| active_current (iact_ua) | <= 650 uA | 436 uA | typical | 214 uA | | met |
-| hysteresis (hyst_mv) | 15 to 35 mV | 27.8 mV | slow_hot | 7.2 mV | 24.0 to 27.8 | met |
-| model_agreement (error_pct) | <= 5 % | 0.34 % | slow_cold | 4.66 % | 0.11 to 0.34 | met, model against extracted |
+| bandwidth (bw_mhz) | >= 4 MHz | 6.38 MHz | fast_hot | 2.38 MHz | 6.38 to 16.8 | met, extracted |
+| linearity (nonlin_pct) | <= 3 % | 1.67 % | fast_hot | 1.33 % | 0.21 to 1.67 | met, extracted |
+| offset (vos_mv, mean ± 3 sigma of 30) | -20 to 20 mV | -16.6 mV | typical | 3.4 mV | -16.6 to 13.8 | met, extracted |
+| headroom (headroom_mv) | >= 50 mV | 75.2 mV | slow_cold | 25.2 mV | 75.2 to 94.3 | met, extracted |
+| stability (pm_deg) | >= 45 deg | 60.3 deg | slow_cold_lowrc | 15.3 deg | 60.3 to 73.7 | met, extracted |
+| function_typical (demod_mv) | 72 to 88 mV | 75.4 mV | typical | 3.4 mV | | met, extracted |
+| function (demod_mv) | 60 to 100 mV | 64.5 mV | slow_hot | 4.5 mV | 64.5 to 92.5 | met, extracted |
+| flag (flag_errors) | 0 | 0 | every corner | | | met, extracted, sequencer as RTL |
+| wakeup (wake_us) | <= 2 us | 1.10 us | slow_cold_lowrc | 0.90 us | 1.02 to 1.10 | met, extracted |
+| pd_current (ipd_na) | <= 200 nA | 82.8 nA | fast_hot | 117 nA | | met, extracted, routed sequencer on transistors |
+| active_current (iact_ua) | <= 650 uA | 436 uA | typical | 214 uA | | met, extracted, routed sequencer on transistors |
+| hysteresis (hyst_mv) | 15 to 35 mV | 28.1 mV | slow_hot | 6.9 mV | 24.1 to 28.1 | met, extracted |
+| model_agreement (error_pct) | <= 5 % | 0.36 % | slow_cold | 4.64 % | 0.08 to 0.36 | met, model against extracted |
 | logic_bench (failures) | 0 | 0 | typical | | | met |
 | logic_bench_checks (checks) | >= 200 | 66506 | typical | | | met |
 | logic_reset (unknown_outputs) | 0 | 0 | typical | | | met |
 | logic_route (route_violations) | 0 | 0 | typical | | | met |
-| logic_setup (setup_slack_ns) | >= 0 ns | 796.9 ns | typical | | | met, slow and fast libraries, 5 % derate |
-| logic_hold (hold_slack_ns) | >= 0 ns | 0.089 ns | typical | | | met, slow and fast libraries, 5 % derate |
-| bandwidth_stretch | >= 8 MHz at typical | 10.2 MHz | typical | 2.2 MHz | | met (stretch), core, adder and otra extracted |
-| thd_stretch (thd_pct) | <= 0.5 % | 0.53 % | fast_hot | -0.03 % | 0.16 to 0.53 | missed (stretch, gates nothing), model |
-| flag_square (project) | 0 | 0 | fast_hot, square waves | | | met |
-| switch_ron (project) | <= 300 ohm | 148 ohm | slow_hot | 152 ohm | 62 to 148 | met, schematic |
-| otra_rin (project) | <= 300 ohm | 247 ohm | fast_hot | 53 ohm | 172 to 247 | met |
-| otra_inner_stability (project) | >= 45 deg | 62.2 deg | slow_hot | 17.2 deg | 62.2 to 65.4 | met |
-| wakeup_vo (project) | <= 2 us | 1.08 us | slow_cold_lowrc | 0.92 us | 0.98 to 1.08 | met |
-| hysteresis_mismatch (project, 30 samples) | 15 to 35 mV | 28.0 mV | typical | 7.0 mV | 22.7 to 28.0 | met |
-| gain_mismatch (project, sigma/mean of 30) | <= 0.02 | 0.0163 | typical | 0.0037 | | met |
-| vcm_ripple (project) | <= 1 mV | 0.56 mV | fast_hot | 0.44 mV | 0.30 to 0.56 | met |
-| vcm_driver_stability (project) | >= 45 deg | 103.7 deg | slow_cold | 58.7 deg | 103.7 to 104.4 | met |
-| lpf_corner (project) | 3.5 to 7 kHz | 6.64 kHz | slow_cold_lowrc | 0.36 kHz | 3.98 to 6.64 | met, model bench's AC run |
-| lpf_corner_typical (project) | 4.5 to 5.5 kHz | 4.97 kHz | typical | 0.47 kHz | | met, model bench's AC run |
-| iq_in_phase_i (project) | 60 to 100 mV | 64.0 mV | slow_hot | 4.0 mV | 64.0 to 91.5 | met, I/Q pair |
-| iq_in_phase_q (project) | 60 to 100 mV | 63.6 mV | slow_hot | 3.6 mV | 63.6 to 90.8 | met, I/Q pair |
-| iq_crosstalk_i (project) | <= 5 mV | 1.34 mV | slow_cold_lowrc | 3.66 mV | 0.94 to 1.34 | met, I/Q pair |
-| iq_crosstalk_q (project) | <= 5 mV | 1.06 mV | slow_cold_lowrc | 3.94 mV | 0.66 to 1.06 | met, I/Q pair |
-| chopped_offset (project, sigma of 30) | <= 0.333 mV (3 sigma <= 1 mV) | 0.090 mV | typical | 0.243 mV | | met, 3 sigma 0.27 mV against the 0.5 mV aim |
-| chopped_small_signal (project, 30 samples) | 3.2 to 4.8 mV | 3.68 mV | typical | 0.48 mV | 3.68 to 4.04 | met |
-| chopped_function (project) | 60 to 100 mV | 66.2 mV | slow_hot | 6.2 mV | 66.2 to 93.7 | met |
-| polarity_gain_match (project) | <= 1 % | 0.45 % | slow_hot | 0.55 % | 0.17 to 0.45 | met |
-| flag_polarity (project) | 0 | 0 | every corner | | | met, sequencer as RTL |
-| flag_pd_from_zero (project) | 0 | 0 | typical | | | met, sequencer as gate netlist |
+| logic_setup (setup_slack_ns) | >= 0 ns | 797.2 ns | typical | | | met, slow and fast libraries, 5 % derate |
+| logic_hold (hold_slack_ns) | >= 0 ns | 0.082 ns | typical | | | met, slow and fast libraries, 5 % derate |
+| bandwidth_stretch | >= 8 MHz at typical | 10.04 MHz | typical | 2.04 MHz | | met (stretch), extracted |
+| thd_stretch (thd_pct) | <= 0.5 % | 0.53 % | fast_hot | -0.03 % | 0.19 to 0.53 | missed (stretch, gates nothing), model |
+| flag_polarity (project) | 0 | 0 | every corner | | | met, extracted, sequencer as RTL |
+| iq_in_phase_i (project) | 60 to 100 mV | 64.0 mV | slow_hot | 4.0 mV | 64.0 to 91.4 | met, I/Q pair, extracted cells |
+| iq_in_phase_q (project) | 60 to 100 mV | 63.6 mV | slow_hot | 3.6 mV | 63.6 to 90.6 | met, I/Q pair, extracted cells |
+| iq_crosstalk_i (project) | <= 5 mV | 1.35 mV | fast_hot | 3.65 mV | 0.93 to 1.35 | met, I/Q pair, extracted cells |
+| iq_crosstalk_q (project) | <= 5 mV | 1.08 mV | slow_cold_lowrc | 3.92 mV | 0.67 to 1.08 | met, I/Q pair, extracted cells |
+| flag_pd_from_zero (project) | 0 | 0 | typical | | | met, extracted, sequencer as gate netlist |
+| flag_square (project) | 0 | 0 | fast_hot, square waves | | | met, extracted |
+| switch_ron (project) | <= 300 ohm | 145 ohm | slow_hot | 155 ohm | 55 to 145 | met, extracted |
+| otra_rin (project) | <= 300 ohm | 246 ohm | fast_hot | 54 ohm | 172 to 246 | met, extracted |
+| otra_inner_stability (project) | >= 45 deg | 62.2 deg | slow_hot | 17.2 deg | 62.2 to 65.4 | met, extracted |
+| wakeup_vo (project) | <= 2 us | 1.10 us | slow_cold_lowrc | 0.90 us | 1.02 to 1.10 | met, extracted |
+| hysteresis_mismatch (project, 30 samples) | 15 to 35 mV | 30.9 mV | typical | 4.1 mV | 22.9 to 30.9 | met, extracted |
+| gain_mismatch (project, sigma/mean of 30) | <= 0.02 | 0.0162 | typical | 0.0038 | | met, extracted |
+| vcm_ripple (project) | <= 1 mV | 0.53 mV | fast_hot | 0.47 mV | 0.28 to 0.53 | met, extracted |
+| vcm_driver_stability (project) | >= 45 deg | 103.7 deg | slow_hot | 58.7 deg | 103.7 to 104.9 | met, extracted |
+| lpf_corner (project) | 3.5 to 7 kHz | 3.84 kHz | slow_hot | 0.34 kHz | 3.84 to 6.34 | met, model bench's AC run, extracted |
+| lpf_corner_typical (project) | 4.5 to 5.5 kHz | 4.77 kHz | typical | 0.27 kHz | | met, model bench's AC run, extracted |
+| chopped_offset (project, sigma of 30) | <= 0.333 mV (3 sigma <= 1 mV) | 0.095 mV | typical | 0.238 mV | | met, 3 sigma 0.28 mV against the 0.5 mV aim |
+| chopped_small_signal (project, 30 samples) | 3.2 to 4.8 mV | 3.62 mV | typical | 0.42 mV | 3.62 to 4.10 | met, extracted |
+| chopped_function (project) | 60 to 100 mV | 66.2 mV | slow_hot | 6.2 mV | 66.2 to 93.7 | met, extracted |
+| polarity_gain_match (project) | <= 1 % | 0.57 % | fast_hot | 0.43 % | 0.06 to 0.57 | met, extracted |
 
-The planted faults are caught: fault_circuit (comparator cross-coupled loads 32 um wide for 23) by hysteresis,
-fault_circuit_model (low-pass segments at W=1.41 for 0.69) by lpf_corner_typical on the model bench,
-fault_switch (a gate label of the carrier switch on CPOL_P for CPOL_N) by chopped_function, fault_logic (a mask
-one clock short) and fault_logic_hold (a hold one clock short) by logic_bench, and fault_layout (a unit of M3 on
-the wrong electrode bus) by the core's LVS. Each drawn cell is also signed off alone by `make layout`
-(signoff/core.toml, signoff/adder.toml and signoff/otra.toml, each SIGNOFF PASS with zero DRC errors, an LVS
-match and one row of its own).
+The drawn cells and the two tops are signed off alone in the same `.ci/run` (`make test`), each with zero DRC
+errors in the kit's KLayout deck and in Magic's rules, an LVS match and rows of its own on its extraction:
 
-The whole of `.ci/run` on a clean clone took 13.9 minutes on 8 cores, `make typ` included. The longest
-testbenches are polarity_flag (one run of its deck at one corner takes about 3 minutes on one thread) and
-system (about 3.3 minutes). The filtered output at slow_hot (64.6 mV, and 63.6 mV in the I/Q pair)
-sits under 5 mV above its limit, because the gain follows res_high_po and the resistors are high there. The
-offset row moved from -12.9 to 9.4 mV to -15.8 to 16.2 mV when the carrier switch and its inverters were added,
-because their devices take mismatch draws that went to other devices before; with them removed from a scratch
-copy the earlier figures came back exactly (doc/notes/carrier-polarity.md). The crossings outside CI are recorded
-in doc/crossings.rst and summarised in doc/notes/crossings.md. doc/datasheet.md is the macro's datasheet, with
-its curves.
+| Configuration | Cell | Area (um²) | Wiring (fF) | Row | Limit | Figure (corners) |
+|---|---|---|---|---|---|---|
+| signoff/core.toml | core | 1,184 | 380 | feedback_gm | 40 to 48 uS at typical | 44.7 uS |
+| signoff/adder.toml | adder | 1,659 | 199 | follower_bandwidth | >= 40 MHz | 92.2 to 107.3 MHz |
+| signoff/otra.toml | otra | 25,490 | 2,575 | input_resistance | <= 300 ohm | 156 to 192 ohm |
+| signoff/bias.toml | bias | 26,785 | 1,194 | vcm_follower_stability | >= 45 deg | 104.3 to 104.7 deg |
+| signoff/carrier_switch.toml | carrier_switch | 189 | 32 | switch_on_resistance | <= 300 ohm | 74 to 129 ohm |
+| signoff/lpf.toml | lpf | 24,335 | 949 | corner | 3.5 to 7 kHz | 3.74 to 5.78 kHz |
+| signoff/comparator.toml | comparator | 3,108 | 403 | hysteresis_block | 15 to 35 mV | 24.3 to 26.1 mV |
+| signoff/empiq_macro.toml | empiq (macro) | 226,644 | 7,326 | macro_bandwidth | >= 8 MHz at typical | 10.02 MHz, extracted macro |
+| signoff/empiq_iq_macro.toml | demod_iq (I/Q top) | 314,765 | 11,653 | iq_macro_bandwidth_i, _q | >= 8 MHz at typical | 10.18 and 10.21 MHz, extracted top |
+
+The leaf configurations run at typical, slow_cold and fast_hot (the core at typical) on Magic's extraction as it
+writes it; the macro's LVS takes the flattened macro against the leaf netlists and the flow's routed sequencer
+(netgen: "Circuits match uniquely"), and its rebuilt check holds netlist/wire_loads.spice to the one written from this
+extraction.
+
+The planted faults are caught: fault_circuit (comparator cross-coupled loads 32 um wide for 23, in the schematic
+and the layout) by hysteresis, fault_circuit_model (low-pass segments at W=1.41 for 0.69, in both) by
+lpf_corner_typical on the model bench, fault_switch (a gate label of the drawn carrier switch on CPOL_P for
+CPOL_N) by chopped_function, fault_logic (a mask one clock short) and fault_logic_hold (a hold one clock short) by
+logic_bench, and fault_layout (a unit of M3 on the wrong electrode bus) by the core's LVS.
+
+The whole of `.ci/run` on a clean clone took 18.4 minutes on 8 cores (1106 s, `make typ` included; the main
+sign-off's spec part 913 s and its faults 78 s). The longest testbenches are system (one run at one corner takes
+about 4 minutes with eight runs side by side) and polarity_flag. Magic writes each finger of a transistor as a
+device, so the benches simulate each drawn transistor cell with its fingers merged into one device, which
+signoff matches against the schematic and checks against Magic's capacitance (doc/notes/ci-time-drawn-cells.md);
+with the fingers as written, the same CI took 24 minutes. The filtered output at slow_hot (64.5 mV, and 63.6 mV
+in the I/Q pair) sits under 5 mV above its limit, because the gain follows res_high_po and the resistors are high
+there. The offset row moved from -12.9 to 9.4 mV to -15.8 to 16.2 mV when the carrier switch and its inverters
+were added, because their devices take mismatch draws that went to other devices before (doc/notes/carrier-polarity.md),
+and is -16.6 to 13.8 mV with every cell extracted. The crossings outside CI are recorded in doc/crossings.rst and
+summarised in doc/notes/crossings.md; they were run before the four last cells were drawn and are not rerun here.
+doc/datasheet.md is the macro's datasheet, with its curves.
 
 Every row that is not met, and every part of the specification that is not built yet, is listed in
 signoff/pending with its reason. Only a final line of SIGNOFF PASS from `signoff run` is a sign-off.

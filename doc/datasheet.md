@@ -75,49 +75,52 @@ capacitors high), slow_hot (ss, 1.7 V, 70 C, high), fast_hot (ff, 1.9 V, 70 C, l
 ## Electrical characteristics
 
 Min and max are taken over the five corners, typ at typical. Source says where a figure comes from.
-"Extracted" means a run in which the core, adders and OTRA come from their extracted layouts and the other
-blocks from their schematics (signoff itself labels such runs "on the schematic", because part of the circuit
-is a schematic). "Schematic" means that the block measured is a schematic. "Model" means the Python model,
-fitted at each corner to block runs of the same circuit.
+"Extracted" means a run in which every leaf cell comes from its extracted layout (Magic, capacitance only, with
+each transistor's fingers merged into one device) and the wires between the cells carry the loads written from
+the macro's extraction; only the kit's standard cells are their SPICE netlists (signoff labels such runs "on the
+schematic" for that reason). "Extracted macro" means the flattened extraction of the whole macro. "Model" means
+the Python model, fitted at each corner to block runs of the same circuit.
 
 Run A is the full sign-off, the `signoff run signoff/empiq.toml` inside `.ci/run` on a clean clone of the circuit
 of this datasheet (verdict SIGNOFF PASS, 40 of 40 spec items, 5 of 5 planted faults caught). Every figure in the
 table comes from run A, except the chopped residual of DC errors, which comes from run C, the polarity
 testbench alone with those errors applied (`signoff sim signoff/empiq.toml polarity --corner
 typical,slow_cold,slow_hot,fast_hot,slow_cold_lowrc --samples 0 --at v1dc=0.01 --at v2dc=0.005`), less run A's
-chopped output at the same corner.
+chopped output at the same corner. The rows marked "extracted macro" and "extracted I/Q top" come from the
+configurations signoff/empiq_macro.toml and signoff/empiq_iq_macro.toml, signed off in the same `.ci/run`.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Multiplier bandwidth, -3 dB | carrier port, v1 = 100 mV DC | 6.44 | 10.15 | 16.9 | MHz | extracted |
-| Nonlinearity | v1 over ±100 mV, v2 = 100 mV, share of 160 mV | 0.18 | 0.18 | 1.66 | % | extracted |
-| Demodulated output DEMOD - VCM | v1 = v2 = 100 mV in phase, 1 MHz | 64.6 | 75.5 | 92.7 | mV | extracted |
-| Gain against 4 v1 v2 / (VC2 - VC1) | DC sweep of v1 | -6.0 | -5.1 | -4.4 | % | model |
-| Output offset, mean ± 3 sigma | v1 = v2 = 0, 30 mismatch samples | -15.8 | | 16.2 | mV | extracted, typical only |
-| Gain spread, sigma over mean | 30 mismatch samples, exact 10 uA IREF | | 0.0163 | | | extracted, typical only |
-| OTRA loop phase margin | | 60.1 | 66.7 | 72.8 | deg | extracted |
-| Triode headroom, least Vgs - Vt - Vds | slow corners, v1 over ±100 mV | 69.6 | | 88.6 | mV | extracted |
-| OTRA input resistance | 2 MHz | 172 | 187 | 247 | ohm | extracted |
-| OTRA pole (closed loop) | | 6.43 | 10.15 | 16.9 | MHz | model |
-| Low-pass corner, -3 dB | DEMOD over VO | 3.98 | 4.97 | 6.64 | kHz | schematic |
-| Wake-up, PD falling to VO within 1.6 mV | DC inputs, slow corners | 0.98 | | 1.08 | us | extracted |
-| Power-down supply current | fast_hot, with IREF's pin current | | | 81.7 | nA | extracted, sequencer on transistors |
+| Multiplier bandwidth, -3 dB | carrier port, v1 = 100 mV DC | 6.38 | 10.04 | 16.8 | MHz | extracted |
+| Multiplier bandwidth, -3 dB, whole macro | as above, sequencer static | | 10.02 | | MHz | extracted macro, typical only |
+| Nonlinearity | v1 over ±100 mV, v2 = 100 mV, share of 160 mV | 0.21 | 0.21 | 1.67 | % | extracted |
+| Demodulated output DEMOD - VCM | v1 = v2 = 100 mV in phase, 1 MHz | 64.5 | 75.4 | 92.5 | mV | extracted |
+| Gain against 4 v1 v2 / (VC2 - VC1) | DC sweep of v1 | -6.1 | -5.2 | -4.5 | % | model |
+| Output offset, mean ± 3 sigma | v1 = v2 = 0, 30 mismatch samples | -16.6 | | 13.8 | mV | extracted, typical only |
+| Gain spread, sigma over mean | 30 mismatch samples, exact 10 uA IREF | | 0.0162 | | | extracted, typical only |
+| OTRA loop phase margin | | 60.3 | 67.4 | 73.7 | deg | extracted |
+| Triode headroom, least Vgs - Vt - Vds | slow corners, v1 over ±100 mV | 75.2 | | 94.3 | mV | extracted |
+| OTRA input resistance | 2 MHz | 172 | 187 | 246 | ohm | extracted |
+| OTRA pole (closed loop) | | 6.38 | 10.04 | 16.8 | MHz | model |
+| Low-pass corner, -3 dB | DEMOD over VO | 3.84 | 4.77 | 6.34 | kHz | extracted |
+| Wake-up, PD falling to VO within 1.6 mV | DC inputs, slow corners | 1.02 | | 1.10 | us | extracted |
+| Power-down supply current | fast_hot, with IREF's pin current | | | 82.8 | nA | extracted, routed sequencer on transistors |
 | Active supply current | typical, carrier and v1 applied | | 436 | | uA | extracted |
-| Comparator hysteresis | on its real sources | 24.0 | 25.7 | 27.8 | mV | schematic |
-| Comparator hysteresis, mismatch | 30 samples | 22.7 | | 28.0 | mV | schematic, typical only |
-| VCM ripple, peak to peak | 1 MHz carrier, 5 pF on VCM | 0.30 | 0.45 | 0.56 | mV | extracted |
-| VCM follower phase margin | 5 pF and no user capacitor | 103.7 | 103.8 | 104.4 | deg | schematic |
-| THD of vo | v1 = 100 mV at 100 kHz, v2 = 100 mV | 0.16 | 0.16 | 0.53 | % | model |
-| Input noise density, estimate | referred to v1, v2 = 100 mV DC, 1 kHz | 330 | 420 | 531 | nV/rtHz | model, from .noise |
-| Output noise at DEMOD, estimate | 10 Hz to 5 kHz | 36.5 | 43.5 | 56.3 | uV rms | model, from .noise |
-| Model against transistors | demodulated output, 1 MHz | 0.11 | 0.25 | 0.34 | % | model and extracted |
+| Comparator hysteresis | on its real sources | 24.1 | 25.7 | 28.1 | mV | extracted |
+| Comparator hysteresis, mismatch | 30 samples | 22.9 | | 30.9 | mV | extracted, typical only |
+| VCM ripple, peak to peak | 1 MHz carrier, 5 pF on VCM | 0.28 | 0.43 | 0.53 | mV | extracted |
+| VCM follower phase margin | 5 pF and no user capacitor | 103.7 | 104.4 | 104.9 | deg | extracted |
+| THD of vo | v1 = 100 mV at 100 kHz, v2 = 100 mV | 0.19 | 0.19 | 0.53 | % | model |
+| Input noise density, estimate | referred to v1, v2 = 100 mV DC, 1 kHz | 335 | 427 | 539 | nV/rtHz | model, from .noise |
+| Output noise at DEMOD, estimate | 10 Hz to 5 kHz | 37.0 | 43.9 | 56.8 | uV rms | model, from .noise |
+| Model against transistors | demodulated output, 1 MHz | 0.08 | 0.23 | 0.36 | % | model and extracted |
 | Electrode-off mask | from PD falling | | 32 | | CLK periods | RTL |
-| Carrier switch on-resistance | worst path at VCARCM ± 100 mV | 61.7 | 66.6 | 148 | ohm | schematic |
-| Chopped output (D0 - D1) / 2 | v1 = 5 mV in phase, v2 = 100 mV, 1 MHz | 3.30 | 3.84 | 4.65 | mV | extracted |
-| Chopped output, 3 sigma about the mean | as above, 30 mismatch samples | | 0.27 | | mV | extracted, typical only |
-| Chopped output (D0 - D1) / 2 | v1 = v2 = 100 mV in phase, 1 MHz | 66.2 | 77.1 | 93.7 | mV | extracted |
-| Gain match of the two polarities | abs((D0 - Dz) + (D1 - Dz)) / (D0 - D1), v1 = v2 = 100 mV | 0.17 | 0.17 | 0.45 | % | extracted |
-| Chopped residual of DC errors | electrode offset 10 mV, carrier pair imbalance 5 mV, single-sided | 0.67 | 0.77 | 0.94 | mV | extracted, run C |
+| Carrier switch on-resistance | worst path at VCARCM ± 100 mV | 55.4 | 60.3 | 145 | ohm | extracted |
+| Chopped output (D0 - D1) / 2 | v1 = 5 mV in phase, v2 = 100 mV, 1 MHz | 3.30 | 3.83 | 4.64 | mV | extracted |
+| Chopped output, 3 sigma about the mean | as above, 30 mismatch samples | | 0.28 | | mV | extracted, typical only |
+| Chopped output (D0 - D1) / 2 | v1 = v2 = 100 mV in phase, 1 MHz | 66.2 | 76.9 | 93.7 | mV | extracted |
+| Gain match of the two polarities | abs((D0 - Dz) + (D1 - Dz)) / (D0 - D1), v1 = v2 = 100 mV | 0.06 | 0.06 | 0.57 | % | extracted |
+| Chopped residual of DC errors | electrode offset 10 mV, carrier pair imbalance 5 mV, single-sided | 0.67 | 0.78 | 1.00 | mV | extracted, run C |
 | FLAG hold after CPOL returns to 0 | | | 128 | | CLK periods | RTL |
 
 THD meets the specification's stretch aim of 0.5 % at four corners and misses it at fast_hot (0.53 %), where the
@@ -132,12 +135,13 @@ make 14 % to 17 % of the output noise in that run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| In-phase output, I channel | v1 in phase with the I carrier, 1 MHz | 64.0 | 74.6 | 91.5 | mV | extracted |
-| In-phase output, Q channel | v1 in phase with the Q carrier, 1 MHz | 63.6 | 74.1 | 90.8 | mV | extracted |
-| Crosstalk, I channel | v1 in phase with the Q carrier | 0.94 | 1.08 | 1.34 | mV | extracted |
-| Crosstalk, Q channel | v1 in phase with the I carrier | 0.66 | 0.90 | 1.06 | mV | extracted |
-| VCM ripple, both channels running | 5 pF on VCM | 0.41 | 0.60 | 0.73 | mV | extracted |
-| Active supply current of the pair | | 716 | 741 | 754 | uA | extracted |
+| In-phase output, I channel | v1 in phase with the I carrier, 1 MHz | 64.0 | 74.5 | 91.3 | mV | extracted |
+| In-phase output, Q channel | v1 in phase with the Q carrier, 1 MHz | 63.6 | 74.0 | 90.6 | mV | extracted |
+| Crosstalk, I channel | v1 in phase with the Q carrier | 0.93 | 1.09 | 1.35 | mV | extracted |
+| Crosstalk, Q channel | v1 in phase with the I carrier | 0.67 | 0.90 | 1.08 | mV | extracted |
+| VCM ripple, both channels running | 5 pF on VCM | 0.38 | 0.57 | 0.69 | mV | extracted |
+| Active supply current of the pair | | 715 | 741 | 754 | uA | extracted |
+| Multiplier bandwidth of each channel, -3 dB | drawn I/Q top | | 10.18, 10.21 | | MHz | extracted I/Q top, typical only |
 
 ### Carrier polarity
 
@@ -152,7 +156,7 @@ the four quadrants 0, 90, 180 and 270 degrees.
 A two-phase measurement runs as follows:
 
 1. Set CPOL low. The sequencer takes it at the second rising CLK edge. DEMOD then settles with the low-pass
-   time constant, 24 to 40 us over the corners (lpf_corner, 3.98 to 6.64 kHz), and is within 0.1 % of its step
+   time constant, 25 to 41 us over the corners (lpf_corner, 3.84 to 6.34 kHz), and is within 0.1 % of its step
    seven time constants later. Read D0 at least 290 us after the CPOL edge.
 2. Set CPOL high and read D1 after the same wait.
 3. Form (D0 - D1) / 2.
@@ -162,7 +166,7 @@ testbenches read VO's mean instead, which is DEMOD's DC value, once the loop has
 
 Chopping keeps a DC product of an electrode offset v1dc and a DC imbalance v2dc of the carrier pair,
 4 v1dc v2dc / (VC2 - VC1), because the switch swaps the imbalance with the carrier. For an electrode offset of
-10 mV and an imbalance of 5 mV (single-sided) it is 0.8 mV on paper and 0.67 to 0.94 mV in run C, as large as a
+10 mV and an imbalance of 5 mV (single-sided) it is 0.8 mV on paper and 0.67 to 1.00 mV in run C, as large as a
 0.9 mV electrode signal. It must be kept small at the electrode amplifier or in the carrier source.
 
 FLAG is judged only in the normal polarity. The sequencer holds it while the synchronised CPOL is high and for
@@ -178,7 +182,7 @@ FLAG rises at the 35th rising CLK edge after PD falls when the electrode is off 
 release synchroniser, 32 counted periods and the flag register. Afterwards FLAG follows FLAG_RAW two edges after
 each sample, except in the polarity hold above. The self-checking testbench makes 66506 checks with no failure,
 no output is unknown after reset on the RTL or the gate netlist, and the stock flow on sky130hd routes 102 cells
-with no violation, with 796.9 ns of setup slack and 0.089 ns of hold slack at the worse of the slow and fast
+with no violation, with 797.2 ns of setup slack and 0.082 ns of hold slack at the worse of the slow and fast
 libraries with a 5 % derate.
 
 Two Verilog views of the sequencer can run under d_cosim. The RTL clears its registers on the rising edge of
@@ -220,7 +224,7 @@ inversion and the 128 clocks after it, and rises 130 us after the return at 360 
 
 ![Polarity](datasheet-polarity.png)
 
-Comparator hysteresis at typical, from the comparator testbench on its real sources (schematic):
+Comparator hysteresis at typical, from the comparator testbench on its real sources (extracted):
 
 ![Hysteresis](datasheet-hysteresis.png)
 
@@ -240,13 +244,17 @@ The macro, with the routing channel between its two rows (met4 and the ring's si
 
 ## Limits of this datasheet
 
-- The filtered output at slow_hot (64.6 mV) sits 4.6 mV above its lower limit, because the gain follows
+- The filtered output at slow_hot (64.5 mV) sits 4.5 mV above its lower limit, because the gain follows
   res_high_po and the resistors are high there. A mismatch sample can take a channel of the I/Q pair under
   60 mV at slow_hot (design review case 27).
 - Offset, gain spread, hysteresis spread and the chopped output's spread are sampled at typical only.
 - The offset moved from -12.9 to 9.4 mV to -15.8 to 16.2 mV (mean ± 3 sigma of 30 samples) when the carrier
-  switch was added, because its devices take mismatch draws that went to other devices before. It is inside
-  20 mV but above the 15 mV that the offset budget aims at.
+  switch was added, because its devices take mismatch draws that went to other devices before, and is -16.6 to
+  13.8 mV with every cell extracted. It is inside 20 mV but above the 15 mV that the offset budget aims at.
+- The kit's standard cells (the polarity inverters, the boundary buffers, the sequencer) are simulated from the
+  kit's SPICE netlists, not from an extraction.
+- The crossings outside CI (doc/crossings.rst) were run before bias, lpf, comparator and carrier switch were drawn,
+  and have not been run again on their extractions.
 - The I/Q pair has no sequencer, so its FLAG_RAW outputs are not masked or held. Its testbenches take the single
   macro's wire loads for each channel and twice its bias lines' loads, not loads from the drawn pair.
 - No transient runs on the whole extracted macro: its sequencer on transistors needs a 0.5 ns step to count.

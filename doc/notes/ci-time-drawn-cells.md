@@ -29,12 +29,17 @@ Tried on that window and on whole runs of the system testbench at typical:
   one transistor merged into one device with m = mult = N (scripts/merge_fingers.py, `make drawn`). signoff
   takes them through each cell's `extracted` key, matches them against the schematic (netgen: "Circuits match
   uniquely" for all six) and checks their capacitance against Magic's. The capacitors are Magic's, unchanged.
-- ngspice's KLU solver for every run of the main configuration ([spice] options).
+- ngspice's KLU solver in the decks of the transient testbenches (system, polarity_flag, pd_from_zero, power,
+  iq). Set for every run through the configuration, it broke the model bench, whose noise run ngspice refuses
+  under KLU ("Noise simulation is not (yet) supported with 'option KLU'"), and the clean-clone run failed
+  model_agreement, lpf_corner, lpf_corner_typical and fault_circuit_model.
 - In the system, polarity_flag and pd_from_zero testbenches CLK is a behavioural square wave. It feeds only the
   sequencer view's input bridge, and its pulse source set two breakpoints a clock, after each of which the step
   starts small again.
-- The project rows of the longest testbenches come first, so their runs start at once; `make -j 4 build drawn`
-  in CI, with the stock flow kept serial (a parent make's -j broke its step order: "No rule to make target
-  2_1_floorplan.sdc").
+- The project rows of the longest testbenches come first, so their runs start at once. CI builds with
+  `make -j 4 build drawn macro-views`, with the stock flow kept serial (a parent make's -j broke its step order:
+  "No rule to make target 2_1_floorplan.sdc"), and `make test` runs the main sign-off beside the unit tests
+  and the cells' and tops' own sign-offs. Before that the layout stage took 6 of the 16.8 minutes of a
+  clean-clone run.
 
 The clean-clone time after the fix is in the README.
