@@ -157,8 +157,8 @@ On a fresh machine with the tools below:
 | `make logic` | runs the sequencer's self-checking testbench, its reset test and the stock flow on sky130hd outside signoff |
 
 `signoff sim signoff/empiq.toml BENCH --corner typical` runs one testbench at one corner while designing.
-`.ci/run` installs the system packages, checks for the tools, runs `make typ` and then `make test`, and prints
-signoff/pending.
+`.ci/run` installs the system packages, checks for the tools, builds with `make -j 4 build drawn macro-views`,
+then runs `make typ` beside `make test`, and prints signoff/pending.
 
 ## Tools
 
