@@ -121,17 +121,21 @@ layout: drawn macro-views
 signoff-%:
 	signoff run -j 2 signoff/$*.toml
 
-# The netlists that signoff/empiq.toml simulates: Magic's extraction of each drawn cell with the
-# fingers of one transistor merged into one device, which ngspice evaluates once (a third to a half
-# of the devices). signoff holds them to the schematic (LVS) and to Magic's capacitance. The lpf has
-# no transistor and is simulated as Magic wrote it.
-build/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml scripts/merge_fingers.py
-	@mkdir -p build/merged/magic
-	signoff extract signoff/$*.toml $* --to build/merged/magic
-	python3 scripts/merge_fingers.py build/merged/magic/$*.spice > $@.new
+# Magic's extraction of each drawn cell, through its own configuration, in build/magic
+build/magic/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
+	@mkdir -p build/magic
+	signoff extract signoff/$*.toml $* --to build/magic
+
+# The netlists that signoff/empiq.toml simulates: Magic's extraction with the fingers of one
+# transistor merged into one device, which ngspice evaluates once (a third to a half of the
+# devices). signoff holds them to the schematic (LVS) and to Magic's capacitance. The lpf has no
+# transistor and is simulated as Magic wrote it.
+build/merged/%.spice: build/magic/%.spice scripts/merge_fingers.py
+	@mkdir -p build/merged
+	python3 scripts/merge_fingers.py $< > $@.new
 	mv $@.new $@
 
-build/layout/%.gds: layout/%.tcl layout/wiring.tcl
+build/layout/%.gds: layout/%.tcl layout/wiring.tcl layout/rows.tcl
 	@mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > magic.log 2>&1 < /dev/null
 	@test -s $@
@@ -184,10 +188,9 @@ build/lvs/demod_iq.spice: $(LEAF_NETLISTS) netlist/demod.spice netlist/empiq_iq.
 
 # The benches' wire loads, from the macro's extraction less the leaf cells' own; signoff's
 # rebuilt check holds the committed copy to this one, and make wire-loads renews it.
-build/layout/wire_loads.spice: build/layout/empiq.gds build/lvs/empiq.spice $(LAYOUT_CELLS:%=build/layout/%.gds) $(MERGED_CELLS:%=build/merged/%.spice) scripts/wire_loads.py netlist/demod.spice netlist/empiq.spice
-	signoff extract signoff/empiq_macro.toml empiq
-	signoff extract signoff/empiq.toml $(LAYOUT_CELLS)
-	python3 scripts/wire_loads.py build/extracted $(subst $(space),$(comma),$(LAYOUT_CELLS)) netlist/empiq.spice netlist/demod.spice > $@.new
+build/layout/wire_loads.spice: build/layout/empiq.gds build/lvs/empiq.spice $(LAYOUT_CELLS:%=build/magic/%.spice) scripts/wire_loads.py netlist/demod.spice netlist/empiq.spice
+	signoff extract signoff/empiq_macro.toml empiq --to build/magic
+	python3 scripts/wire_loads.py build/magic $(subst $(space),$(comma),$(LAYOUT_CELLS)) netlist/empiq.spice netlist/demod.spice > $@.new
 	mv $@.new $@
 
 .PHONY: macro macro-views wire-loads

@@ -64,20 +64,22 @@ def test_wire_load_below_the_cells_fails(tmp_path):
     assert "more than the macro" in result.stderr
 
 
-def test_a_cell_that_is_not_drawn_keeps_its_share(tmp_path):
+def wire_loads_without_leaf(tmp_path, drawn):
+    """The macro's extraction alone, with DRAWN named as the drawn cells and no leaf extraction."""
     (tmp_path / "netlist.spice").write_text(NETLIST)
     (tmp_path / "empiq.spice").write_text(".subckt empiq A B VSS\nCw0 xblock_mid VSS 10e-15\n.ends\n")
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "wire_loads.py"), str(tmp_path), "other",
-                             str(tmp_path / "netlist.spice")], capture_output=True, text=True)
+    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "wire_loads.py"), str(tmp_path), drawn,
+                           str(tmp_path / "netlist.spice")], capture_output=True, text=True)
+
+
+def test_a_cell_that_is_not_drawn_keeps_its_share(tmp_path):
+    result = wire_loads_without_leaf(tmp_path, "other")
     assert result.returncode == 0, result.stderr
     assert "c_mid MID VSS 10.00f" in result.stdout
 
 
 def test_a_drawn_cell_without_its_extraction_fails(tmp_path):
-    (tmp_path / "netlist.spice").write_text(NETLIST)
-    (tmp_path / "empiq.spice").write_text(".subckt empiq A B VSS\nCw0 xblock_mid VSS 10e-15\n.ends\n")
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "wire_loads.py"), str(tmp_path), "leaf",
-                             str(tmp_path / "netlist.spice")], capture_output=True, text=True)
+    result = wire_loads_without_leaf(tmp_path, "leaf")
     assert result.returncode != 0
 
 

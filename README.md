@@ -200,7 +200,7 @@ The project needs, on the PATH:
 | model/ | the behavioural model (Python with numpy and scipy), its fit to block runs, the model bench and `make model` |
 | flow/ | the sequencer's stock OpenROAD flow on sky130hd and its timing at the slow and fast libraries |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| layout/ | one Magic Tcl script for each leaf cell, the macro body (macro.tcl) and its two tops (empiq.tcl, empiq_iq.tcl), the pin reader that turns a GDS into Tcl, and the script that renders the views in doc/ |
+| layout/ | one Magic Tcl script for each leaf cell, the row, spine and capacitor helpers that otra, bias and comparator share (rows.tcl), the macro body (macro.tcl) and its two tops (empiq.tcl, empiq_iq.tcl), the pin reader that turns a GDS into Tcl, and the script that renders the views in doc/ |
 | scripts/ | sequencer synthesis, netlist conversion to SPICE, the wire-load writer, the testbench measurements, the sequencer's logic benches, the crossings recorder and the datasheet plots |
 | crossings/ | the scratch corners of the crossings, used only by `make crossings` |
 | benches/ | ngspice testbenches |
