@@ -126,7 +126,8 @@ logic_bench, and fault_layout (a unit of M3 on the wrong electrode bus) by the c
 
 The whole of `.ci/run` on a clean clone took 18.4 minutes on 8 cores (1106 s, `make typ` included; the main
 sign-off's spec part 913 s and its faults 78 s), and 16.9 minutes (1012 s) in a second clean-clone run after
-the documents were written, with every figure the same. The longest testbenches are system (one run at one corner takes
+the documents were written and 17.6 minutes (1054 s) in a third after the layout helpers were shared, with
+every figure the same in both. The longest testbenches are system (one run at one corner takes
 about 4 minutes with eight runs side by side) and polarity_flag. Magic writes each finger of a transistor as a
 device, so the benches simulate each drawn transistor cell with its fingers merged into one device, which
 signoff matches against the schematic and checks against Magic's capacitance (doc/notes/ci-time-drawn-cells.md);
