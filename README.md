@@ -182,7 +182,7 @@ The project needs, on the PATH:
 |---|---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V | |
 | IREF | input | 10 uA into the pin | sunk by a diode-connected nfet, path opened in power-down, so the pin rises to the reference's rail |
-| PD | input | CMOS, high = power-down | asynchronous |
+| PD | input | CMOS, high = power-down | asynchronous. Hold high while the supply ramps, because PD is what clears the sequencer; with PD low from power-up, FLAG is undefined until the hold counter has run out (up to 255 CLK periods) |
 | CLK | input | CMOS, 1 MHz | sequencer clock, gated inside in power-down. FLAG is synchronous to it and holds while it stops |
 | V1P, V1N | input | VCM ± v1, abs(v1) up to 100 mV in range | driven from at most 100 ohm |
 | CARP, CARN | input | VCARCM ± v2, abs(v2) up to 100 mV | 10 kHz to 1 MHz, driven from 1 kohm |

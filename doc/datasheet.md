@@ -20,7 +20,7 @@ same cells.
 |---|---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V | |
 | IREF | input | 10 uA into the pin | sunk by a diode-connected nfet; the path opens in power-down, so the pin rises to the reference's rail |
-| PD | input | CMOS, high = power-down | asynchronous |
+| PD | input | CMOS, high = power-down | asynchronous. Hold high while the supply ramps, because PD is what clears the sequencer; with PD low from power-up, FLAG is undefined until the hold counter has run out (up to 255 CLK periods) |
 | CLK | input | CMOS, 1 MHz | sequencer clock, gated inside in power-down. FLAG is synchronous to it and holds while it stops |
 | V1P, V1N | input | VCM ± v1, abs(v1) up to 100 mV in range | driven from at most 100 ohm |
 | CARP, CARN | input | VCARCM ± v2, abs(v2) up to 100 mV | 10 kHz to 1 MHz, driven from 1 kohm |
@@ -68,9 +68,9 @@ met4 and, over the sequencer, met5. The I/Q pair's top measures 581.0 um by 541.
 | Carrier frequency | 0.01 | | 1 | MHz |
 | CLK frequency | | 1 | | MHz |
 
-Every figure below holds over five corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -10 C, resistors and
-capacitors high), slow_hot (ss, 1.7 V, 70 C, high), fast_hot (ff, 1.9 V, 70 C, low) and slow_cold_lowrc (ss,
-1.7 V, -10 C, low).
+Every figure below holds over five corners, except where its row names fewer: typical (tt, 1.8 V, 27 C),
+slow_cold (ss, 1.7 V, -10 C, resistors and capacitors high), slow_hot (ss, 1.7 V, 70 C, high), fast_hot (ff,
+1.9 V, 70 C, low) and slow_cold_lowrc (ss, 1.7 V, -10 C, low).
 
 ## Electrical characteristics
 
@@ -86,8 +86,12 @@ of this datasheet (verdict SIGNOFF PASS, 40 of 40 spec items, 5 of 5 planted fau
 table comes from run A, except the chopped residual of DC errors, which comes from run C, the polarity
 testbench alone with those errors applied (`signoff sim signoff/empiq.toml polarity --corner
 typical,slow_cold,slow_hot,fast_hot,slow_cold_lowrc --samples 0 --at v1dc=0.01 --at v2dc=0.005`), less run A's
-chopped output at the same corner. The rows marked "extracted macro" and "extracted I/Q top" come from the
-configurations signoff/empiq_macro.toml and signoff/empiq_iq_macro.toml, signed off in the same `.ci/run`.
+chopped output at the same corner. The comparator trips come from run D, the bias and comparator testbenches
+alone at each of the five corners (`signoff sim signoff/empiq.toml bias --corner C -j 1 --samples 0`, and the
+same for comparator): VTH - VCM from the bias testbench plus the trip about VTH from the comparator testbench,
+whose hysteresis gives run A's minimum, typical and maximum (24.1, 25.7 and 28.1 mV). The rows marked
+"extracted macro" and "extracted I/Q top" come from the configurations signoff/empiq_macro.toml and
+signoff/empiq_iq_macro.toml, signed off in the same `.ci/run`.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -104,13 +108,15 @@ configurations signoff/empiq_macro.toml and signoff/empiq_iq_macro.toml, signed 
 | OTRA pole (closed loop) | | 6.38 | 10.04 | 16.8 | MHz | model |
 | Low-pass corner, -3 dB | DEMOD over VO | 3.84 | 4.77 | 6.34 | kHz | extracted |
 | Wake-up, PD falling to VO within 1.6 mV | DC inputs, slow corners | 1.02 | | 1.10 | us | extracted |
-| Power-down supply current | fast_hot, with IREF's pin current | | | 82.8 | nA | extracted, routed sequencer on transistors |
+| Power-down supply current | fast_hot only, with IREF's pin current | | | 82.8 | nA | extracted, routed sequencer on transistors |
 | Active supply current | typical, carrier and v1 applied | | 436 | | uA | extracted |
 | Comparator hysteresis | on its real sources | 24.1 | 25.7 | 28.1 | mV | extracted |
 | Comparator hysteresis, mismatch | 30 samples | 22.9 | | 30.9 | mV | extracted, typical only |
+| Comparator upper trip, DEMOD - VCM | DEMOD rising, FLAG_RAW rises | 272.7 | 276.6 | 289.5 | mV | extracted, run D |
+| Comparator lower trip, DEMOD - VCM | DEMOD falling, FLAG_RAW falls | 248.5 | 251.6 | 262.0 | mV | extracted, run D |
 | VCM ripple, peak to peak | 1 MHz carrier, 5 pF on VCM | 0.28 | 0.43 | 0.53 | mV | extracted |
 | VCM follower phase margin | 5 pF and no user capacitor | 103.7 | 104.4 | 104.9 | deg | extracted |
-| THD of vo | v1 = 100 mV at 100 kHz, v2 = 100 mV | 0.19 | 0.19 | 0.53 | % | model |
+| THD of vo, the model's from its static terms | v1 = 100 mV at 100 kHz, v2 = 100 mV | 0.19 | 0.19 | 0.53 | % | model |
 | Input noise density, estimate | referred to v1, v2 = 100 mV DC, 1 kHz | 335 | 427 | 539 | nV/rtHz | model, from .noise |
 | Output noise at DEMOD, estimate | 10 Hz to 5 kHz | 37.0 | 43.9 | 56.8 | uV rms | model, from .noise |
 | Model against transistors | demodulated output, 1 MHz | 0.08 | 0.23 | 0.36 | % | model and extracted |
@@ -123,8 +129,17 @@ configurations signoff/empiq_macro.toml and signoff/empiq_iq_macro.toml, signed 
 | Chopped residual of DC errors | electrode offset 10 mV, carrier pair imbalance 5 mV, single-sided | 0.67 | 0.78 | 1.00 | mV | extracted, run C |
 | FLAG hold after CPOL returns to 0 | | | 128 | | CLK periods | RTL |
 
-THD meets the specification's stretch aim of 0.5 % at four corners and misses it at fast_hot (0.53 %), where the
-cubic term of the quad is largest. It gates nothing.
+FLAG detects an in-phase product above the upper trip. It is shown for an electrode-off input of v1 = 400 mV in
+phase with a 100 mV carrier (system testbench, row flag); a smaller electrode-off signal is not covered.
+
+The power-down row holds at fast_hot, where the specification sets it. The kit's ss model of pfet_01v8_hvt makes
+the sequencer's dlygate4sd3 hold buffers leak far more at the slow corners, so the power-down current there is
+much higher than this row and is not given here.
+
+The model's THD meets the specification's stretch aim of 0.5 % at four corners and misses it at fast_hot
+(0.53 %); the stretch row gates nothing. The model takes its terms from DC sweeps, so it leaves out distortion
+that grows with the frequency of v1, and the macro's THD at 100 kHz is higher than this row, chiefly second
+harmonic.
 
 The noise figures are estimates. ngspice has no periodic noise analysis and its devices are silent in a
 transient run, so the density comes from a .noise run with v2 held at 100 mV DC and is carried by the model. Below
@@ -178,11 +193,14 @@ stopped, the polarity and FLAG both hold.
 
 ### Sequencer
 
-FLAG rises at the 35th rising CLK edge after PD falls when the electrode is off at wake-up: two edges for the
-release synchroniser, 32 counted periods and the flag register. Afterwards FLAG follows FLAG_RAW two edges after
-each sample, except in the polarity hold above. The self-checking testbench makes 66506 checks with no failure,
-no output is unknown after reset on the RTL or the gate netlist, and the stock flow on sky130hd routes 102 cells
-with no violation, with 797.2 ns of setup slack and 0.082 ns of hold slack at the worse of the slow and fast
+FLAG rises at the 35th rising CLK edge after PD falls if FLAG_RAW is high by then: two edges for the release
+synchroniser, 32 counted periods and the flag register. After a wake-up DEMOD rises through the low-pass, so at
+a slow corner FLAG can rise later: at slow_hot, with the electrode off (v1 = 400 mV in phase), it rises 62.3 us
+after PD falls, at the 63rd rising CLK edge, in run E (the system testbench alone, `signoff sim
+signoff/empiq.toml system --corner slow_hot -j 1 --samples 0`, extracted, sequencer as RTL, FLAG read at half
+supply in the testbench's table). Afterwards FLAG follows FLAG_RAW two edges after each sample, except in the
+polarity hold above. The self-checking testbench makes 66506 checks with no failure, no output is unknown after
+reset on the RTL or the gate netlist, and the stock flow on sky130hd routes 102 cells with no violation, with 797.2 ns of setup slack and 0.082 ns of hold slack at the worse of the slow and fast
 libraries with a 5 % derate.
 
 Two Verilog views of the sequencer can run under d_cosim. The RTL clears its registers on the rising edge of
