@@ -283,8 +283,8 @@ runs outside CI, recorded in doc/crossings.rst by `make crossings`.
        prints the sequencer's polarity output and CPOL_N, so a wrong static state shows) and check rebuilt
        (netlist/wire_loads.spice against the one scripts/wire_loads.py writes from this extraction).
    * - D1
-     - The datasheet left out what FLAG detects and PD at power-up, and stretched the power-down and THD rows
-       past fast_hot and the model.
+     - The datasheet left out what FLAG detects and PD at power-up, and stretched the power-down row past
+       fast_hot and the THD row past the model.
      - low
      - Trips, PD rule, rows narrowed.
-     - bias, comparator and system testbenches.
+     - Runs D and E of the datasheet.

@@ -200,8 +200,8 @@ after PD falls, at the 63rd rising CLK edge, in run E (the system testbench alon
 signoff/empiq.toml system --corner slow_hot -j 1 --samples 0`, extracted, sequencer as RTL, FLAG read at half
 supply in the testbench's table). Afterwards FLAG follows FLAG_RAW two edges after each sample, except in the
 polarity hold above. The self-checking testbench makes 66506 checks with no failure, no output is unknown after
-reset on the RTL or the gate netlist, and the stock flow on sky130hd routes 102 cells with no violation, with 797.2 ns of setup slack and 0.082 ns of hold slack at the worse of the slow and fast
-libraries with a 5 % derate.
+reset on the RTL or the gate netlist, and the stock flow on sky130hd routes 102 cells with no violation, with
+797.2 ns of setup slack and 0.082 ns of hold slack at the worse of the slow and fast libraries with a 5 % derate.
 
 Two Verilog views of the sequencer can run under d_cosim. The RTL clears its registers on the rising edge of
 PD, so a simulation that holds PD high from time zero must give it an edge after time zero, as a power-on reset
